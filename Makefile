@@ -1,6 +1,7 @@
 # daubeta build and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
@@ -10,7 +11,7 @@ export MPLCONFIGDIR ?= $(abspath build/matplotlib)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf loop wakeup startup power powerdown
 
-.PHONY: all venv sim test pytest signoff operating buffer sheets gmid clean
+.PHONY: all venv sim test pytest signoff layout png operating buffer sheets gmid clean
 
 all: test
 
@@ -39,7 +40,20 @@ signoff: venv
 		signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: pytest layout signoff
+
+# Draw the core and the OTA; GDS stays in build/
+DRAWN := daubeta_core daubeta_ota
+layout: venv
+	@mkdir -p build/gds
+	@for cell in $(DRAWN); do \
+		echo "== layout $$cell"; \
+		$(BIN)/python layout/$${cell#daubeta_}.py build/gds/$$cell.gds || exit 1; \
+	done
+
+# Redraw the layout pictures in doc/
+png: layout
+	$(PYTHON_EXE) layout/png.py build/gds doc
 
 # Print the operating point of every stacked device at one corner
 CORNER ?= typical
