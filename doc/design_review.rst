@@ -67,3 +67,68 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - risks the S21 spread on silicon
      - Rf is built from the same unit as R1 (res_high_po and res_generic_po in series), three units each, so Gm Rf depends on the unit's ratio alone.
      - ``make sheets``, the rf bench at each corner with res_high_po at one end of its range and res_generic_po at the other, both ways. S21 moved by at most 0.27 dB from the corner's own figure (see the design notes).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed after it landed. Its netlists were read device by device, its sign-off run was repeated, and the crossings, 300 mismatch seeds with each device group's share of the S21 variance, ngspice's own S-parameter analysis beside the project's reduction, and a small drawn cell of each kind of device were run outside the sign-off. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - M3 had 36 fingers of 5 um and M4 4 fingers of 4.5 um, so no row of identical fingers could hold both. The OTA load had one finger a side. M1 and M2 share no net.
+     - blocks LVS of the core
+     - M3 and M4 share a 4.5 um finger (40 and 8 fingers, K = 5). The OTA load has two fingers a side. M1 and M2 sit in ABBA groups with a break and dummies at each change.
+     - LVS of the drawn core and OTA (``signoff/daubeta_core.toml``, ``signoff/daubeta_ota.toml``)
+   * - C2
+     - A res_high_po of L = 0.35 um fails Magic's rules, and 61% of the unit was head, whose mismatch has no length term.
+     - blocks DRC of the core, risks s21_sigma_db
+     - New R1 and Rf units with longer, wider res_high_po bodies, heads at most a fifth of the unit and res_generic_po of at least 2 by 1 um. The temperature ratio was picked again.
+     - DRC of the drawn core, ``make mismatch``, ``make sheets``
+   * - C3
+     - Over 300 seeds sigma(S21) was 0.329 dB, and a 30-seed figure scatters by about 13%, so the 0.4 dB row could be missed by chance. M4 carried 58% of the variance.
+     - risks s21_sigma_db
+     - The mirror ratio K went from 10 to 5, so M4 has twice the area at the same finger. The cascode bias copies and the buffer's copy and diode have four times the area.
+     - ``make mismatch`` (300 seeds, 95% interval, group shares), s21_sigma_db
+   * - C4
+     - VSD of M3c is PC + VSG3c - VGS1, nearly independent of VDD, so a fast PMOS against a slow NMOS squeezed M3c and M4c at 85 C.
+     - risks S21, NF and the loop at the range's limits
+     - PC set so that every stacked device keeps at least 50 mV of VDS - VDSAT.
+     - ``make operating`` at each corner, ``make crossings``
+   * - C5
+     - The buffer's PG copy sat on VDDO while PG is referred to VDD, so 50 mV between the two supplies moved S21 by +0.31 and -0.62 dB.
+     - a check that every bench hides by tying the pins
+     - The copy moved to VDD, and VDDO feeds the follower alone. The datasheet requires the pins tied.
+     - recorded rf runs with VDDO 50 mV above and below VDD and a start-up run with VDDO first (design notes)
+   * - C6
+     - In power-down M3 alone stood between VDD and VSS, 2.97 uA at fast_hot.
+     - misses the stretch row
+     - An NMOS switch gated by PDB in Rpc's branch and a PMOS that pulls PC to VDD, so M3c and M4c are off too.
+     - powerdown bench at fast_hot (stretch row), wakeup_us at every corner, wakeup_mismatch_us
+   * - C7
+     - The weak-inversion BMR formula reads 20 mS where M1 gives about 13 mS, M2's source sits above its body, and OUT carries about 0.25 pF. Extracted devices are renamed, so probes fail.
+     - fails model_s21_error_db
+     - The model takes its parameters from AC runs of the block netlists at their ports and from the operating point, and uses the BMR equation with M2's body term for its sweeps.
+     - not covered yet (the model is not built)
+   * - C8
+     - The kit's MOS models have rgatemod = 0 and the extraction is capacitance only, so the gate poly of M1 and M3 is invisible to nf_db.
+     - a false pass of nf_db by up to 0.4 dB
+     - M1's and M3's gates are contacted at both ends and strapped in metal. The drawn gate resistance and its cost in NF and S21 are recorded.
+     - a recorded rf run with the drawn gate resistances (design notes). The model's NF is not built yet.
+   * - C9
+     - The gain rises through 2.4 GHz at 3.2 dB/GHz to a peak near 4.1 GHz, so S21 at 2.4 GHz moves with every capacitance at OUT.
+     - risks the spread on extraction, and the 5 GHz band is amplified
+     - S21 against frequency recorded at the three corners, and one attempt to centre the input and output networks together.
+     - the rf bench's Touchstone files at the three corners (design notes)
+   * - C10
+     - The kick and the OTA's slew make the supply current overshoot at wake-up, 11.9 mA against 4.6 mA final at fast_hot.
+     - no row, but a coin-cell supply sees it
+     - To be reported at each corner, with one attempt to hold it within twice its final value.
+     - not covered yet
