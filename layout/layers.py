@@ -1,5 +1,7 @@
 """SKY130 drawing layers and via stacks"""
 
+import math
+
 import gdstk
 
 # GDS layer and datatype
@@ -49,7 +51,7 @@ def snap(value, grid=0.005):
 
 
 def grid_floor(value, grid=0.005):
-    return round(int(value / grid + 1e-6) * grid, 3)
+    return round(math.floor(value / grid + 1e-6) * grid, 3)
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -64,6 +66,8 @@ def rect(cell, layer, x0, y0, x1, y1):
 def cut_array(cell, cut, x0, y0, x1, y1):
     """Fill a box with as many cuts as fit at their pitch, centred, at least one."""
     size, pitch = CUTS[cut]["size"], CUTS[cut]["pitch"]
+    x0, y0 = -grid_floor(-x0), -grid_floor(-y0)
+    x1, y1 = grid_floor(x1), grid_floor(y1)
     columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
     rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
     left = x0 + grid_floor((x1 - x0 - (columns - 1) * pitch - size) / 2)

@@ -59,16 +59,23 @@ def gate_runs(fingers, centres, nets, heads):
 
 
 def row(name, model, width, length, groups, nets, heads, body, dummies=True, rails=None,
-        gate_metal=0.5, gate_gap=0.3, contact_rows=1, tap=True, flip=False):
+        gate_metal=0.5, gate_gap=0.3, contact_rows=1, strip_metal="full", strap_width=VERTICAL,
+        tap=True, flip=False):
     """One row of MOS fingers of one model, finger width and length.
 
     groups lists (device, fingers[, drain first]) from left to right, nets gives each
     device its d, g and s nets, and heads gives "top", "bottom" or "both" for its gate
     contacts. body is the net of the tap along the bottom. rails lists the met2 tracks
     over the diffusion from the bottom up, each a net or a list of nets that share the
-    track side by side. gate_gap spaces a second gate net's met1 rail from the band, and
-    contact_rows sets the rows of poly licons in each gate bar.
-    flip mirrors the row so that the tap is at the top.
+    track side by side.
+
+    gate_metal is the height of the met1 and met2 gate bars, and gate_gap the space from
+    a band to the met1 rail of a second gate net beyond it. contact_rows sets the rows of
+    poly licons in each bar, and strap_width the met1 that joins the two bars of a gate
+    contacted at both ends. With strip_metal "rail" each strip keeps its met1 to its own
+    rail, which halves the drain to source wiring capacitance but leaves the rest of the
+    finger on li. flip mirrors the row so that the tap is at the top.
+
     Returns the cell and its pins {net: [(layer, box), ...]}.
     """
     cell = gdstk.Cell(name)
@@ -101,8 +108,8 @@ def row(name, model, width, length, groups, nets, heads, body, dummies=True, rai
     diff_right = segments[-1]["strip_x"][-1] + OUTER
 
     # Row ends: gate straps inside, body ties outside
-    strap_left = (snap(diff_left - 0.25 - VERTICAL), snap(diff_left - 0.25))
-    strap_right = (snap(diff_right + 0.25), snap(diff_right + 0.25 + VERTICAL))
+    strap_left = (snap(diff_left - 0.25 - strap_width), snap(diff_left - 0.25))
+    strap_right = (snap(diff_right + 0.25), snap(diff_right + 0.25 + strap_width))
     tie_left = (snap(strap_left[0] - 0.3 - VERTICAL), snap(strap_left[0] - 0.3))
     tie_right = (snap(strap_right[1] + 0.3), snap(strap_right[1] + 0.3 + VERTICAL))
     row_left, row_right = tie_left[0], tie_right[1]
@@ -179,9 +186,12 @@ def row(name, model, width, length, groups, nets, heads, body, dummies=True, rai
             box = (strip - LICON / 2, bottom + 0.1, strip + LICON / 2, top - 0.1)
             cut_array(cell, "licon", *box)
             rect(cell, "li", strip - LICON / 2, bottom + 0.02, strip + LICON / 2, top - 0.02)
-            cut_array(cell, "mcon", *box)
-            rect(cell, "met1", strip - 0.115, bottom + 0.04, strip + 0.115, top - 0.04)
             y0, y1 = rail_y[net]
+            if strip_metal == "full":
+                cut_array(cell, "mcon", *box)
+                rect(cell, "met1", strip - 0.115, bottom + 0.04, strip + 0.115, top - 0.04)
+            else:
+                cut_array(cell, "mcon", strip - LICON / 2, y0 + 0.06, strip + LICON / 2, y1 - 0.06)
             via_stack(cell, "met1", "met2", strip - 0.075, y0 + 0.085, strip + 0.075, y1 - 0.085)
 
     # Gate poly, with end caps past the diffusion or up into the bars
@@ -268,7 +278,10 @@ def row(name, model, width, length, groups, nets, heads, body, dummies=True, rai
                     rect(cell, "met1", x0, m0, x1, m1)
                     via_stack(cell, "met1", "met2", x0 + 0.085, m0 + 0.085, x1 - 0.085, m1 - 0.085)
                 else:
-                    rect(cell, "met1", x0, min(m0, o0), x1, max(m1, o1))
+                    # Narrow riser, so that the piece never counts as wide metal (met1.3)
+                    rect(cell, "met1", x0, m0, x1, m1)
+                    middle, half = (x0 + x1) / 2, min(x1 - x0, 0.8) / 2
+                    rect(cell, "met1", middle - half, min(m0, o0), middle + half, max(m1, o1))
             band_layer[band] = {main: "met2", other: "met1"}
         else:
             raise ValueError(f"{name}: more than two gate nets in the {band} band")
