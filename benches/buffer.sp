@@ -14,14 +14,14 @@ vpd pd 0 {vdd*powerdown}
 vpdb pdb 0 {vdd*(1-powerdown)}
 
 * reference and power-down clamps
-iref pg 0 {75u*(1-powerdown)}
-xref pg pg vddr vddr sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+iref pg 0 {150u*(1-powerdown)}
+xref pg pg vddr vddr sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=8 ad=5.22 as=6.525 pd=2.32 ps=11.9
 xpgup pg pdb vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbnclamp bn pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffer, source and load
 vin in 0 dc 0.7 ac 1
-xbuffer vddo 0 in pg pdb bn out daubeta_buffer
+xbuffer vddr vddo 0 in pg pdb bn out daubeta_buffer
 rload out port 50
 vport port 0 dc 0 ac 0
 
@@ -30,8 +30,10 @@ vport port 0 dc 0 ac 0
 op
 let follower_ma = @m.xbuffer.xfollower.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let supply_ma = -i(vddo) * 1e3
+let copy_ua = @m.xbuffer.xcopy.msky130_fd_pr__pfet_01v8[id] * 1e6
 echo "follower_ma = $&follower_ma"
 echo "supply_ma = $&supply_ma"
+echo "copy_ua = $&copy_ua"
 
 * gain and input capacitance
 destroy all
@@ -54,7 +56,7 @@ destroy all
 alterparam powerdown=1
 reset
 op
-let powerdown_ua = -i(vddo) * 1e6
+let powerdown_ua = -(i(vddo) + i(vddr)) * 1e6
 echo "powerdown_ua = $&powerdown_ua"
 .endc
 .end

@@ -2,15 +2,19 @@ daubeta supply power
 
 .include ip/daubeta.spice
 .include ip/passives.spice
+.include ip/daubeta_core.spice
+.include ip/daubeta_ota.spice
+.include ip/daubeta_startup.spice
+.include ip/daubeta_buffer.spice
 .option num_threads=1
 
 * Supplies
 vdd vdd 0 {vdd}
 vddo vddo 0 {vdd}
 
-* PD held low
-vpd pd_low 0 0
-rpd pd_low pd 1k
+* PD released at 0.5 us, since the DC equations also hold at the parked loop
+vpd pd_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+rpd pd_drive pd 1k
 
 * RF ports
 rsource rfin 0 50

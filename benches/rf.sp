@@ -2,13 +2,21 @@ daubeta S-parameters and noise figure at 2.4 GHz
 
 .include ip/daubeta.spice
 .include ip/passives.spice
+.include ip/daubeta_core.spice
+.include ip/daubeta_ota.spice
+.include ip/daubeta_startup.spice
+.include ip/daubeta_buffer.spice
 .option num_threads=1
 
-* Supplies and power-down
+* Supplies, VDDO offset only by a design-aid run
+.param vddo_offset=0
 vdd vdd 0 {vdd}
-vddo vddo 0 {vdd}
-vpd pd_low 0 0
-rpd pd_low pd 1k
+vddo vddo 0 {vdd+vddo_offset}
+
+* PD released at 0.5 us while parked, held low once park is 0
+.param park=1
+vpd pd_drive 0 pwl(0 {vdd*park} 0.5u {vdd*park} 0.501u 0)
+rpd pd_drive pd 1k
 
 * Ports with noiseless 50 ohm sources
 vp1 emf1 0 dc 0 ac 1
@@ -18,7 +26,27 @@ rp2 emf2 rfout 50 noisy=0
 
 xdut vdd vddo 0 rfin rfout pd daubeta
 
+* Nodesets, taken from the wake-up run in the control section
+.param guess_pg=0 guess_out=0 guess_fbp=0 guess_nc=0 guess_nc2=0
+.nodeset v(xdut.pg)={guess_pg} v(xdut.out)={guess_out} v(xdut.fbp)={guess_fbp} v(xdut.nc)={guess_nc} v(xdut.xcore.nc2)={guess_nc2}
+
 .control
+* Wake the loop from power-down first, because the DC equations also hold at the parked loop
+save v(xdut.pg) v(xdut.out) v(xdut.fbp) v(xdut.nc) v(xdut.xcore.nc2)
+tran 5n 6u
+let guess = v(xdut.pg)[length(time) - 1]
+alterparam guess_pg = $&guess
+let guess = v(xdut.out)[length(time) - 1]
+alterparam guess_out = $&guess
+let guess = v(xdut.fbp)[length(time) - 1]
+alterparam guess_fbp = $&guess
+let guess = v(xdut.nc)[length(time) - 1]
+alterparam guess_nc = $&guess
+let guess = v(xdut.xcore.nc2)[length(time) - 1]
+alterparam guess_nc2 = $&guess
+alterparam park = 0
+reset
+
 set wr_singlescale
 set wr_vecnames
 unset sqrnoise

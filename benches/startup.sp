@@ -2,6 +2,10 @@ daubeta start-up from a supply ramp
 
 .include ip/daubeta.spice
 .include ip/passives.spice
+.include ip/daubeta_core.spice
+.include ip/daubeta_ota.spice
+.include ip/daubeta_startup.spice
+.include ip/daubeta_buffer.spice
 .option num_threads=1
 
 * Supplies ramped from 0 over 10 us, starting at 1 us

@@ -2,6 +2,10 @@ daubeta wake-up from power-down
 
 .include ip/daubeta.spice
 .include ip/passives.spice
+.include ip/daubeta_core.spice
+.include ip/daubeta_ota.spice
+.include ip/daubeta_startup.spice
+.include ip/daubeta_buffer.spice
 .option num_threads=1
 
 * Supplies

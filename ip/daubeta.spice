@@ -7,11 +7,11 @@ xpad RFIN VSS daubeta_pad
 xlg RFIN IN daubeta_lg
 
 * LNA inside the reference loop
-xcore VDD VSS IN OUT LDC PG FBP FBN NB NC PC daubeta_core
+xcore VDD VSS IN OUT LDC PG FBP FBN NB NC PC PDB daubeta_core
 xld LDC VDD daubeta_ld
 xota VDD VSS FBP FBN PG NB daubeta_ota
-xstartup VDD VSS PD PDB PG NB NC PC FBP BN daubeta_startup
+xstartup VDD VSS PD PDB PG NB NC FBP BN daubeta_startup
 
 * Output buffer on its own supply
-xbuffer VDDO VSS OUT PG PDB BN RFOUT daubeta_buffer
+xbuffer VDD VDDO VSS OUT PG PDB BN RFOUT daubeta_buffer
 .ends daubeta

@@ -11,6 +11,6 @@ xm3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 p
 xm4 OUT d1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16 $ matches xm3
 
 * Tail on NB, so its current follows the core's
-xm5 common TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ M1's density, about 10 uA
+xm5 common TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 4.4 uA at typical, 1.8 to 7.9 uA over the corners and crossings
 
 .ends daubeta_ota

@@ -54,7 +54,8 @@ def reduction(folder):
 
 
 def control_block(text):
-    return re.search(r"(?ms)^\.control$.*?^\.endc$", text)[0]
+    """The analyses of a deck's control section, after the bench's wake-up run, which only sets the operating point."""
+    return re.search(r"(?ms)^set wr_singlescale$.*?^\.endc$", text)[0]
 
 
 def run_case(folder, polarity):

@@ -57,6 +57,16 @@ rin RFIN VSS {shunt_in!r}
 rseries RFIN RFOUT {series!r}
 rout RFOUT VSS {shunt_out!r}
 rpd PD VSS 1meg
+rpg pg VSS 1meg
+rout_node out VSS 1meg
+rfbp fbp VSS 1meg
+rnc nc VSS 1meg
+xcore VSS daubeta_stand_in_core
+.ends
+
+* Holds the node that the bench's nodesets name inside the core
+.subckt daubeta_stand_in_core VSS
+rnc2 nc2 VSS 1meg
 .ends
 """
 
@@ -95,8 +105,9 @@ def run_bench(folder, pad, celsius):
     assert deck.count(INCLUDE + "\n") == 1, f"{DECK} should include the macro exactly once"
     deck = deck.replace(INCLUDE + "\n", stand_in(*pad) + f".param vdd=1.8\n.temp {celsius}\n")
 
-    # Drop the passive models, which the stand-in does not use
+    # Drop the passive models and the blocks, which the stand-in does not use
     deck = deck.replace(PASSIVES + "\n", "")
+    deck = re.sub(r"(?m)^\.include ip/daubeta_\w+\.spice\n", "", deck)
     stdout, log = run_deck(folder, "rf.sp", deck)
     assert f"TEMP = {celsius:.6f}" in log, f"the deck did not run at {celsius} C"
     return figures_of(stdout)
