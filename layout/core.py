@@ -37,12 +37,12 @@ NETS = {
     "M2": ("x2", "NB", "s2"),
     "M1c": ("OUT", "NC", "x1"),
     "M2c": ("FBP", "nc2", "x2"),
-    "M3": ("x3", "g3", "VDD"),
-    "M4": ("x4", "PG", "VDD"),
+    "M3": ("x3", "g3", "s3"),
+    "M4": ("x4", "PG", "s4"),
     "M3c": ("OUT", "PC", "x3"),
     "M4c": ("FBP", "PC", "x4"),
-    "mbp1": ("nd1", "PG", "VDD"),
-    "mbp2": ("nd2", "PG", "VDD"),
+    "mbp1": ("nd1", "PG", "sp1"),
+    "mbp2": ("nd2", "PG", "sp2"),
     "mnd1": ("nd1", "nd1", "sd1"),
     "mnd2": ("nd2", "nd2", "sd2"),
     "mpcs": ("pct", "PDB", "pcs"),
@@ -60,11 +60,18 @@ RESISTORS = {
     "rnb2a": ("sd2", "pct", 0.35, 3.42),
     "rnb2b": ("pct", "VSS", 0.35, 6),
     "rnc2": ("nd2", "nc2", 0.69, 6),
+    "rp1": ("VDD", "sp1", 1, 1.71),
+    "rp2": ("VDD", "sp2", 1, 2.25),
 }
 
 # R1 and Rf strings of identical units, from their first to their last net
 STRINGS = [("s2", "VSS"), ("OUT", "g1")]
 UNIT = {"high_w": 8.0, "high_l": 4.25, "generic_w": 4.0, "generic_l": 1.0, "r1_units": 2, "rf_units": 6}
+
+# Mirror degeneration: the far end of each unit from VDD, left to right. Five units cannot
+# sit symmetrically about a sixth, so Rs4 has three Rs3 units on one side and two on the
+# other, and the two centroids lie 0.6 unit apart.
+DEGENERATION = ["s3", "s3", "s3", "s4", "s3", "s3"]
 
 # MIM capacitors: top plate, bottom plate, side of the square capm
 CAPACITORS = {
@@ -77,6 +84,7 @@ CAPACITORS = {
     "cfbn": ("FBN", "VSS", 7),
     "cnc": ("NC", "VSS", 22.4),
     "cnc2": ("nc2", "VSS", 22.4),
+    "cs3": ("s3", "VDD", 50),
 }
 
 PORTS = ["VDD", "VSS", "IN", "OUT", "LDC", "PG", "FBP", "FBN", "NB", "NC", "PC", "PDB"]
@@ -116,12 +124,13 @@ def input_nmos_row():
 
 
 def input_pmos_row():
-    """M3 and M4 in one common-centroid row of two-finger units on a shared VDD, which
-    takes the top track, with M3's drain kept off both gate bars."""
+    """M3 and M4 in one common-centroid row, a break and two dummies at every change since
+    their sources split. s3 takes the top track, nearest the degeneration row above, and
+    M3's drain is kept off both gate bars. The body stays on VDD through the tap."""
     unit = SIZES["M3"][2] // 4
     groups = [("M3", unit), ("M4", 2), ("M3", unit), ("M4", 4), ("M3", unit), ("M4", 2), ("M3", unit)]
     return make_row("row_m3_m4", groups, {"M3": "both", "M4": "top"}, "VDD",
-                    rails=["x4", "x3", "VDD"], **INPUT_OPTIONS)
+                    rails=["x4", "x3", "s4", "s3"], **INPUT_OPTIONS)
 
 
 def nmos_cascode_row():
@@ -142,9 +151,10 @@ def pmos_cascode_row():
 
 
 def bias_pmos_row():
-    """The two PG copies on a shared VDD strip."""
+    """The two PG copies, their sources on the top tracks to meet Rp1 and Rp2 at the left end."""
     groups = [("mbp1", SIZES["mbp1"][2]), ("mbp2", SIZES["mbp2"][2])]
-    return make_row("row_bias_p", groups, {"mbp1": "top", "mbp2": "top"}, "VDD", rails=["VDD", "nd1", "nd2"])
+    return make_row("row_bias_p", groups, {"mbp1": "top", "mbp2": "top"}, "VDD",
+                    rails=["nd1", "nd2", "sp1", "sp2"])
 
 
 def diode_row(device):
@@ -207,20 +217,28 @@ ROWS = {
 }
 
 
-# Floor plan: MOS rows from the bottom up, bias MIM rows from the bottom up (rightmost first)
-MOS_STACK = ["row_m1_m2", "row_m1c", "row_m3c_m4c", "row_m3_m4", "row_m2c", "row_bias_p",
-             "row_mnd1", "row_mnd2", "row_switch_n", "row_switch_p"]
-MIM_ROWS = [["cnc2", "cnc", "cpc"], ["cn", "cfbn"], ["cc"]]
+# Floor plan: the input MOS rows from the bottom up, the degeneration row over M3/M4, the
+# bias MOS rows above it, bias MIM rows from the bottom up (rightmost first), and right of
+# the channel Cd, Cs3 beside the degeneration row and Cc above it
+INPUT_STACK = ["row_m1_m2", "row_m1c", "row_m3c_m4c", "row_m3_m4"]
+BIAS_STACK = ["row_m2c", "row_bias_p", "row_mnd1", "row_mnd2", "row_switch_n", "row_switch_p"]
+MIM_ROWS = [["cnc2", "cnc", "cpc"], ["cn", "cfbn"]]
 
-# Resistors on RF nets lie across the device column just under the MOS rows
+# Resistors on RF nets lie across the device column just under the MOS rows, and the PG
+# copies' source resistors beside their row
 NEAR_RESISTORS = ["rn", "rc", "rfbn"]
+SOURCE_RESISTORS = ["rp1", "rp2"]
 
 # Channel tracks on met3 from left to right: the RF nets narrow and nearest the devices,
-# bias nets last, PG and NB furthest from the RF nets
+# bias nets after them, NB and PG furthest from the RF nets, and FBP last beside Cc
 TRACKS = [("OUT", 1.0), ("x1", 1.0), ("x3", 1.0), ("g1", 0.8), ("g3", 0.8), ("VSS", 3.0), ("VDD", 3.0),
-          ("x2", 1.0), ("x4", 1.0), ("s2", 1.0), ("FBP", 1.0), ("FBN", 1.0), ("NC", 1.0), ("nc2", 1.0),
-          ("PC", 1.0), ("pcs", 1.0), ("pct", 1.0), ("PDB", 1.0), ("nd1", 1.0), ("nd2", 1.0), ("sd1", 1.0),
-          ("sd2", 1.0), ("PG", 1.5), ("NB", 1.0)]
+          ("x2", 1.0), ("x4", 1.0), ("s2", 1.0), ("FBN", 1.0), ("NC", 1.0), ("nc2", 1.0), ("PC", 1.0),
+          ("pcs", 1.0), ("pct", 1.0), ("PDB", 1.0), ("nd1", 1.0), ("nd2", 1.0), ("sd1", 1.0), ("sd2", 1.0),
+          ("NB", 1.0), ("PG", 1.5), ("FBP", 1.0)]
+
+# Sources wired straight to their resistors, off the channel
+LOCAL_NETS = {"s3", "s4", "sp1", "sp2"}
+
 TRACK_SPACE = 0.6
 ROW_SPACE = 2.0
 MIM_SPACE = 1.6
@@ -231,6 +249,8 @@ STUB_MIN = 0.4
 STUB_MAX = 2.0
 LEVEL = 1.0
 INPUT_CAP_GAP = 1.5
+RISER = 2.0
+SOURCE_STRAP = 4.0
 
 
 def shifted(pins, dx, dy):
@@ -277,7 +297,7 @@ class Core:
         rect(self.cell, "met2", start, s0, t1, s1)
         via_stack(self.cell, "met2", "met3", t0 + 0.085, s0 + 0.085, t1 - 0.085, s1 - 0.085)
         self.reach(net, s0, s1)
-        self.stubs.append((net, (start, s0, t1, s1)))
+        self.stubs.append((net, (min(start, t0), s0, max(x1, t1), s1)))
 
     def strap(self, net, x0, y0, y1):
         """Run met4 right from x0 to a track, between y0 and y1."""
@@ -326,13 +346,23 @@ def only(entries, layer):
 
 
 def place_array(core, right):
-    """The R1 and Rf array at the bottom, each string end on a level of its own."""
-    cell, array_pins = passives.resistor_array(STRINGS, unit=UNIT, name="resistor_array")
+    """The R1 and Rf array at the bottom, each string end on a level of its own.
+
+    The array is mirrored so that Rf's OUT end lies under the channel and its g1 end
+    under Cin, which takes it straight up on met3. Returns the next free height and
+    the g1 end's met2 box.
+    """
+    cell, array_pins = passives.resistor_array(STRINGS, UNIT, name="resistor_array")
     (x0, y0), (x1, y1) = cell.bounding_box()
-    dx, dy = right - x1, 6 * LEVEL - y0
-    pins = core.place(cell, array_pins, dx, dy)
-    bottom, top = y0 + dy, y1 + dy
+    origin = (right + x0, 6 * LEVEL - y0)
+    core.cell.add(gdstk.Reference(cell, origin, rotation=math.pi, x_reflection=True))
+    core.cells.append(cell)
+    pins = {net: [(layer, (origin[0] - c, origin[1] + b, origin[0] - a, origin[1] + d))
+                  for layer, (a, b, c, d) in entries] for net, entries in array_pins.items()}
+    bottom, top = origin[1] + y0, origin[1] + y1
     ends = [(net, box) for net, entries in pins.items() for layer, box in entries if layer == "met2"]
+    (feedback,) = [box for net, box in ends if net == "g1"]
+    ends = [end for end in ends if end[0] != "g1"]
     below = sorted([end for end in ends if end[1][3] < (bottom + top) / 2], key=lambda end: -end[1][0])
     above = sorted([end for end in ends if end[1][1] > (bottom + top) / 2], key=lambda end: -end[1][0])
     for order, (net, box) in enumerate(below):
@@ -344,7 +374,7 @@ def place_array(core, right):
     dummies = [box for layer, box in pins["VSS"] if layer == "met1"]
     for box in (min(dummies), max(dummies)):
         core.level_stub("VSS", box, bottom - LEVEL * (len(below) + 1))
-    return top + LEVEL * (len(above) + 2)
+    return top + LEVEL * (len(above) + 2), feedback
 
 
 def place_near_resistors(core, right, floor):
@@ -365,11 +395,11 @@ def place_near_resistors(core, right, floor):
     return floor
 
 
-def place_rows(core, right, floor):
-    """The MOS rows from the bottom up, right-aligned, every pin stubbed to the channel."""
+def place_rows(core, names, right, floor):
+    """MOS rows from the bottom up, right-aligned, every pin but the local ones stubbed to the channel."""
     placed = {}
     y = floor
-    for name in MOS_STACK:
+    for name in names:
         print(f"drawing {name}")
         cell, row_pins = ROWS[name]()
         x0, y0, x1, y1 = mos.bounds(row_pins)
@@ -378,14 +408,122 @@ def place_rows(core, right, floor):
         pins = core.place(cell, row_pins, dx, dy)
         placed[name] = (pins, (cx0 + dx, cy0 + dy, cx1 + dx, cy1 + dy))
         for net, entries in pins.items():
+            if net in LOCAL_NETS:
+                continue
             for layer, box in entries:
                 core.stub(net, layer, box)
         y += max(y1, cy1) - min(y0, cy0) + ROW_SPACE
     return placed, y
 
 
-def place_input_caps(core, rows):
-    """Cin left of the M1/M2 row and Cinv above it, both wired straight onto the gate bars."""
+def riser(core, net, rail, top, x0, x1):
+    """A met3 riser from a met2 rail in a row up to the height top."""
+    via_stack(core.cell, "met2", "met3", x0 + 0.085, rail[1] + 0.085, x1 - 0.085, rail[3] - 0.085)
+    rect(core.cell, "met3", x0, rail[1], x1, top)
+
+
+def place_degeneration(core, rows, floor):
+    """Rs3 and Rs4 in one row over M3/M4, Rs4's head straight above the row's centre.
+
+    Risers on met3 take s4 down to its rail and s3 from its rail up to a met4 strap over the
+    Rs3 heads, which goes on over the channel to Cs3. The common bus crosses the VDD track.
+    Returns the next free height and the strap's left end, bottom and top.
+    """
+    print("drawing degeneration")
+    pins, box = rows["row_m3_m4"]
+    cell, res_pins = passives.parallel_row([("VDD", net) for net in DEGENERATION], UNIT, name="degeneration")
+    (_, y0), (_, y1) = cell.bounding_box()
+    (head,) = [pad for _, pad in res_pins["s4"]]
+    centre = (box[0] + box[2]) / 2
+    res_pins = core.place(cell, res_pins, centre - (head[0] + head[2]) / 2, floor - y0)
+    top = floor + y1 - y0
+
+    # Join the common bus to the VDD track
+    bus = only(res_pins["VDD"], "met2")
+    t0, t1 = core.track_x["VDD"]
+    if not bus[0] < t0 < t1 < bus[2]:
+        raise ValueError(f"the degeneration bus ends at x = {bus[2]:.2f}, short of the VDD track")
+    via_stack(core.cell, "met2", "met3", t0 + 0.085, bus[1] + 0.085, t1 - 0.085, bus[3] - 0.085)
+    core.reach("VDD", bus[1], bus[3])
+
+    # Take Rs4's head down to the s4 rail
+    head = only(res_pins["s4"], "met2")
+    via_stack(core.cell, "met2", "met3", head[0] + 0.085, head[1] + 0.085, head[2] - 0.085, head[3] - 0.085)
+    riser(core, "s4", only(pins["s4"], "met2"), head[3], centre - RISER / 2, centre + RISER / 2)
+
+    # Strap the Rs3 heads left of the channel on met4
+    heads = [pad for _, pad in res_pins["s3"]]
+    middle = (heads[0][1] + heads[0][3]) / 2
+    low, high = middle - SOURCE_STRAP / 2, middle + SOURCE_STRAP / 2
+    channel = core.track_x[TRACKS[0][0]][0] - 0.3
+    for pad in heads:
+        if pad[2] < channel:
+            via_stack(core.cell, "met2", "met4", pad[0] + 0.09, pad[1] + 0.09, pad[2] - 0.09, pad[3] - 0.09)
+
+    # Raise the s3 rail onto the strap every half unit either side of the s4 riser, clear of
+    # Cinv's met3 at the row's left end
+    rail = only(pins["s3"], "met2")
+    step = (heads[1][0] - heads[0][0]) / 2
+    for index in range(1, int((box[2] - box[0]) / step) + 1):
+        for x in (centre - index * step, centre + index * step):
+            x0, x1 = x - RISER / 2, x + RISER / 2
+            if box[0] + 4.0 < x0 and x1 < channel:
+                riser(core, "s3", rail, high, x0, x1)
+                via_stack(core.cell, "met3", "met4", x0 + 0.09, low + 0.09, x1 - 0.09, high - 0.09)
+    return top + ROW_SPACE, (heads[0][0], low, high)
+
+
+def place_source_resistors(core, rows):
+    """Rp1 and Rp2 left of the bias PMOS row, each from the tap to the left end of its source rail."""
+    pins, box = rows["row_bias_p"]
+    tap = only(pins["VDD"], "met1")
+    x = box[0] - 1.0
+    for name in SOURCE_RESISTORS:
+        first, second, width, length = RESISTORS[name]
+        cell, res_pins = passives.high_po_resistor(width, length, 1, ends=(first, second), name=name)
+        (cx0, _), (cx1, _) = cell.bounding_box()
+        bottom = only(res_pins[first], "met1")
+        res_pins = core.place(cell, res_pins, x - cx1, tap[3] - bottom[3])
+        x += cx0 - cx1 - 1.0
+
+        # Run the bottom head into the tap on met1 and the top head into the rail on met2
+        head = only(res_pins[first], "met1")
+        rect(core.cell, "met1", head[0], tap[1], tap[0] + 0.5, tap[3])
+        head = only(res_pins[second], "met1")
+        rail = only(pins[second], "met2")
+        if not head[1] < rail[1] < rail[3] < head[3]:
+            raise ValueError(f"{name}'s head misses the {second} rail at y = {rail[1]:.2f}")
+        via_stack(core.cell, "met1", "met2", head[0] + 0.085, rail[1] + 0.085, head[2] - 0.085, rail[3] - 0.085)
+        rect(core.cell, "met2", head[0], rail[1], rail[0] + 0.5, rail[3])
+
+
+def place_source_cap(core, strap):
+    """Cs3 right of the channel, the s3 strap running on to its top plate near its top edge.
+
+    Cs3 sits as low as the strap allows, so that the column of caps stays lower than the
+    device side. The bottom-plate strip lies on the far side, and its strap to the VDD track
+    runs under Cs3. Returns Cs3's base and top.
+    """
+    left, low, high = strap
+    top_net, bottom_net, side = CAPACITORS["cs3"]
+    cell, cap_pins = passives.mim_capacitor(side, side, plates=(top_net, bottom_net), name="cs3")
+    (cx0, _), _ = cell.bounding_box()
+    base = high + 1.0 - side
+    pins = core.place(cell, cap_pins, core.right + 1.0 - cx0, base)
+
+    plate = only(pins[top_net], "met4")
+    rect(core.cell, "met4", left, low, plate[0] + 1.0, high)
+    strip = only(pins[bottom_net], "met4")
+    level = base - 0.14 - 0.3 - STRAP
+    rect(core.cell, "met4", strip[0], level, strip[2], strip[3])
+    core.strap(bottom_net, strip[2], level, level + STRAP)
+    return base, base + side
+
+
+def place_input_caps(core, rows, feedback, floor):
+    """Cin left of the M1/M2 row, as low as the array allows, and Cinv above it under the
+    degeneration row, both wired straight onto the gate bars, and Rf's g1 end brought up
+    into Cin's bottom plate."""
     nmos_pins, nmos_box = rows["row_m1_m2"]
     pmos_pins, _ = rows["row_m3_m4"]
 
@@ -393,9 +531,14 @@ def place_input_caps(core, rows):
     top_net, bottom_net, side = CAPACITORS["cin"]
     cell, cap_pins = passives.mim_capacitor(side, side, plates=(top_net, bottom_net), name="cin")
     (_, _), (cin_right, _) = cell.bounding_box()
-    cin_x, cin_y = nmos_box[0] - INPUT_CAP_GAP - cin_right, nmos_box[1]
+    cin_x, cin_y = nmos_box[0] - INPUT_CAP_GAP - cin_right, floor
     cin = core.place(cell, cap_pins, cin_x, cin_y)
     gate_to_plate(core, nmos_pins, "g1", only(cin["g1"], "met3")[0])
+    x0, y0, x1, y1 = feedback
+    if not cin_x < x0 < x1 < cin_x + side:
+        raise ValueError(f"Rf's g1 end at x = {x0:.2f} misses Cin")
+    via_stack(core.cell, "met2", "met3", x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085)
+    rect(core.cell, "met3", x0, y0, x1, cin_y)
     plate = only(cin["IN"], "met4")
     label(core.cell, "met4", "IN", (plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2)
 
@@ -421,19 +564,41 @@ def place_input_caps(core, rows):
     return cinv_y + CAPACITORS["cinv"][2] + MIM_GAP
 
 
-def place_load_cap(core, rows):
-    """Cd right of the channel beside the cascodes, its top plate strapped across to OUT."""
-    middle = (rows["row_m1c"][1][1] + rows["row_m3c_m4c"][1][3]) / 2
+def mirrored_cap(core, name, base):
+    """A MIM right of the channel, its bottom-plate strip facing the tracks and strapped
+    straight across, its top plate lifted over the strip's end. Returns the strap's top."""
+    top_net, bottom_net, side = CAPACITORS[name]
+    cell, cap_pins = passives.mim_capacitor(side, side, plates=(top_net, bottom_net), mirror=True, name=name)
+    (cx0, _), _ = cell.bounding_box()
+    pins = core.place(cell, cap_pins, core.right + 1.0 - cx0, base)
+
+    strip = only(pins[bottom_net], "met4")
+    core.strap(bottom_net, strip[2], base + side / 2 - STRAP / 2, base + side / 2 + STRAP / 2)
+    plate = only(pins[top_net], "met4")
+    level = strip[3] + 0.4
+    rect(core.cell, "met4", plate[0], plate[3] - 1.0, plate[0] + 3.0, level + STRAP)
+    core.strap(top_net, plate[0] + 3.0, level, level + STRAP)
+    return level + STRAP
+
+
+def place_load_cap(core, ceiling):
+    """Cd right of the channel under Cs3, its top plate strapped across to OUT near its top."""
     top_net, bottom_net, side = CAPACITORS["cd"]
     cell, cap_pins = passives.mim_capacitor(side, side, plates=(top_net, bottom_net), name="cd")
-    cd = core.place(cell, cap_pins, core.right + 1.0, middle - side / 2)
-    core.strap("OUT", only(cd["OUT"], "met4")[0], middle - STRAP, middle + STRAP)
+    (cx0, _), (_, cy1) = cell.bounding_box()
+    base = ceiling - MIM_GAP - cy1
+    cd = core.place(cell, cap_pins, core.right + 1.0 - cx0, base)
+    plate = only(cd["OUT"], "met4")
+    core.strap("OUT", plate[0], plate[3] - 1.0 - STRAP, plate[3] - 1.0)
     strip = only(cd["LDC"], "met4")
     label(core.cell, "met4", "LDC", (strip[0] + strip[2]) / 2, (strip[1] + strip[3]) / 2)
 
 
 def place_bias_caps(core, right, floor):
-    """The bias MIM rows, rightmost first, their straps on met4 through the gaps between rows."""
+    """The bias MIM rows, rightmost first, their straps on met4 through the gaps between rows.
+
+    Returns the left edge of the top row.
+    """
     bases = []
     y = floor + STRAP_PITCH * (len(MIM_ROWS[0]) - 1)
     for index, row in enumerate(MIM_ROWS):
@@ -441,7 +606,6 @@ def place_bias_caps(core, right, floor):
         above = len(MIM_ROWS[index + 1]) - 1 if index + 1 < len(MIM_ROWS) else 0
         y += max(CAPACITORS[name][2] for name in row) + 1.5 + STRAP_PITCH * (len(row) + above)
 
-    left = right
     for row, base in zip(MIM_ROWS, bases):
         row_top = base + max(CAPACITORS[name][2] for name in row)
         x = right
@@ -466,13 +630,12 @@ def place_bias_caps(core, right, floor):
             level = row_top + 0.65 + STRAP_PITCH * index
             rect(core.cell, "met4", plate[2] - 3.0, plate[3] - 1.0, plate[2] - 0.5, level + STRAP)
             core.strap(top_net, plate[2] - 3.0, level, level + STRAP)
-        left = min(left, x)
-    return left
+    return x + MIM_SPACE
 
 
 def place_bias_resistors(core, right, floor):
     """The bias resistors side by side, each end on a level of its own above or below them."""
-    names = [name for name in RESISTORS if name not in NEAR_RESISTORS]
+    names = [name for name in RESISTORS if name not in NEAR_RESISTORS + SOURCE_RESISTORS]
     x = right
     heads = []
     for name in reversed(names):
@@ -492,12 +655,20 @@ def draw(path):
     core = Core(right + 1.0)
 
     # Place the blocks from the bottom up
-    floor = place_array(core, right)
-    floor = place_near_resistors(core, right, floor)
-    rows, stack_top = place_rows(core, right, floor)
-    input_top = place_input_caps(core, rows)
-    place_load_cap(core, rows)
-    mim_left = place_bias_caps(core, right, max(input_top, rows["row_m3_m4"][1][3]))
+    array_top, feedback = place_array(core, core.right)
+    floor = place_near_resistors(core, right, array_top)
+    rows, floor = place_rows(core, INPUT_STACK, right, floor)
+    floor, strap = place_degeneration(core, rows, floor)
+    bias_rows, stack_top = place_rows(core, BIAS_STACK, right, floor)
+    rows.update(bias_rows)
+    place_source_resistors(core, rows)
+    input_top = place_input_caps(core, rows, feedback, array_top)
+
+    # Stack Cd, Cs3 and Cc right of the channel, then place the bias MIMs and resistors
+    cs3_base, cs3_top = place_source_cap(core, strap)
+    place_load_cap(core, cs3_base)
+    mirrored_cap(core, "cc", cs3_top + MIM_GAP)
+    mim_left = place_bias_caps(core, right, max(input_top, floor))
     place_bias_resistors(core, mim_left - 2.0, stack_top)
 
     # Draw the tracks and label the ports that sit on them

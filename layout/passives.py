@@ -4,16 +4,6 @@ import gdstk
 
 from layers import cut_array, rect, via_stack
 
-# Unit of R1 and Rf, and the count of units in each string
-UNIT = {
-    "high_w": 8.0,
-    "high_l": 3.8,
-    "generic_w": 4.0,
-    "generic_l": 1.0,
-    "r1_units": 2,
-    "rf_units": 6,
-}
-
 # res_high_po head: poly past the marker, contact slot and its pitch across the body
 HIGH_HEAD = 2.08
 SLOT_W = 0.19
@@ -157,13 +147,15 @@ def interleave(first, second):
     return order
 
 
-def resistor_array(strings, counts=None, dummy_net="VSS", unit=UNIT, name="resistor_array"):
+def resistor_array(strings, unit, counts=None, dummy_net="VSS", name="resistor_array"):
     """Interleaved strings of identical units with a dummy unit at each end.
 
     strings is a list of two (first_net, last_net) pairs, R1's and Rf's by default
-    counts. The first string is joined below the array and the second above it, so
-    that every join stays on met1. The string ends are brought to met2 pins, and the
-    dummies' heads are left on met1 for the parent to tie to dummy_net.
+    counts. unit holds the body sizes (high_w, high_l, generic_w, generic_l) and the
+    default counts (r1_units, rf_units), so that they live beside the netlist's other
+    sizes in the caller. The first string is joined below the array and the second
+    above it, so that every join stays on met1. The string ends are brought to met2
+    pins, and the dummies' heads are left on met1 for the parent to tie to dummy_net.
     """
     cell = gdstk.Cell(name)
     pins = {}
@@ -209,6 +201,54 @@ def resistor_array(strings, counts=None, dummy_net="VSS", unit=UNIT, name="resis
     return cell, pins
 
 
+def parallel_row(units, unit, name="parallel_row"):
+    """A row of identical units that share their high end's net, with a dummy unit at each end.
+
+    units lists (high_net, generic_net) from left to right. Every unit is joined at the top.
+    The high heads sit on a met1 bus doubled in met2 along the bottom, which runs under the
+    short res_generic_po bodies, and every generic head is lifted onto a met2 pad. Pads of
+    neighbouring units on one net are joined. The dummies are shorted onto the bus. The pins
+    are the bus under the common net and each pad under its own net.
+    """
+    (common,) = {high_net for high_net, _ in units}
+    cell = gdstk.Cell(name)
+    pitch = _unit_width(unit)
+    slots = [None] + list(units) + [None]
+
+    # Units, the dummies shorted end to end, and every other generic head stretched down
+    # far enough for two rows of vias onto its met2 pad
+    high_heads = []
+    pads = []
+    for slot, nets in enumerate(slots):
+        high, generic = _draw_unit(cell, slot * pitch, unit, flip=False)
+        high_heads.append(high)
+        if nets is None:
+            for head in (high, generic):
+                rect(cell, "met1", head[0], head[1], head[0] + 0.3, -head[1])
+            rect(cell, "met1", generic[0], high[1], generic[2], generic[3])
+            continue
+        low = generic[1] - 0.67
+        rect(cell, "met1", generic[0], low, generic[2], generic[3])
+        via_stack(cell, "met1", "met2", generic[0] + 0.085, low + 0.085, generic[2] - 0.085, generic[3] - 0.085)
+        pads.append((nets[1], (generic[0], low, generic[2], generic[3])))
+
+    # Common bus on met1 and met2, with vias at every high head
+    first, last = high_heads[0], high_heads[-1]
+    bus = rect(cell, "met1", first[0], first[1], last[2], first[3])
+    rect(cell, "met2", *bus)
+    for head in high_heads:
+        via_stack(cell, "met1", "met2", head[0] + 0.085, head[1] + 0.085, head[2] - 0.085, head[3] - 0.085)
+    pins = {common: [("met2", bus)]}
+
+    # Pads, neighbours on one net joined
+    for (net, pad), (other, following) in zip(pads, pads[1:]):
+        if net == other:
+            rect(cell, "met2", pad[0], pad[1], following[2], pad[3])
+    for net, pad in pads:
+        pins.setdefault(net, []).append(("met2", pad))
+    return cell, pins
+
+
 def high_po_resistor(width, length, segments=1, ends=("A", "B"), name="high_po"):
     """A res_high_po of total marker length length, as straight segments in series.
 
@@ -229,23 +269,34 @@ def high_po_resistor(width, length, segments=1, ends=("A", "B"), name="high_po")
     return cell, pins
 
 
-def mim_capacitor(width, length, plates=("top", "bottom"), name="mim"):
+def mim_capacitor(width, length, plates=("top", "bottom"), mirror=False, name="mim"):
     """A cap_mim_m3_1 of capm width by length, capm's lower left corner at the origin.
 
     The pins are plates[0] on the met4 over capm, which the schematic names first, and
-    plates[1] on met3 beyond capm and on the met4 strip over its vias.
+    plates[1] on met3 beyond capm and on the met4 strip over its vias. The strip is on
+    the right of capm, or on its left when mirror is set.
     """
     cell = gdstk.Cell(name)
-    rect(cell, "capm", 0, 0, width, length)
-    rect(cell, "met3", -0.2, -0.2, width + MIM_MET3_BEYOND, length + 0.2)
+
+    def across(x0, x1):
+        return (width - x1, width - x0) if mirror else (x0, x1)
+
+    def box(layer, x0, y0, x1, y1):
+        x0, x1 = across(x0, x1)
+        return rect(cell, layer, x0, y0, x1, y1)
+
+    box("capm", 0, 0, width, length)
+    box("met3", -0.2, -0.2, width + MIM_MET3_BEYOND, length + 0.2)
 
     # Top plate
     cut_array(cell, "via3", 0.3, 0.3, width - 0.3, length - 0.3)
-    top = rect(cell, "met4", 0.195, 0.195, width - 0.195, length - 0.195)
+    top = box("met4", 0.195, 0.195, width - 0.195, length - 0.195)
 
     # Bottom plate
-    strip = rect(cell, "met4", width + MIM_STRIP[0], -0.14, width + MIM_STRIP[1], length + 0.14)
-    cut_array(cell, "via3", width + MIM_STRIP_VIA[0], 0.0, width + MIM_STRIP_VIA[1], length)
-    bottom = (width + MIM_STRIP[0], -0.2, width + MIM_MET3_BEYOND, length + 0.2)
+    strip = box("met4", width + MIM_STRIP[0], -0.14, width + MIM_STRIP[1], length + 0.14)
+    x0, x1 = across(width + MIM_STRIP_VIA[0], width + MIM_STRIP_VIA[1])
+    cut_array(cell, "via3", x0, 0.0, x1, length)
+    x0, x1 = across(width + MIM_STRIP[0], width + MIM_MET3_BEYOND)
+    bottom = (x0, -0.2, x1, length + 0.2)
     pins = {plates[0]: [("met4", top)], plates[1]: [("met3", bottom), ("met4", strip)]}
     return cell, pins
