@@ -11,7 +11,7 @@ export MPLCONFIGDIR ?= $(abspath build/matplotlib)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf loop wakeup startup power powerdown
 
-.PHONY: all venv sim test pytest signoff layout png operating buffer sheets gmid clean
+.PHONY: all venv sim test pytest signoff layout png operating buffer sheets gmid mismatch crossings clean
 
 all: test
 
@@ -73,6 +73,14 @@ sheets: venv
 # Print the gm/ID tables that the devices were sized from
 gmid: venv
 	$(BIN)/python rfmeas/gmid.py
+
+# S21 sigma over 300 seeds at typical, with each device group's share
+mismatch: venv
+	$(BIN)/python -m rfmeas.mismatch --samples 300 -j 4
+
+# Every bench's figures at the crossings of process, resistor and MIM corners
+crossings: venv
+	$(BIN)/python -m rfmeas.crossings -j 4
 
 # Print the buffer's own figures at typical
 buffer:
