@@ -95,13 +95,13 @@ The first cut was reviewed after it landed. Its netlists were read device by dev
    * - C3
      - Over 300 seeds sigma(S21) was 0.329 dB, and a 30-seed figure scatters by about 13%, so the 0.4 dB row could be missed by chance. M4 carried 58% of the variance.
      - risks s21_sigma_db
-     - The mirror ratio K went from 10 to 5, so M4 has twice the area at the same finger. The cascode bias copies and the buffer's copy and diode have four times the area.
-     - ``make mismatch`` (300 seeds, 95% interval, group shares), s21_sigma_db
+     - The mirror ratio K went from 10 to 5, so M4 has twice the area at the same finger, and M3 and M4 have source degeneration made of the R1 unit, with each PG copy degenerated to match. The cascode bias copies and the buffer's diode have four times the area. The buffer's copy kept its area and is degenerated instead.
+     - ``make mismatch`` (300 seeds at typical, 0.250 dB, 95% interval 0.231 to 0.272 dB, group shares in the design notes), s21_sigma_db at every corner
    * - C4
      - VSD of M3c is PC + VSG3c - VGS1, nearly independent of VDD, so a fast PMOS against a slow NMOS squeezed M3c and M4c at 85 C.
      - risks S21, NF and the loop at the range's limits
-     - PC set so that every stacked device keeps at least 50 mV of VDS - VDSAT.
-     - ``make operating`` at each corner, ``make crossings``
+     - PC is the tap of M2c's bias string, so that every stacked device keeps at least 50 mV of VDS - VDSAT. The worst is M3 with 81 mV.
+     - ``make operating`` at each corner, ``make crossings`` (last run in the design notes, no figure missed)
    * - C5
      - The buffer's PG copy sat on VDDO while PG is referred to VDD, so 50 mV between the two supplies moved S21 by +0.31 and -0.62 dB.
      - a check that every bench hides by tying the pins
@@ -116,19 +116,19 @@ The first cut was reviewed after it landed. Its netlists were read device by dev
      - The weak-inversion BMR formula reads 20 mS where M1 gives about 13 mS, M2's source sits above its body, and OUT carries about 0.25 pF. Extracted devices are renamed, so probes fail.
      - fails model_s21_error_db
      - The model takes its parameters from AC runs of the block netlists at their ports and from the operating point, and uses the BMR equation with M2's body term for its sweeps.
-     - not covered yet (the model is not built)
+     - not covered yet, because the model is not built (signoff/pending)
    * - C8
      - The kit's MOS models have rgatemod = 0 and the extraction is capacitance only, so the gate poly of M1 and M3 is invisible to nf_db.
      - a false pass of nf_db by up to 0.4 dB
      - M1's and M3's gates are contacted at both ends and strapped in metal. The drawn gate resistance and its cost in NF and S21 are recorded.
-     - a recorded rf run with the drawn gate resistances (design notes). The model's NF is not built yet.
+     - ``python -m rfmeas.gate`` with the drawn gate resistances, recorded in the design notes. The model's NF is not built yet (signoff/pending).
    * - C9
      - The gain rises through 2.4 GHz at 3.2 dB/GHz to a peak near 4.1 GHz, so S21 at 2.4 GHz moves with every capacitance at OUT.
      - risks the spread on extraction, and the 5 GHz band is amplified
-     - S21 against frequency recorded at the three corners, and one attempt to centre the input and output networks together.
-     - the rf bench's Touchstone files at the three corners (design notes)
+     - S21 against frequency recorded at the three corners, and one attempt to centre the input and output networks together. It found no pair with a flat slope and S11 at -10 dB, and Lg and Ld were retuned against the extracted core instead.
+     - the rf bench's Touchstone files at the three corners with the core and OTA extracted (design notes)
    * - C10
      - The kick and the OTA's slew make the supply current overshoot at wake-up, 11.9 mA against 4.6 mA final at fast_hot.
      - no row, but a coin-cell supply sees it
      - To be reported at each corner, with one attempt to hold it within twice its final value.
-     - not covered yet
+     - not covered yet (signoff/pending)

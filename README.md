@@ -19,7 +19,18 @@ daubeta is a 2.4 GHz low-noise amplifier hard macro for the receiver of a low-po
                            +-----------------+
 ```
 
-The circuits are hand-written SPICE in `ip/`, one block a file. `ip/daubeta.spice` is the top level and `ip/passives.spice` holds the pad and the lumped inductors (Q = 10 at 2.4 GHz), which are not drawn. The design reasoning is in `doc/`.
+The circuits are hand-written SPICE in `ip/`, one block a file. `ip/daubeta.spice` is the top level and `ip/passives.spice` holds the pad and the lumped inductors (Lg 8 nH and Ld 16 nH, Q = 10 at 2.4 GHz), which are not drawn. The core and the OTA are drawn by short gdstk scripts in `layout/`, and `make layout` writes their GDS into `build/gds/`. The design reasoning is in `doc/design_notes.rst`, and the review findings with the run that covers each are in `doc/design_review.rst`.
+
+## Cells
+
+| Cell | Function | Schematic | Layout | Area |
+|---|---|---|---|---|
+| daubeta_core | M1 to M4 with their cascodes, R1, Rf, the mirror degeneration, the bias copies and the MIMs | [ip/daubeta_core.spice](ip/daubeta_core.spice) | [layout/core.py](layout/core.py), ![core](doc/layout_daubeta_core.png) | 186.3 x 155.9 um, 29,030 um2 |
+| daubeta_ota | reference loop amplifier, NMOS pair in a cross-quad with an interleaved PMOS load | [ip/daubeta_ota.spice](ip/daubeta_ota.spice) | [layout/ota.py](layout/ota.py), ![ota](doc/layout_daubeta_ota.png) | 16.77 x 25.48 um, 427 um2 |
+| daubeta_buffer | source follower into 50 ohm on VDDO, with its sink mirrored from PG | [ip/daubeta_buffer.spice](ip/daubeta_buffer.spice) | not drawn yet | |
+| daubeta_startup | power-down clamps and the start-up kick | [ip/daubeta_startup.spice](ip/daubeta_startup.spice) | not drawn yet | |
+
+The layout pictures are drawn from the GDS of `make layout` by `make png` (`layout/png.py`). The areas are those that `signoff run` reports for each drawn cell.
 
 ## Ports
 
@@ -32,34 +43,59 @@ The circuits are hand-written SPICE in `ip/`, one block a file. `ip/daubeta.spic
 | RFOUT | RF output | buffer output, DC blocked on chip, into 50 ohm |
 | PD | digital input | power-down, asserted high, VSS to VDD levels, asynchronous |
 
+## Key parameters
+
+Over the three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss with res and cap high; fast_hot is ff with res and cap low), each at 1.62, 1.8 and 1.98 V and -40, 27 and 85 C, with the core and OTA extracted and the buffer and start-up block as schematics (`signoff run signoff/daubeta.toml`).
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| S21 at 2.4 GHz | 12.70 | 14.45 | 15.44 | dB |
+| NF at 2.4 GHz, without the gate resistance | 3.84 | 4.72 | 5.62 | dB |
+| S11 at 2.4 GHz | -12.97 | -11.83 | -11.42 | dB |
+| Core, OTA and start-up power | | 1.84 | | mW |
+| Total power with the buffer | | 6.36 | | mW |
+| Wake-up from PD release | 0.28 | 0.49 | 1.35 | us |
+| Supply current in power-down | | | 0.85 | uA |
+
+NF leaves out the gate resistance of M1 and M3, because the kit's models have none and the extraction is capacitance only. The drawn gates (5.6 and 5.8 ohm) add at most 0.18 dB, so the worst NF is about 5.8 dB (`python -m rfmeas.gate --rg1 5.6 --rg3 5.8`, schematic, see the design notes).
+
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads and junction areas, no layout yet), in the run `signoff run signoff/daubeta.toml` of this revision. Typical is tt, 1.8 V and 27 C. The worst case is taken over typical, slow_cold (ss, res and cap high) and fast_hot (ff, res and cap low), each at 1.62, 1.8 and 1.98 V and -40, 27 and 85 C.
+Each row is held to the specification's locked limit by `signoff run signoff/daubeta.toml`. The extracted column is that run, with the core and OTA extracted (capacitance only). The schematic column is `signoff sim signoff/daubeta.toml BENCH --corner typical,slow_cold,fast_hot --schematic`, with every block as its schematic and no wire loads on the drawn blocks. The worst case is over the corners, and over supply and temperature where the row asks for it.
 
-| Figure | Typical | Worst case | Limit |
-|---|---|---|---|
-| S21 at 2.4 GHz | 14.19 dB | 12.40 dB (fast_hot, 1.62 V, 85 C) | at least 6 dB |
-| S21 spread, highest less lowest | | 2.64 dB (12.40 to 15.04 dB) | at most 4 dB |
-| S21 standard deviation, 30 mismatch seeds | 0.37 dB | | at most 0.4 dB |
-| NF at 2.4 GHz | 4.61 dB | 5.50 dB (fast_hot, 1.62 V, 85 C) | at most 7 dB |
-| S11 at 2.4 GHz | -18.2 dB | -15.6 dB (slow_cold, 1.62 V, 85 C) | at most -6 dB, -10 dB stretch at typical |
-| S22 at 2.4 GHz | -17.4 dB | | |
-| S12 at 2.4 GHz | -42.3 dB | | |
-| Least mu, 0.1 to 10 GHz | 1.09 | 1.06 (fast_hot, 1.98 V, -40 C) | at least 1 |
-| Core, OTA and start-up power | 1.70 mW | | at most 2 mW |
-| Total power with the buffer | 6.54 mW | | at most 10 mW |
-| Wake-up from PD release | 0.26 us | 0.96 us (slow_cold), 1.52 us over 30 mismatch seeds at slow_cold | at most 10 us |
-| Start-up from a 10 us supply ramp | 8.7 us | 10.3 us (slow_cold) | at most 20 us |
-| Reference loop phase margin | 75.9 deg | 73.3 deg (fast_hot) | at least 45 deg |
-| Reference loop unity-gain frequency | 2.10 MHz | 1.35 to 2.94 MHz | |
-| Reference loop DC gain | 63.8 dB | 59.7 dB (fast_hot) | |
-| Supply current in power-down | | 2.97 uA (fast_hot) | 1 uA stretch, missed |
+| Figure | Limit | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Status |
+|---|---|---|---|---|---|---|
+| S21 at 2.4 GHz | at least 6 dB | 13.16 dB | 11.94 dB (fast_hot, 85 C, 1.62 V) | 14.45 dB | 12.70 dB (fast_hot, 85 C, 1.62 V) | met |
+| S21 spread, highest less lowest | at most 4 dB | | 1.74 dB | | 2.74 dB | met |
+| S21 sigma, 30 mismatch seeds at typical | at most 0.4 dB | 0.27 dB | | 0.22 dB | | met |
+| NF at 2.4 GHz | at most 7 dB | 4.53 dB | 5.34 dB (fast_hot, 85 C, 1.62 V) | 4.72 dB | 5.62 dB (slow_cold, 85 C, 1.62 V) | met |
+| S11 at 2.4 GHz | at most -6 dB, -10 dB stretch at typical | -21.8 dB | -18.1 dB (slow_cold, 85 C, 1.62 V) | -11.8 dB | -11.4 dB (slow_cold, 85 C, 1.62 V) | met |
+| S22 at 2.4 GHz | | -15.7 dB | | -16.5 dB | | |
+| S12 at 2.4 GHz | | -44.2 dB | | -42.5 dB | | |
+| Least mu, 0.1 to 10 GHz | at least 1 | 1.096 | 1.061 (fast_hot, -40 C, 1.98 V) | 1.096 | 1.062 (fast_hot, -40 C, 1.98 V) | met |
+| Core, OTA and start-up power at typical | at most 2 mW | 1.84 mW | | 1.84 mW | | met |
+| Total power at typical | at most 10 mW | 6.36 mW | | 6.36 mW | | met |
+| Wake-up from PD release | at most 10 us | 0.49 us | 1.50 us (slow_cold) | 0.49 us | 1.35 us (slow_cold) | met |
+| Wake-up over 30 mismatch seeds at slow_cold | at most 10 us | | 2.45 us | | 2.55 us | met |
+| Start-up from a 10 us supply ramp | at most 20 us | 7.65 us | 8.79 us (slow_cold) | 7.68 us | 8.84 us (slow_cold) | met |
+| Reference loop phase margin | at least 45 deg | 79.7 deg | 79.3 deg (fast_hot) | 78.8 deg | 78.7 deg (fast_hot) | met |
+| Supply current in power-down | 1 uA stretch | | 0.84 uA (fast_hot) | | 0.85 uA (fast_hot) | met |
+| Model S21 less the transistors' S21 | at most 0.5 dB | | | | | not measured, the model is not built |
 
-The model's agreement with the transistors is not measured yet, because the model is not built. Rows that the specification judges on extracted transistors are judged here on the schematic until the core and OTA are drawn. Both stand in `signoff/pending`.
+The last sign-off run ended with SIGNOFF FAIL, because the model's row is open and stands in `signoff/pending`. That list is the one place where what is not built or not met yet is kept, and CI prints it.
+
+The drawn blocks have their own configurations of kind analog, each with one row on that block alone and the other blocks as schematics.
+
+| Configuration | Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|---|
+| `signoff/daubeta_core.toml` | S21 at 2.4 GHz with the core extracted | at least 6 dB | 14.44 dB | 12.96 dB (fast_hot) | SIGNOFF PASS |
+| `signoff/daubeta_ota.toml` | reference loop phase margin through the extracted OTA | at least 45 deg | 79.0 deg | 78.5 deg (fast_hot) | SIGNOFF PASS |
+
+Design aids outside CI keep their last runs in the design notes: `make mismatch` (sigma(S21) of 0.250 dB over 300 seeds at typical, 95% interval 0.231 to 0.272 dB, with each device group's share), `make crossings` (seven crossings of the process, resistor and MIM corners at both ends of supply and temperature, no figure missed, worst headroom 81 mV on M3) and `make sheets`.
 
 ## Using it
 
-You need ngspice, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages are installed into `.venv` by make.
+You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages are installed into `.venv` by make.
 
 | Command | What it does |
 |---|---|
@@ -69,6 +105,10 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the project's 
 | `make sheets` | runs the rf bench at each corner with the two poly sheet resistances moved in opposite directions |
 | `make gmid` | prints the gm/ID tables that the devices were sized from |
 | `make buffer` | prints the buffer's own figures at typical |
+| `make layout` | draws the core and the OTA into `build/gds/` |
+| `make png` | redraws the layout pictures in `doc/` |
+| `make mismatch` | runs 300 mismatch seeds at typical with each device group's share of the S21 variance |
+| `make crossings` | runs the rf, loop, wakeup, startup and operating benches at the crossings and prints every figure against its limit |
 
 `signoff` is a tool the project needs and does not contain. It runs the benches at the typical, slow_cold and fast_hot corners, over supply and temperature and a fixed-seed mismatch run, and holds each figure to the specification's locked limits. Its last line is its verdict, and only SIGNOFF PASS is signed off. Every row or part that is not met yet stands in `signoff/pending` with its reason and best figure, and CI prints that list.
 
