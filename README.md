@@ -82,7 +82,7 @@ Each row is held to the specification's locked limit by `signoff run signoff/dau
 | Supply current in power-down | 1 uA stretch | | 0.84 uA (fast_hot) | | 0.85 uA (fast_hot) | met |
 | Model S21 less the transistors' S21 | at most 0.5 dB | | | | | not measured, the model is not built |
 
-The last sign-off run ended with SIGNOFF FAIL, because the model's row is open and stands in `signoff/pending`. That list is the one place where what is not built or not met yet is kept, and CI prints it.
+The last sign-off run ended with SIGNOFF OPEN, not signed off, because the model's row is open and stands in `signoff/pending`. That list is the one place where what is not built or not met yet is kept, and CI prints it.
 
 The drawn blocks have their own configurations of kind analog, each with one row on that block alone and the other blocks as schematics.
 
