@@ -114,7 +114,7 @@ R1 is two units (474 ohm) and Rf six units (1.42 kohm), so R1 and Rf differ only
 
 The heads carry no temperature coefficient, so the new unit has a higher one than the first cut's: about 420 ppm/K for the res_high_po part against about 200. Gm Rf holds either way, because Gm follows 1/R1 and R1 and Rf are the same unit. What is left moves S21 by 0.9 dB from -40 to 85 C at typical and 1.8 V.
 
-The share of res_generic_po was picked again by sweeping its length in every R1 and Rf unit, at w = 4 um, with the mirror degeneration below in place (``signoff sim signoff/daubeta.toml rf --corner typical --schematic --at temp=-40,27,85``, Lg 8 nH and Ld 16 nH):
+The share of res_generic_po was picked again by sweeping its length in every R1 and Rf unit, at w = 4 um, with the mirror degeneration below in place. Each length was written into the R1 and Rf units of ``ip/daubeta_core.spice`` for one run of ``signoff sim signoff/daubeta.toml rf --corner typical --schematic --at temp=-40,27,85`` (Lg 8 nH and Ld 16 nH), and the file was restored afterwards:
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,7 @@ S21 against frequency comes from the Touchstone file ``daubeta.s2p`` that the rf
      - -9.5 dB
      - -13.0 dB
 
-The slope is taken from a straight line through the five points nearest 2.4 GHz. The 5 GHz band gets about 21 dB less gain than the 2.4 GHz band.
+``python -m rfmeas.response`` reads the figures from each run folder's Touchstone file. The slope is taken from a straight line through the five points nearest 2.4 GHz. The 5 GHz band gets about 21 dB less gain than the 2.4 GHz band.
 
 The table below is from the schematic with the estimated wire loads, Lg 6 nH and Ld 20 nH, before the core was drawn (``signoff sim signoff/daubeta.toml rf --samples 0``):
 
@@ -382,7 +382,7 @@ Extracted S11 and the retune of Lg and Ld
 
 With the core drawn and extracted, S11 at 2.4 GHz fell from -14.8 dB on the schematic to -6.2 dB at typical and -4.75 dB at slow_cold, which breaks the -6 dB row. The extracted netlist has about 64 fF from G1 to VSS (mostly Cin's bottom plate), 20 fF more on OUT and coupling from OUT to G3. The extra load on OUT pulled the output resonance from 3.7 GHz down to about 2.8 GHz. The shunt-feedback input resistance is about (Rf + ZL)/(1 + Gm ZL), so the higher load impedance at 2.4 GHz lowered it well below 50 ohm.
 
-Lg and Ld were swept against the extracted core (Lg 6 to 12 nH, Ld 12 to 24 nH, three corners, then the 27 points of supply and temperature for the best pairs):
+Lg and Ld were swept against the extracted core (Lg 6 to 12 nH, Ld 12 to 24 nH, three corners, then the 27 points of supply and temperature for the best pairs). The sweep ran ``signoff sim`` on ``signoff/daubeta_core.toml`` with a copy of the rf bench in build/ whose inductors took their values from parameters (``--at lg_nh=... --at ld_nh=...``). That copy is not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -471,7 +471,7 @@ Mismatch contributors
      - 
      - 96.1%
 
-The groups sum to 96% of the variance, so what is left is the interaction between groups. M3 and M4 still lead, with the degeneration in place. The buffer's copy kept its first-cut area, and its degeneration brings the buffer's share to 1.7%.
+The groups sum to 96% of the variance, so what is left is the interaction between groups. The group of other core devices holds the degeneration resistors Rs3 and Rs4, the copies' resistors and the rest of the core's poly and MIM. M3 and M4 still lead, with the degeneration in place. The buffer's copy kept its first-cut area, and its degeneration brings the buffer's share to 1.7%.
 
 
 Crossings
@@ -679,6 +679,11 @@ The kit's MOS models have rgatemod = 0 and the extraction is capacitance only, s
      - 5.8 ohm
 
 ``python -m rfmeas.gate --rg1 5.6 --rg3 5.8`` runs the rf bench on the schematic at the 27 points of the three corners with a resistor in series with each gate, a design aid that never enters the product netlist. NF rises from 4.53 to 4.71 dB at typical, and from 5.34 to 5.53 dB at the worst point (fast_hot, 85 C, 1.62 V). Over the 27 points NF rises by at most 0.18 dB and S21 falls by at most 0.15 dB. The NF figures that the sign-off gives leave this out, so add 0.2 dB to them.
+
+Benches, tests and the planted fault after the repairs
+-----------------------------------------------------
+
+The wake-up run that now opens the rf and loop benches broke two of the pytest cases. The rf case replaces the macro with a resistive pad, which has none of the nodes that the nodesets name, and the loop case compared the whole control section with the bench's. The pad now carries those nodes, and the loop case compares the analyses after the wake-up run. The planted fault on the kick's sense no longer applied once the sense was resized, so the sign-off reported an error in place of a caught fault. The patch was made again against the new line, and the sign-off run catches it through wakeup_us. Note that ``signoff sim`` ends with a non-zero code when a row misses, so the design aids (``rfmeas/signoff_sim.py``) fail a run only when it did not reach its summary line.
 
 Drawn core and OTA
 ------------------

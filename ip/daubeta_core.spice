@@ -81,7 +81,7 @@ xcfbn FBN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 * NC bias: a diode over 0.27 V of poly
 xmbp1 nd1 PG sp1 VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16 $ four times the area of a first-cut copy, about 38 uA
 xrp1 VDD sp1 VSS sky130_fd_pr__res_high_po w=1 l=1.71 $ 935 ohm, the drop of Rs4 at mbp1's 38 uA
-xmnd1 nd1 nd1 sd1 VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmnd1 nd1 nd1 sd1 VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ 8 uA/um, near M1c's 6, so NC follows M1c's VGS
 xrnb1 sd1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.7 $ 7.1 kohm, the VDS left to M1
 xrnc nd1 NC VSS sky130_fd_pr__res_high_po w=0.69 l=6 $ 3.3 kohm, pole near 45 MHz
 xcnc NC VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
@@ -89,7 +89,7 @@ xcnc NC VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 * M2c's own bias clears I2 R1 under M2, and its tap sets PC
 xmbp2 nd2 PG sp2 VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16 $ as mbp1, about 32 uA
 xrp2 VDD sp2 VSS sky130_fd_pr__res_high_po w=1 l=2.25 $ 1.11 kohm, the drop of Rs4 at mbp2's 32 uA
-xmnd2 nd2 nd2 sd2 VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xmnd2 nd2 nd2 sd2 VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ 14 uA/um, near M2c's 12.5, so nc2 follows M2c's VGS
 xrnb2a sd2 pct VSS sky130_fd_pr__res_high_po w=0.35 l=3.42 $ with xrnb2b 10.6 kohm, 0.36 V, the VDS of M2 plus I2 R1
 xrnb2b pct VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6 $ 6.5 kohm, PC near 0.22 V, so M3 keeps 81 mV and M3c 109 mV at the worst crossings
 xrnc2 nd2 nc2 VSS sky130_fd_pr__res_high_po w=0.69 l=6 $ 3.3 kohm, pole near 45 MHz

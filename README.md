@@ -91,7 +91,7 @@ The drawn blocks have their own configurations of kind analog, each with one row
 | `signoff/daubeta_core.toml` | S21 at 2.4 GHz with the core extracted | at least 6 dB | 14.44 dB | 12.96 dB (fast_hot) | SIGNOFF PASS |
 | `signoff/daubeta_ota.toml` | reference loop phase margin through the extracted OTA | at least 45 deg | 79.0 deg | 78.5 deg (fast_hot) | SIGNOFF PASS |
 
-Design aids outside CI keep their last runs in the design notes: `make mismatch` (sigma(S21) of 0.250 dB over 300 seeds at typical, 95% interval 0.231 to 0.272 dB, with each device group's share), `make crossings` (seven crossings of the process, resistor and MIM corners at both ends of supply and temperature, no figure missed, worst headroom 81 mV on M3) and `make sheets`.
+Design aids outside CI run on the schematic and keep their last runs in the design notes: `make mismatch` (sigma(S21) of 0.250 dB over 300 seeds at typical, 95% interval 0.231 to 0.272 dB, with each device group's share), `make crossings` (seven crossings of the process, resistor and MIM corners at both ends of supply and temperature, no figure missed, worst headroom 81 mV on M3) and `make sheets`, which runs with the core and OTA extracted.
 
 ## Using it
 
@@ -109,6 +109,8 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` an
 | `make png` | redraws the layout pictures in `doc/` |
 | `make mismatch` | runs 300 mismatch seeds at typical with each device group's share of the S21 variance |
 | `make crossings` | runs the rf, loop, wakeup, startup and operating benches at the crossings and prints every figure against its limit |
+| `python -m rfmeas.gate --rg1 OHMS --rg3 OHMS` | runs the rf bench with a resistor in series with M1's and M3's gates, against the same run without |
+| `python -m rfmeas.response FOLDER ...` | prints the peak, the slope at 2.4 GHz and the 5 GHz band from the Touchstone file of each rf run folder |
 
 `signoff` is a tool the project needs and does not contain. It runs the benches at the typical, slow_cold and fast_hot corners, over supply and temperature and a fixed-seed mismatch run, and holds each figure to the specification's locked limits. Its last line is its verdict, and only SIGNOFF PASS is signed off. Every row or part that is not met yet stands in `signoff/pending` with its reason and best figure, and CI prints that list.
 
