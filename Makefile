@@ -11,7 +11,7 @@ export MPLCONFIGDIR ?= $(abspath build/matplotlib)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf loop wakeup startup power powerdown
 
-.PHONY: all venv sim test pytest signoff layout png operating buffer sheets gmid mismatch crossings clean
+.PHONY: all venv sim test pytest signoff layout png operating buffer sheets gmid mismatch crossings model-sweeps linearity datasheet clean
 
 all: test
 
@@ -81,6 +81,19 @@ mismatch: venv
 # Every bench's figures at the crossings of process, resistor and MIM corners
 crossings: venv
 	$(BIN)/python -m rfmeas.crossings -j 4
+
+# Model S21 and NF against R1 and temperature, plots in doc/plots
+model-sweeps: venv
+	$(BIN)/python -m model.sweeps
+
+# Model IIP3 and P1dB at each corner against the two-tone transistors at typical
+linearity: venv
+	$(BIN)/python -m rfmeas.linearity -j 2
+
+# Datasheet plots, Touchstone copies and characteristics from the last sign-off run and the design aids
+datasheet: venv
+	$(MAKE) model-sweeps
+	$(BIN)/python -m rfmeas.datasheet --simulate
 
 # Print the buffer's own figures at typical
 buffer:

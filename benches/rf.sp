@@ -72,7 +72,7 @@ wrdata rf_port2.txt v(emf1) v(emf2) v(rfin) v(rfout)
 * Noise referred to port 1
 alter vp1 ac = 1
 alter vp2 ac = 0
-noise v(rfout) vp1 lin 5 2.38g 2.42g
+noise v(rfout) vp1 lin 41 0.4g 4.4g
 * Noise leaves the integrated plot current, so step back to the densities.
 setplot previous
 wrdata rf_noise.txt onoise_spectrum inoise_spectrum

@@ -25,12 +25,13 @@ xdut vdd vddo 0 rfin rfout pd daubeta
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd#branch v(pd) v(vdd)
+save vdd#branch vddo#branch v(pd) v(vdd)
 
 * Run past the final value, 60 us after the edge
 tran 2n 70u 0 2n
 let core_current = -vdd#branch
-wrdata wakeup.txt core_current v(pd) v(vdd)
+let buffer_current = -vddo#branch
+wrdata wakeup.txt core_current buffer_current v(pd) v(vdd)
 .endc
 
 .end

@@ -252,6 +252,59 @@ With the copies at four times the current, NC charged through Rnc while PG was s
 
 The sense is now w = 0.5, l = 2, the same area, so the kick holds until NC shows the core's current and not only the copies'. Wake-up is 1.22 us at slow_cold, 0.27 us at fast_hot and at most 3.0 us over the 30 seeds at slow_cold. The kick's own current peaks near 100 uA, 50 to 120 ns after PD falls.
 
+Supply current at wake-up
+-------------------------
+
+The first cut's supply current overshot after PD fell, because the kick drove PG low until NC stopped it and the OTA then slewed PG back. The total peaked at 11.9 mA against 4.6 mA final at fast_hot. The wakeup and startup benches now write the VDDO current beside the core's and print the peak VDD, VDDO and total current from the event until the final value, 60 us later, with the final total. With the repaired design (``signoff sim signoff/daubeta.toml wakeup --corner typical,slow_cold,fast_hot --samples 0 -j 2`` and the same for startup, core and OTA extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event and corner
+     - Peak VDD
+     - Peak VDDO
+     - Peak total
+     - Final total
+     - Peak over final
+   * - Wake-up, typical
+     - 1.05 mA
+     - 2.58 mA
+     - 3.63 mA
+     - 3.53 mA
+     - 1.03
+   * - Wake-up, slow_cold
+     - 0.75 mA
+     - 1.96 mA
+     - 2.71 mA
+     - 2.64 mA
+     - 1.03
+   * - Wake-up, fast_hot
+     - 1.44 mA
+     - 3.25 mA
+     - 4.69 mA
+     - 4.64 mA
+     - 1.01
+   * - Start-up, typical
+     - 1.12 mA
+     - 3.35 mA
+     - 4.39 mA
+     - 3.54 mA
+     - 1.24
+   * - Start-up, slow_cold
+     - 0.77 mA
+     - 3.07 mA
+     - 3.75 mA
+     - 2.64 mA
+     - 1.42
+   * - Start-up, fast_hot
+     - 1.93 mA
+     - 4.93 mA
+     - 6.85 mA
+     - 4.64 mA
+     - 1.48
+
+Over the 30 mismatch seeds of wakeup_mismatch_us at slow_cold (``signoff run signoff/daubeta.toml``) the wake-up peak is at most 1.08 times the final total (2.81 mA). The total already stays within twice its final value at every corner, so no attempt was made on the kick's strength or its stop, and the start-up block is unchanged. The wake-up overshoot has gone since the first cut, but it was not traced to one change. The largest ratio is at start-up, where the buffer's sink follows PG before the loop has settled during the ramp (the peak lies at 7.5 us at fast_hot, with VDD near 1.3 V).
+
 Gain against frequency
 ----------------------
 
@@ -694,3 +747,24 @@ Sign-off of the drawn core and OTA
 ----------------------------------
 
 ``signoff run signoff/daubeta.toml`` now simulates the core and OTA extracted (capacitance only) and the buffer and start-up block as schematics. Every locked row that has a bench is met. The model's row stays open, since the model is not built. The spread is 2.74 dB (12.70 to 15.44 dB), and the worst NF is 5.62 dB at slow_cold, 85 C and 1.62 V, or about 5.8 dB with the gate resistance above. The README gives the results beside the schematic's.
+
+Model against the transistors
+-----------------------------
+
+The first model bench held every bias port of the block decks (PG, FBP, FBN, NB, NC, PC, PDB and BN) at AC ground, and its S21 read 0.26 dB above the transistors at typical. NC and BN carry their own bypass capacitors, which are far from a short at 2.4 GHz, so holding them grounded hid part of the cascode's and the buffer's loss. The ports are now held at their operating voltage through a noiseless 1 Gohm, so they are open at AC as in the macro, and the model reads 0.078 to 0.093 dB high at the three corners (``signoff run signoff/daubeta.toml``, core and OTA extracted). The rest is probably the OTA's and the start-up block's loads on the bias nets, which the block runs leave out, but it was not isolated.
+
+The core's noise was first fitted as two uncorrelated noise currents at G1 and OUT, and one of them came out negative. The fit now takes a correlated pair from five ``.noise`` runs, and the model's NF without the gate resistance agrees with the transistors within 0.003 dB.
+
+The sweep over temperature first held every parameter but Gm at its typical value. Its S21 then rose with temperature while the transistors' fell, because the buffer's gain alone drops by 0.84 dB from -40 to 85 C. Only Gm follows the reference equation now, and the other parameters are interpolated between model bench runs at -40, 27 and 85 C.
+
+The planted fault ``tests/faults/ld_named_lg.patch`` names the Lg subcircuit in Ld's place in the top level. The block runs cannot see it, so the model stays at 14.53 dB while the transistors fall to 5.65 dB at typical, and s21_error_db reads 8.9 dB. Two other slips were tried on the rf bench first. The pad tied after Lg moved S21 by only 0.22 dB, too little for the row to catch, and the Ld subcircuit in Lg's place took S11 to -2.9 dB.
+
+Linearity from the model
+------------------------
+
+The cubic fitted to the buffer's transfer places its 1 dB point 2.4 dB higher than the buffer's own amplitude sweep, because the follower's sink limits the swing abruptly. The model's P1dB at typical is therefore 0.87 dB above the two-tone transistor run's -22.7 dBm, and its IIP3 0.94 dB below the run's -11.3 dBm (``make linearity``, recorded in the datasheet, Linearity). The buffer compresses first at typical and slow_cold, and the core at fast_hot.
+
+Sign-off with the model
+-----------------------
+
+``signoff run signoff/daubeta.toml`` ended with SIGNOFF PASS. The model's row is met at every corner, and both planted circuit faults are caught, ``kick_sense_on_pdb`` through wakeup_us and ``ld_named_lg`` through model_s21_error_db. The buffer and the start-up block are still simulated as schematics with their estimated wire loads, and their drawing stays in ``signoff/pending``.

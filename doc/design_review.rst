@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification and the plan. They worked concrete cases through it and reported each fault with its failing case. A second reading of the plan and the specification added cases S1 and S2, found without simulation. The table gives each case, its severity, the fix and the test or run that covers it. "Not covered yet" means the test or run does not exist in the project yet, and the item stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification and the plan. They worked concrete cases through it and reported each fault with its failing case. A second reading of the plan and the specification added cases S1 and S2, found without simulation. The table gives each case, its severity, the fix and the test or run that covers it. Every finding is now covered by the test or run named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R1
      - NF at typical and at ss, res high, 85 C. With Rf of 500 ohm, Gm of 20 mS and the Rf term referred to the S21 gain, NF came to 4.1 to 5.9 dB, not the 3.5 dB budgeted.
      - risks nf_db
-     - Rf raised to about 1 kohm (three R1 units, 1.14 kohm), ZL well above Rf (Ld of 20 nH at Q = 10). Noise factors are referred to the source EMF.
+     - Rf raised above 1 kohm (first three, now six units of the R1 resistor, 1.42 kohm), with ZL well above Rf (Ld at Q = 10). Noise factors are referred to the source EMF.
      - rf bench, nf_db at the nine supply and temperature points of every corner
    * - R2
      - A source resistor with ``temp`` set is not held at 290 K in ngspice ``.noise``, so NF read 0.65 dB low at 85 C.
@@ -26,11 +26,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - At fast_hot the OTA holds FBP at VGS1, and M2 and M2c share VGS1 less I2 R1, too little for both.
      - risks S21 and the loop gain at fast_hot
      - M2c takes its own gate bias (nc2), a diode over 0.33 V of poly, so M2 keeps its VDS above I2 R1. M1 runs near gm/ID = 16.
-     - operating bench (``make operating``) at typical, slow_cold and fast_hot. The crossings are not covered yet.
+     - operating bench (``make operating``) at typical, slow_cold and fast_hot, and ``make crossings`` with the operating point at each crossing (design notes, Crossings)
    * - R4
      - With PC pulled to VDD in power-down, the clamp drove current through PC's filter into R1. A PC made from NB alone would never leave zero current.
      - misses power-down, or blocks wake-up
-     - PC is the filtered top of R1 and is clamped to VSS in power-down.
+     - PC was first the filtered top of R1, clamped to VSS in power-down. It is now the tap of M2c's bias string, and in power-down an NMOS switch opens its branch and a PMOS pulls it to VDD (C4 and C6 below).
      - powerdown bench at fast_hot, wakeup bench at every corner
    * - R5
      - A macro that never starts settles at once to its leakage, so the settling rule is met and the rows pass.
@@ -50,13 +50,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R8
      - The follower's body effect and its coupling divider cost 6 dB, and Ld leaves little capacitance for OUT.
      - minor
-     - The chain is simulated whole. Ld is 20 nH because OUT carries only about 0.1 pF of devices and the buffer.
+     - The chain is simulated whole. OUT carries only about 0.1 pF of devices and the buffer, so Ld is large (first 20 nH, now 16 nH against the extracted core).
      - rf bench
    * - R9
      - The M3 to M4 ratio dominates the S21 mismatch.
      - risks s21_sigma_db
-     - Not fixed yet. The first cut misses the row (see ``signoff/pending``).
-     - rf bench, s21_sigma_db over 30 seeds
+     - The mirror ratio went to K = 5 with source degeneration (see C3 below).
+     - rf bench, s21_sigma_db over 30 seeds at typical, and ``make mismatch`` over 300 seeds
    * - S1
      - The kick's stop condition FBP = FBN also holds in the parked state (both at 0), and a kick skewed to conduct there also conducts in normal operation, so a few mV of offset decide whether a die wakes and whether its kick turns off.
      - blocks wake-up on some dies
@@ -65,8 +65,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - S2
      - With Rf of res_generic_po alone and R1 mostly res_high_po, the two sheet resistances moving in opposite directions move Gm Rf by 3.3 dB, which the corners never show because they move both together.
      - risks the S21 spread on silicon
-     - Rf is built from the same unit as R1 (res_high_po and res_generic_po in series), three units each, so Gm Rf depends on the unit's ratio alone.
-     - ``make sheets``, the rf bench at each corner with res_high_po at one end of its range and res_generic_po at the other, both ways. S21 moved by at most 0.27 dB from the corner's own figure (see the design notes).
+     - Rf is built from the same unit as R1 (res_high_po and res_generic_po in series), first three units each and now two for R1 and six for Rf, so Gm Rf depends on the unit's ratio alone.
+     - ``make sheets``, the rf bench at each corner with res_high_po at one end of its range and res_generic_po at the other, both ways. S21 moved by at most 0.27 dB from the corner's own figure on the first cut's schematic and by at most 0.48 dB with the core and OTA extracted (see the design notes, Sheet resistances moved apart).
 
 Review of the first cut
 -----------------------
@@ -116,12 +116,12 @@ The first cut was reviewed after it landed. Its netlists were read device by dev
      - The weak-inversion BMR formula reads 20 mS where M1 gives about 13 mS, M2's source sits above its body, and OUT carries about 0.25 pF. Extracted devices are renamed, so probes fail.
      - fails model_s21_error_db
      - The model takes its parameters from AC runs of the block netlists at their ports and from the operating point, and uses the BMR equation with M2's body term for its sweeps.
-     - not covered yet, because the model is not built (signoff/pending)
+     - the model bench at every corner, row model_s21_error_db (0.078 to 0.093 dB, core and OTA extracted), the planted fault ``ld_named_lg`` caught through that row, ``tests/test_model.py`` (the weak-inversion limit K ln K / R1 and the moderate-inversion figure below it) and ``make model-sweeps``
    * - C8
      - The kit's MOS models have rgatemod = 0 and the extraction is capacitance only, so the gate poly of M1 and M3 is invisible to nf_db.
      - a false pass of nf_db by up to 0.4 dB
      - M1's and M3's gates are contacted at both ends and strapped in metal. The drawn gate resistance and its cost in NF and S21 are recorded.
-     - ``python -m rfmeas.gate`` with the drawn gate resistances, recorded in the design notes. The model's NF is not built yet (signoff/pending).
+     - ``python -m rfmeas.gate`` with the drawn gate resistances, recorded in the design notes, and the model bench's NF, which carries Rg1 and Rg3 as noise (0.08 dB at typical, against 0.18 dB from the run with the resistors, which the datasheet uses)
    * - C9
      - The gain rises through 2.4 GHz at 3.2 dB/GHz to a peak near 4.1 GHz, so S21 at 2.4 GHz moves with every capacitance at OUT.
      - risks the spread on extraction, and the 5 GHz band is amplified
@@ -130,5 +130,5 @@ The first cut was reviewed after it landed. Its netlists were read device by dev
    * - C10
      - The kick and the OTA's slew make the supply current overshoot at wake-up, 11.9 mA against 4.6 mA final at fast_hot.
      - no row, but a coin-cell supply sees it
-     - To be reported at each corner, with one attempt to hold it within twice its final value.
-     - not covered yet (signoff/pending)
+     - The wakeup and startup benches print the peak VDD, VDDO and total current after the event and the final total. The repaired design already holds the total within 1.5 times its final value at every corner, so the kick was left as it is.
+     - wakeup and startup benches at every corner (``vdd_peak_ma``, ``vddo_peak_ma``, ``total_peak_ma``, ``total_final_ma``), with the 30 seeds of wakeup_mismatch_us at slow_cold (design notes, Supply current at wake-up)

@@ -16,7 +16,7 @@ EVENTS = {
     "pd_fall": ("wakeup.txt", "wakeup_us"),
     "ramp_start": ("startup.txt", "startup_us"),
 }
-COLUMNS = ("time", "core_current", "v(pd)", "v(vdd)")
+COLUMNS = ("time", "core_current", "buffer_current", "v(pd)", "v(vdd)")
 
 
 class NotStarted(ReductionError):
@@ -91,16 +91,33 @@ def settling_time(time, current, event):
     return leave - event
 
 
+def peak_currents(time, core, buffer, event):
+    """Peak VDD, VDDO and total supply current from the event until the final value, and the final total, in mA."""
+    end = event + FINAL_DELAY_S
+    inside = (time >= event) & (time <= end)
+    if not np.any(inside):
+        raise ReductionError(f"the trace holds no point between {event * 1e6:.4g} and {end * 1e6:.4g} us")
+    total = core + buffer
+    return {
+        "vdd_peak_ma": float(np.max(core[inside])) * 1e3,
+        "vddo_peak_ma": float(np.max(buffer[inside])) * 1e3,
+        "total_peak_ma": float(np.max(total[inside])) * 1e3,
+        "total_final_ma": float(np.interp(end, time, total)) * 1e3,
+    }
+
+
 def reduce(folder, event):
     file_name, figure = EVENTS[event]
     trace = read_trace(Path(folder) / file_name)
     start = pd_fall(trace) if event == "pd_fall" else ramp_start(trace)
     try:
-        return {figure: settling_time(trace["time"], trace["core_current"], start) * 1e6}
+        figures = {figure: settling_time(trace["time"], trace["core_current"], start) * 1e6}
     except NotStarted as error:
         # Report the whole window, a lower bound that fails the row, because a missing figure would hide a dead macro as a crash
         print(f"settle: {error}; {figure} is given as the whole {FINAL_DELAY_S * 1e6:.4g} us window", file=sys.stderr)
-        return {figure: FINAL_DELAY_S * 1e6}
+        figures = {figure: FINAL_DELAY_S * 1e6}
+    figures.update(peak_currents(trace["time"], trace["core_current"], trace["buffer_current"], start))
+    return figures
 
 
 def main(argv=None):

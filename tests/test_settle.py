@@ -22,6 +22,7 @@ RAMP = 1e-6
 FINAL = 1e-3
 LEAKAGE = 5e-9
 TAU = 1e-6
+PEAKS = {"vdd_peak_ma", "vddo_peak_ma", "total_peak_ma", "total_final_ma"}
 
 
 def say(text):
@@ -32,10 +33,12 @@ def figures_of(text):
     return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text)}
 
 
-def write_trace(folder, name, time, current, pd, supply):
+def write_trace(folder, name, time, current, pd, supply, buffer=None):
     folder.mkdir(parents=True, exist_ok=True)
-    rows = "\n".join(f" {t:.10e}  {i:.10e}  {p:.10e}  {s:.10e}" for t, i, p, s in zip(time, current, pd, supply))
-    (folder / name).write_text(" time  core_current  v(pd)  v(vdd)\n" + rows + "\n")
+    if buffer is None:
+        buffer = np.zeros_like(time)
+    rows = "\n".join(f" {t:.10e}  {i:.10e}  {b:.10e}  {p:.10e}  {s:.10e}" for t, i, b, p, s in zip(time, current, buffer, pd, supply))
+    (folder / name).write_text(" time  core_current  buffer_current  v(pd)  v(vdd)\n" + rows + "\n")
 
 
 def grid(stop=STOP):
@@ -67,8 +70,9 @@ def check_figure(folder, event, expected_us, tolerance_us):
     assert done.returncode == 0, done.stderr
     figures = figures_of(done.stdout)
     name = settle.EVENTS[event][1]
-    assert set(figures) == {name}
+    assert set(figures) == {name, *PEAKS}
     assert figures[name] == pytest.approx(expected_us, abs=tolerance_us)
+    return figures
 
 
 def check_fails(folder, event, message):
@@ -79,10 +83,11 @@ def check_fails(folder, event, message):
     assert not figures_of(done.stdout)
 
 
-def wakeup(folder, current=exponential, falling=True, stop=STOP):
+def wakeup(folder, current=exponential, falling=True, stop=STOP, buffer=None):
     time = grid(stop)
     crossing = EDGE + 0.5e-9
-    write_trace(folder, "wakeup.txt", time, current(time, crossing), pd_edge(time, falling), np.full_like(time, VDD))
+    buffer_current = None if buffer is None else buffer(time, crossing)
+    write_trace(folder, "wakeup.txt", time, current(time, crossing), pd_edge(time, falling), np.full_like(time, VDD), buffer_current)
 
 
 def startup(folder, current=exponential, pd_level=0.0):
@@ -126,7 +131,8 @@ def check_dead(folder, event):
     assert done.returncode == 0, done.stderr
     assert "did not start" in done.stderr
     figures = figures_of(done.stdout)
-    assert figures == {settle.EVENTS[event][1]: pytest.approx(60.0)}
+    assert set(figures) == {settle.EVENTS[event][1], *PEAKS}
+    assert figures[settle.EVENTS[event][1]] == pytest.approx(60.0)
     assert figures[settle.EVENTS[event][1]] > 20
 
 
@@ -177,3 +183,36 @@ def test_wrong_columns_fail(tmp_path):
     path = tmp_path / "columns" / "wakeup.txt"
     path.write_text(path.read_text().replace("core_current", "vdd#branch", 1))
     check_fails(tmp_path / "columns", "pd_fall", "has the columns")
+
+
+def pulse(time, start, at, width, height, final):
+    """A current that steps to height for width at start + at and then holds final."""
+    return np.where(time < start + at, LEAKAGE, np.where(time < start + at + width, height, final))
+
+
+def check_peaks(folder, core_first):
+    """Core and buffer peaks at different times, so the total peak is neither one's peak alone plus the other's final."""
+    early, late = (2e-6, 6e-6) if core_first else (6e-6, 2e-6)
+    wakeup(folder, current=lambda time, start: pulse(time, start, early, 1e-6, 3e-3, 1e-3),
+           buffer=lambda time, start: pulse(time, start, late, 1e-6, 5e-3, 2e-3))
+    figures = check_figure(folder, "pd_fall", early * 1e6 + 1, 1e-2)
+    assert figures["vdd_peak_ma"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["vddo_peak_ma"] == pytest.approx(5.0, rel=1e-6)
+    # The buffer still holds its leakage while the core peaks first, and its final 2 mA where it peaks later.
+    expected_total = 5.0 + 1.0 if core_first else 5.0 + LEAKAGE * 1e3
+    assert figures["total_peak_ma"] == pytest.approx(expected_total, rel=1e-6)
+    assert figures["total_final_ma"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_peak_currents_core_first(tmp_path):
+    check_peaks(tmp_path / "core_first", core_first=True)
+
+
+def test_peak_currents_buffer_first(tmp_path):
+    check_peaks(tmp_path / "buffer_first", core_first=False)
+
+
+def test_peak_before_event_ignored(tmp_path):
+    wakeup(tmp_path / "before", buffer=lambda time, start: np.where(np.abs(time - 2e-6) < 1e-7, 9e-3, 2e-3))
+    figures = check_figure(tmp_path / "before", "pd_fall", TAU * math.log(20) * 1e6, 1e-3)
+    assert figures["vddo_peak_ma"] == pytest.approx(2.0, rel=1e-6)

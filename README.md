@@ -19,7 +19,7 @@ daubeta is a 2.4 GHz low-noise amplifier hard macro for the receiver of a low-po
                            +-----------------+
 ```
 
-The circuits are hand-written SPICE in `ip/`, one block a file. `ip/daubeta.spice` is the top level and `ip/passives.spice` holds the pad and the lumped inductors (Lg 8 nH and Ld 16 nH, Q = 10 at 2.4 GHz), which are not drawn. The core and the OTA are drawn by short gdstk scripts in `layout/`, and `make layout` writes their GDS into `build/gds/`. The design reasoning is in `doc/design_notes.rst`, and the review findings with the run that covers each are in `doc/design_review.rst`.
+The circuits are hand-written SPICE in `ip/`, one block a file. `ip/daubeta.spice` is the top level and `ip/passives.spice` holds the pad and the lumped inductors (Lg 8 nH and Ld 16 nH, Q = 10 at 2.4 GHz), which are not drawn. The core and the OTA are drawn by short gdstk scripts in `layout/`, and `make layout` writes their GDS into `build/gds/`. The [datasheet](doc/datasheet.rst) gives the pins, the application notes, the characteristics over the corners with the run behind each figure, the linearity and the plots. The design reasoning is in `doc/design_notes.rst`, and the review findings with the run that covers each are in `doc/design_review.rst`.
 
 ## Cells
 
@@ -80,9 +80,9 @@ Each row is held to the specification's locked limit by `signoff run signoff/dau
 | Start-up from a 10 us supply ramp | at most 20 us | 7.65 us | 8.79 us (slow_cold) | 7.68 us | 8.84 us (slow_cold) | met |
 | Reference loop phase margin | at least 45 deg | 79.7 deg | 79.3 deg (fast_hot) | 78.8 deg | 78.7 deg (fast_hot) | met |
 | Supply current in power-down | 1 uA stretch | | 0.84 uA (fast_hot) | | 0.85 uA (fast_hot) | met |
-| Model S21 less the transistors' S21 | at most 0.5 dB | | | | | not measured, the model is not built |
+| Model S21 less the transistors' S21 | at most 0.5 dB | | | 0.084 dB | 0.093 dB (slow_cold) | met |
 
-The last sign-off run ended with SIGNOFF OPEN, not signed off, because the model's row is open and stands in `signoff/pending`. That list is the one place where what is not built or not met yet is kept, and CI prints it.
+The last sign-off run ended with SIGNOFF PASS. Every locked row is met, and both planted circuit faults are caught (`kick_sense_on_pdb` through wakeup_us and `ld_named_lg` through model_s21_error_db). `signoff/pending` still lists the parts that are not built yet, the drawn buffer and start-up block, and CI prints it.
 
 The drawn blocks have their own configurations of kind analog, each with one row on that block alone and the other blocks as schematics.
 
@@ -92,6 +92,18 @@ The drawn blocks have their own configurations of kind analog, each with one row
 | `signoff/daubeta_ota.toml` | reference loop phase margin through the extracted OTA | at least 45 deg | 79.0 deg | 78.5 deg (fast_hot) | SIGNOFF PASS |
 
 Design aids outside CI run on the schematic and keep their last runs in the design notes: `make mismatch` (sigma(S21) of 0.250 dB over 300 seeds at typical, 95% interval 0.231 to 0.272 dB, with each device group's share), `make crossings` (seven crossings of the process, resistor and MIM corners at both ends of supply and temperature, no figure missed, worst headroom 81 mV on M3) and `make sheets`, which runs with the core and OTA extracted.
+
+## Model
+
+`model/daubeta_model.py` computes S21 and NF at 2.4 GHz from the small-signal equations of the input network, the shunt-feedback core, the Ld and Cd branch and the buffer. The command bench `model` takes every parameter from AC and `.noise` runs of each block alone at its ports, at the same corner as the transistors, and compares the result with the macro's own rf run. The equations and the parameters are described in [doc/model.rst](doc/model.rst). Figures are from `signoff run signoff/daubeta.toml`, core and OTA extracted.
+
+| Corner | Model S21 | Transistor S21 | Error | Model NF, with Rg1 and Rg3 | Transistor NF |
+|---|---|---|---|---|---|
+| typical | 14.53 dB | 14.45 dB | 0.084 dB | 4.81 dB | 4.72 dB |
+| slow_cold | 15.32 dB | 15.23 dB | 0.093 dB | 4.18 dB | 4.10 dB |
+| fast_hot | 13.04 dB | 12.96 dB | 0.078 dB | 5.50 dB | 5.42 dB |
+
+The model also gives the linearity that CI is too short for (`make linearity`, recorded in the [datasheet](doc/datasheet.rst), Linearity). Its IIP3 is -12.2 dBm at typical, -15.3 dBm at slow_cold and -9.0 dBm at fast_hot, against -11.3 dBm from one two-tone transistor run at typical. The input 1 dB compression point is -21.9 dBm (model) and -22.7 dBm (transistors) at typical, set by the buffer's sink at typical and slow_cold and by the core at fast_hot.
 
 ## Using it
 
@@ -110,6 +122,9 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` an
 | `make mismatch` | runs 300 mismatch seeds at typical with each device group's share of the S21 variance |
 | `make crossings` | runs the rf, loop, wakeup, startup and operating benches at the crossings and prints every figure against its limit |
 | `python -m rfmeas.gate --rg1 OHMS --rg3 OHMS` | runs the rf bench with a resistor in series with M1's and M3's gates, against the same run without |
+| `make model-sweeps` | draws the model's gain and NF against R1 and temperature into `doc/plots/` |
+| `make linearity` | runs the model's linearity at the three corners and one two-tone transistor run at typical (about 35 minutes) |
+| `make datasheet` | draws the datasheet's plots and copies the Touchstone files from the last sign-off run |
 | `python -m rfmeas.response FOLDER ...` | prints the peak, the slope at 2.4 GHz and the 5 GHz band from the Touchstone file of each rf run folder |
 
 `signoff` is a tool the project needs and does not contain. It runs the benches at the typical, slow_cold and fast_hot corners, over supply and temperature and a fixed-seed mismatch run, and holds each figure to the specification's locked limits. Its last line is its verdict, and only SIGNOFF PASS is signed off. Every row or part that is not met yet stands in `signoff/pending` with its reason and best figure, and CI prints that list.
