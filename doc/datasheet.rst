@@ -240,7 +240,7 @@ For the sweeps over R1 and temperature, gm1 follows the beta-multiplier equation
 
 .. figure:: plots/model_gain_temperature.png
 
-   Model S21 and NF at typical against temperature, with the transistors' figures from the model bench's own rf runs.
+   Model S21 and NF at typical against temperature, with the transistors' figures from the model bench's own rf runs (``signoff sim signoff/daubeta.toml model --corner typical --at temp=-40,27,85``, core and OTA extracted).
 
 Linearity
 ---------

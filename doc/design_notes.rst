@@ -762,7 +762,7 @@ The planted fault ``tests/faults/ld_named_lg.patch`` names the Lg subcircuit in 
 Linearity from the model
 ------------------------
 
-The cubic fitted to the buffer's transfer places its 1 dB point 2.4 dB higher than the buffer's own amplitude sweep, because the follower's sink limits the swing abruptly. The model's P1dB at typical is therefore 0.87 dB above the two-tone transistor run's -22.7 dBm, and its IIP3 0.94 dB below the run's -11.3 dBm (``make linearity``, recorded in the datasheet, Linearity). The buffer compresses first at typical and slow_cold, and the core at fast_hot.
+The core's deck first held LDC at VDD alone, so Cd would have loaded OUT with about 80 ohm at the 1 GHz test frequency, and OUT would swing far less than in the macro. LDC is now fed through the resistor that gives the core its 2.4 GHz gain at 1 GHz (1.21 kohm at typical), chosen by the bench from a sweep of loads. The cubic fitted to the buffer's transfer places its 1 dB point 2.4 dB higher than the buffer's own amplitude sweep, because the follower's sink limits the swing abruptly. The model's P1dB at typical is therefore 0.87 dB above the two-tone transistor run's -22.7 dBm, and its IIP3 0.94 dB below the run's -11.3 dBm (``make linearity``, recorded in the datasheet, Linearity). The buffer compresses first at typical and slow_cold, and the core at fast_hot.
 
 Sign-off with the model
 -----------------------

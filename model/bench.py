@@ -51,7 +51,7 @@ LOW_HERTZ = 1e3
 
 CELL_INCLUDE = re.compile(r"(?im)^\s*\.include\s+\S*ip/daubeta_\w+\.spice\s*$")
 OP_VALUE = re.compile(r"^\s*([\w#().]+)\s*=\s*([-+0-9.eE]+)\s*$")
-SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b.*$")
+SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b.*$|simulation\(s\) aborted|timestep too small")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -138,22 +138,22 @@ def capacitors_at(cells, cell, port):
 
 # Runs
 
-def run_deck(folder, name, deck):
+def run_deck(folder, name, deck, log_name="run.log", timeout=TIMEOUT):
     """Write the deck into its folder, run ngspice and return its log; any error fails the bench."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     settings = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=settings, capture_output=True, text=True, timeout=TIMEOUT)
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=settings, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise BenchError("ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{folder / name} ran longer than {TIMEOUT} s") from None
+        raise BenchError(f"{folder / name} ran longer than {timeout} s") from None
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    (folder / log_name).write_text(log)
     if done.returncode != 0:
-        raise BenchError(f"ngspice ended with code {done.returncode} on {folder / name}, see {folder / 'run.log'}")
+        raise BenchError(f"ngspice ended with code {done.returncode} on {folder / name}, see {folder / log_name}")
     if error := SPICE_ERROR.search(log):
         raise BenchError(f"ngspice reported '{error.group(0).strip()}' on {folder / name}")
     if "Transient op started" in log:

@@ -4,12 +4,12 @@ import functools
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from model import bench
 from rfmeas.wrdata import ReductionError, need, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,7 +40,6 @@ FIT_DB = 0.5
 OUT_DRIFT_V = 0.01
 LOADS = [10, 20, 50, 100, 200, 500, 1e3, 2e3, 5e3, 1e4, 2e4, 5e4, 1e5]
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 PORT_NODES = ["in", "out", "ldc", "pg", "fbp", "fbn", "nb", "nc", "pc", "pdb", "bn"]
 LINE = re.compile(r"^(\w+) (\S+)$")
 
@@ -54,26 +53,12 @@ def say(text):
 
 
 def includes():
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise LinearityError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set, so run this through signoff sim")
-    return f'.include "{header}"\n.include "{netlist}"\n'
+    return bench.includes(bench.environment())
 
 
 def run(folder, name, deck):
     """Run one deck in ngspice in the run folder and return its log."""
-    (folder / name).write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise LinearityError(f"{name} ran past {TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{Path(name).stem}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
-        raise LinearityError(f"ngspice failed on {name}, see {folder / Path(name).stem}.log")
-    return log
+    return bench.run_deck(folder, name, deck, log_name=f"{Path(name).stem}.log", timeout=TIMEOUT_S)
 
 
 def read_values(path):
@@ -416,7 +401,7 @@ def main():
         return 1
     try:
         figures = reduce(folder)
-    except (LinearityError, ReductionError, OSError, KeyError) as error:
+    except (LinearityError, bench.BenchError, ReductionError, OSError, KeyError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

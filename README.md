@@ -103,7 +103,7 @@ Design aids outside CI run on the schematic and keep their last runs in the desi
 | slow_cold | 15.32 dB | 15.23 dB | 0.093 dB | 4.18 dB | 4.10 dB |
 | fast_hot | 13.04 dB | 12.96 dB | 0.078 dB | 5.50 dB | 5.42 dB |
 
-The model also gives the linearity that CI is too short for (`make linearity`, recorded in the [datasheet](doc/datasheet.rst), Linearity). Its IIP3 is -12.2 dBm at typical, -15.3 dBm at slow_cold and -9.0 dBm at fast_hot, against -11.3 dBm from one two-tone transistor run at typical. The input 1 dB compression point is -21.9 dBm (model) and -22.7 dBm (transistors) at typical, set by the buffer's sink at typical and slow_cold and by the core at fast_hot.
+The model also gives the linearity that CI is too short for (`make linearity`, recorded in the [datasheet](doc/datasheet.rst), Linearity). Its IIP3 is -12.2 dBm at typical, -15.3 dBm at slow_cold and -9.0 dBm at fast_hot (model, from the linearity bench on the extracted core and the buffer's schematic), against -11.3 dBm from one two-tone transistor run at typical (twotone bench, core and OTA extracted). The input 1 dB compression point is -21.9 dBm (model) and -22.7 dBm (transistors) at typical, set by the buffer's sink at typical and slow_cold and by the core at fast_hot.
 
 ## Using it
 
