@@ -1,7 +1,7 @@
 daubeta reference loop gain, broken at PG
 
 .include ip/daubeta.spice
-.include ip/passives.spice
+.include benches/board.spice
 .include ip/daubeta_core.spice
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
@@ -9,8 +9,12 @@ daubeta reference loop gain, broken at PG
 .option num_threads=1
 
 * Supplies
-vdd vdd 0 {vdd}
-vddo vddo 0 {vdd}
+vsupply supply 0 {vdd}
+vsupplyo supplyo 0 {vdd}
+
+* Pin currents
+vdd vdd vdd_board 0
+vddo vddo vddo_board 0
 
 * PD released at 0.5 us while parked, held low once park is 0
 .param park=1
@@ -22,17 +26,15 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * Macro as in its top level, with the OTA output on its own node
-xpad rfin 0 daubeta_pad
-xlg rfin in daubeta_lg
-xcore vdd 0 in out ldc pg fbp fbn nb nc pc pdb daubeta_core
-xld ldc vdd daubeta_ld
-xota vdd 0 fbp fbn pg_ota nb daubeta_ota
-xstartup vdd 0 pd pdb pg nb nc fbp bn daubeta_startup
-xbuffer vdd vddo 0 out pg pdb bn rfout daubeta_buffer
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
+xcore vdd vss pin_rfin out ldc pg fbp fbn nb nc pc pdb daubeta_core
+xota vdd vss fbp fbn pg_ota nb daubeta_ota
+xstartup vdd vss pd pdb pg nb nc fbp bn daubeta_startup
+xbuffer vdd vddo vss out pg pdb bn pin_rfout daubeta_buffer
 
 * Tian injection between the OTA output and PG
 vtian pg pg_ota dc 0 ac 1
-itian 0 pg dc 0 ac 0
+itian vss pg dc 0 ac 0
 
 * Nodesets, taken from the wake-up run in the control section
 .param guess_pg=0 guess_out=0 guess_fbp=0 guess_nc=0 guess_nc2=0

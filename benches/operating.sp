@@ -1,7 +1,7 @@
 daubeta operating point of the stacked devices
 
 .include ip/daubeta.spice
-.include ip/passives.spice
+.include benches/board.spice
 .include ip/daubeta_core.spice
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
@@ -9,8 +9,12 @@ daubeta operating point of the stacked devices
 .option num_threads=1
 
 * Supplies
-vdd vdd 0 {vdd}
-vddo vddo 0 {vdd}
+vsupply supply 0 {vdd}
+vsupplyo supplyo 0 {vdd}
+
+* Pin currents
+vdd vdd vdd_board 0
+vddo vddo vddo_board 0
 
 * PD released at 0.5 us while parked, held low once park is 0
 .param park=1
@@ -20,7 +24,8 @@ rpd pd_drive pd 1k
 * Ports terminated
 rs rfin 0 50
 rl rfout 0 50
-xdut vdd vddo 0 rfin rfout pd daubeta
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
+xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
 
 * Nodesets, taken from the wake-up run in the control section
 .param guess_pg=0 guess_out=0 guess_fbp=0 guess_nc=0 guess_nc2=0

@@ -1,7 +1,7 @@
 daubeta supply current in power-down
 
 .include ip/daubeta.spice
-.include ip/passives.spice
+.include benches/board.spice
 .include ip/daubeta_core.spice
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
@@ -9,8 +9,12 @@ daubeta supply current in power-down
 .option num_threads=1
 
 * Supplies
-vdd vdd 0 {vdd}
-vddo vddo 0 {vdd}
+vsupply supply 0 {vdd}
+vsupplyo supplyo 0 {vdd}
+
+* Pin currents
+vdd vdd vdd_board 0
+vddo vddo vddo_board 0
 
 * PD asserted
 vpd pd_high 0 {vdd}
@@ -20,7 +24,8 @@ rpd pd_high pd 1k
 rsource rfin 0 50
 rload rfout 0 50
 
-xdut vdd vddo 0 rfin rfout pd daubeta
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
+xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
 
 .control
 save vdd#branch vddo#branch

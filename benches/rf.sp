@@ -1,7 +1,7 @@
 daubeta S-parameters and noise figure at 2.4 GHz
 
 .include ip/daubeta.spice
-.include ip/passives.spice
+.include benches/board.spice
 .include ip/daubeta_core.spice
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
@@ -10,8 +10,12 @@ daubeta S-parameters and noise figure at 2.4 GHz
 
 * Supplies, VDDO offset only by a design-aid run
 .param vddo_offset=0
-vdd vdd 0 {vdd}
-vddo vddo 0 {vdd+vddo_offset}
+vsupply supply 0 {vdd}
+vsupplyo supplyo 0 {vdd+vddo_offset}
+
+* Pin currents
+vdd vdd vdd_board 0
+vddo vddo vddo_board 0
 
 * PD released at 0.5 us while parked, held low once park is 0
 .param park=1
@@ -24,7 +28,8 @@ rp1 emf1 rfin 50 noisy=0
 vp2 emf2 0 dc 0 ac 0
 rp2 emf2 rfout 50 noisy=0
 
-xdut vdd vddo 0 rfin rfout pd daubeta
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
+xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
 
 * Nodesets, taken from the wake-up run in the control section
 .param guess_pg=0 guess_out=0 guess_fbp=0 guess_nc=0 guess_nc2=0

@@ -1,7 +1,7 @@
 daubeta start-up from a supply ramp
 
 .include ip/daubeta.spice
-.include ip/passives.spice
+.include benches/board.spice
 .include ip/daubeta_core.spice
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
@@ -9,8 +9,12 @@ daubeta start-up from a supply ramp
 .option num_threads=1
 
 * Supplies ramped from 0 over 10 us, starting at 1 us
-vdd vdd 0 pwl(0 0 1u 0 11u {vdd})
-vddo vddo 0 pwl(0 0 1u 0 11u {vdd})
+vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
+vsupplyo supplyo 0 pwl(0 0 1u 0 11u {vdd})
+
+* Pin currents
+vdd vdd vdd_board 0
+vddo vddo vddo_board 0
 
 * PD held low
 vpd pd_low 0 0
@@ -20,7 +24,8 @@ rpd pd_low pd 1k
 rsource rfin 0 50
 rload rfout 0 50
 
-xdut vdd vddo 0 rfin rfout pd daubeta
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
+xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
 
 .control
 set wr_singlescale

@@ -1,7 +1,7 @@
 daubeta supply rejection from VDD and VDDO to RFOUT
 
 .include ip/daubeta.spice
-.include ip/passives.spice
+.include benches/board.spice
 .include ip/daubeta_core.spice
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
@@ -9,8 +9,12 @@ daubeta supply rejection from VDD and VDDO to RFOUT
 .option num_threads=1
 
 * Supplies, each with a small-signal source
-vdd vdd 0 dc {vdd} ac 1
-vddo vddo 0 dc {vdd} ac 0
+vsupply supply 0 dc {vdd} ac 1
+vsupplyo supplyo 0 dc {vdd} ac 0
+
+* Pin currents
+vdd vdd vdd_board 0
+vddo vddo vddo_board 0
 
 * PD released at 0.5 us while parked, held low once park is 0
 .param park=1
@@ -21,7 +25,8 @@ rpd pd_drive pd 1k
 rsource rfin 0 50
 rload rfout 0 50
 
-xdut vdd vddo 0 rfin rfout pd daubeta
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
+xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
 
 * Nodesets, taken from the wake-up run in the control section
 .param guess_pg=0 guess_out=0 guess_fbp=0 guess_nc=0 guess_nc2=0

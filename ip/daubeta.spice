@@ -1,14 +1,9 @@
 * daubeta top level
 
-.subckt daubeta VDD VDDO VSS RFIN RFOUT PD
-
-* Input network
-xpad RFIN VSS daubeta_pad
-xlg RFIN IN daubeta_lg
+.subckt daubeta VDD VDDO VSS RFIN LDC RFOUT PD
 
 * LNA inside the reference loop
-xcore VDD VSS IN OUT LDC PG FBP FBN NB NC PC PDB daubeta_core
-xld LDC VDD daubeta_ld
+xcore VDD VSS RFIN OUT LDC PG FBP FBN NB NC PC PDB daubeta_core
 xota VDD VSS FBP FBN PG NB daubeta_ota
 xstartup VDD VSS PD PDB PG NB NC FBP BN daubeta_startup
 
