@@ -11,7 +11,7 @@ export MPLCONFIGDIR ?= $(abspath build/matplotlib)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf loop wakeup startup power powerdown
 
-.PHONY: all venv sim test pytest signoff layout png operating buffer sheets gmid mismatch crossings model-sweeps linearity datasheet clean
+.PHONY: all venv sim test pytest signoff layout png operating buffer sheets board gmid mismatch crossings model-sweeps linearity datasheet clean
 
 all: test
 
@@ -70,6 +70,11 @@ sheets: venv
 		done; \
 	done
 
+# Lg and Ld at 0.95, 1 and 1.05 of their values and both Q at 8 and 15, rf bench at the three corners
+BOARD_JOBS ?= 4
+board: layout
+	$(BIN)/python -m rfmeas.board -j $(BOARD_JOBS)
+
 # Print the gm/ID tables that the devices were sized from
 gmid: venv
 	$(BIN)/python rfmeas/gmid.py
@@ -78,9 +83,19 @@ gmid: venv
 mismatch: venv
 	$(BIN)/python -m rfmeas.mismatch --samples 300 -j 4
 
-# Every bench's figures at the crossings of process, resistor and MIM corners
-crossings: venv
-	$(BIN)/python -m rfmeas.crossings -j 4
+# Judge every row at the crossings of process, resistor and MIM corners, both ends of supply and temperature
+CROSSINGS := ss_passives_low,ff_passives_high,ff_passives_low,sf_passives_high,sf_passives_low,fs_passives_high,fs_passives_low
+CROSSINGS_JOBS ?= 4
+CROSSINGS_AT := --at vdd=1.62,1.98 --at temp=-40,85
+crossings: layout
+	@status=0; \
+	echo "== crossings: rf, loop, wakeup and startup, extracted"; \
+	signoff sim benches/crossings.toml rf loop wakeup startup --corner $(CROSSINGS) --samples 0 $(CROSSINGS_AT) \
+		-j $(CROSSINGS_JOBS) --out build/crossings/benches || status=1; \
+	echo "== crossings: operating, schematic"; \
+	signoff sim benches/crossings.toml operating --corner $(CROSSINGS) --schematic --samples 0 $(CROSSINGS_AT) \
+		-j $(CROSSINGS_JOBS) --out build/crossings/operating || status=1; \
+	exit $$status
 
 # Model S21 and NF against R1 and temperature, plots in doc/plots
 model-sweeps: venv

@@ -52,14 +52,28 @@ xbond_ldc LDC ldc_board daubeta_bond
 xld ldc_board vdd_board daubeta_ld
 
 * Supply feed and decoupling at VDD, VDDO and Ld
-rfeed SUPPLY vdd_board {rfeed}
-xdecap_vdd vdd_board GND daubeta_decap c=10p
-xdecap_ld vdd_board GND daubeta_decap c=10p
-xbulk_vdd vdd_board GND daubeta_decap c=100n esl=0.7n esr=0.05
+* Each rail is fed through a resistor and a GHz-band 0402 ferrite bead (220 ohm at 100 MHz, 600 ohm at 1 GHz, 0.7 ohm DC).
+* The bead keeps 2.4 GHz ripple off the decoupled node whatever the mounted ESL of the 10 pF parts, and the resistor damps the bead against the 100 nF part.
+rfeed SUPPLY feed {rfeed}
+rbead_dc feed bead {bead_rdc}
+lbead bead vdd_board {bead_l}
+rbead bead vdd_board {bead_r}
+cbead bead vdd_board {bead_c}
+
+* VDD and Ld decoupling, one 0402 10 pF at the VDD bond and one at Ld's return
+xdecap_vdd vdd_board GND daubeta_decap c={decap_c} esl={decap_esl} esr={decap_esr}
+xdecap_ld vdd_board GND daubeta_decap c={decap_c} esl={decap_esl} esr={decap_esr}
+xbulk_vdd vdd_board GND daubeta_decap c={bulk_c} esl={bulk_esl} esr={bulk_esr}
 xbond_vdd vdd_board VDD daubeta_bond
-rfeedo SUPPLYO vddo_board {rfeed}
-xdecap_vddo vddo_board GND daubeta_decap c=10p
-xbulk_vddo vddo_board GND daubeta_decap c=100n esl=0.7n esr=0.05
+
+* VDDO feed and decoupling, as VDD's
+rfeedo SUPPLYO feedo {rfeed}
+rbeado_dc feedo beado {bead_rdc}
+lbeado beado vddo_board {bead_l}
+rbeado beado vddo_board {bead_r}
+cbeado beado vddo_board {bead_c}
+xdecap_vddo vddo_board GND daubeta_decap c={decap_c} esl={decap_esl} esr={decap_esr}
+xbulk_vddo vddo_board GND daubeta_decap c={bulk_c} esl={bulk_esl} esr={bulk_esr}
 xbond_vddo vddo_board VDDO daubeta_bond
 
 * Ground: four down bonds to the paddle

@@ -34,7 +34,7 @@ xbuffer vdd vddo vss out pg pdb bn pin_rfout daubeta_buffer
 
 * Tian injection between the OTA output and PG
 vtian pg pg_ota dc 0 ac 1
-itian vss pg dc 0 ac 0
+itian 0 pg dc 0 ac 0
 
 * Nodesets, taken from the wake-up run in the control section
 .param guess_pg=0 guess_out=0 guess_fbp=0 guess_nc=0 guess_nc2=0

@@ -1,4 +1,4 @@
-daubeta supply rejection from VDD and VDDO to RFOUT
+daubeta supply rejection from the board supply to RFOUT
 
 .include ip/daubeta.spice
 .include benches/board.spice
@@ -8,12 +8,12 @@ daubeta supply rejection from VDD and VDDO to RFOUT
 .include ip/daubeta_buffer.spice
 .option num_threads=1
 
-* Supplies, each with a small-signal source
+* Board supplies, each with a small-signal source
 vsupply supply 0 dc {vdd} ac 1
-vsupplyo supplyo 0 dc {vdd} ac 0
+vsupplyo supplyo 0 dc {vdd} ac 1
 
-* Pin currents
-vdd vdd vdd_board 0
+* Pin currents, vdd also the small-signal source at the macro's VDD pin
+vdd vdd vdd_board dc 0 ac 0
 vddo vddo vddo_board 0
 
 * PD released at 0.5 us while parked, held low once park is 0
@@ -51,49 +51,85 @@ reset
 
 set wr_singlescale
 set wr_vecnames
-save vdd#branch v(vdd) v(vddo) v(rfout)
+save vdd#branch v(supply) v(supplyo) v(vdd) v(vdd_board) v(rfout)
 
 * Core supply current, a dead loop shows here
 op
 let core_ma = -1000 * vdd#branch
 print core_ma
 
-* VDD driven
-ac dec 20 10k 10g
-let vdd_to_rfout_db = db(v(rfout) / v(vdd))
-wrdata supply_vdd.txt vdd_to_rfout_db
-let vdd_1mhz_db = -1e30
-meas ac vdd_1mhz_db find vdd_to_rfout_db at=1meg
-if vdd_1mhz_db < -1e29
-  echo "error: VDD to RFOUT at 1 MHz was not measured"
+* Drive both rails, which are one on the board
+ac dec 100 100k 10g
+let rails_db = db(v(rfout) / v(supply))
+wrdata supply_rails.txt rails_db
+let rails_1mhz_db = -1e30
+meas ac rails_1mhz_db find rails_db at=1meg
+if rails_1mhz_db < -1e29
+  echo "error: both rails to RFOUT at 1 MHz was not measured"
   quit 1
 end
-let vdd_2g4_db = -1e30
-meas ac vdd_2g4_db find vdd_to_rfout_db at=2.4g
-if vdd_2g4_db < -1e29
-  echo "error: VDD to RFOUT at 2.4 GHz was not measured"
-  quit 1
-end
-
-* VDDO driven
-alter vdd ac = 0
-alter vddo ac = 1
-ac dec 20 10k 10g
-let vddo_to_rfout_db = db(v(rfout) / v(vddo))
-wrdata supply_vddo.txt vddo_to_rfout_db
-let vddo_1mhz_db = -1e30
-meas ac vddo_1mhz_db find vddo_to_rfout_db at=1meg
-if vddo_1mhz_db < -1e29
-  echo "error: VDDO to RFOUT at 1 MHz was not measured"
-  quit 1
-end
-let vddo_2g4_db = -1e30
-meas ac vddo_2g4_db find vddo_to_rfout_db at=2.4g
-if vddo_2g4_db < -1e29
-  echo "error: VDDO to RFOUT at 2.4 GHz was not measured"
+let rails_2g4_db = -1e30
+meas ac rails_2g4_db find rails_db at=2.4g
+if rails_2g4_db < -1e29
+  echo "error: both rails to RFOUT at 2.4 GHz was not measured"
   quit 1
 end
 
+* Drive SUPPLY alone
+alter vsupplyo ac = 0
+ac dec 100 100k 10g
+let supply_db = db(v(rfout) / v(supply))
+wrdata supply_supply.txt supply_db
+let supply_1mhz_db = -1e30
+meas ac supply_1mhz_db find supply_db at=1meg
+if supply_1mhz_db < -1e29
+  echo "error: SUPPLY to RFOUT at 1 MHz was not measured"
+  quit 1
+end
+let supply_2g4_db = -1e30
+meas ac supply_2g4_db find supply_db at=2.4g
+if supply_2g4_db < -1e29
+  echo "error: SUPPLY to RFOUT at 2.4 GHz was not measured"
+  quit 1
+end
+
+* Drive SUPPLYO alone
+alter vsupply ac = 0
+alter vsupplyo ac = 1
+ac dec 100 100k 10g
+let supplyo_db = db(v(rfout) / v(supplyo))
+wrdata supply_supplyo.txt supplyo_db
+let supplyo_1mhz_db = -1e30
+meas ac supplyo_1mhz_db find supplyo_db at=1meg
+if supplyo_1mhz_db < -1e29
+  echo "error: SUPPLYO to RFOUT at 1 MHz was not measured"
+  quit 1
+end
+let supplyo_2g4_db = -1e30
+meas ac supplyo_2g4_db find supplyo_db at=2.4g
+if supplyo_2g4_db < -1e29
+  echo "error: SUPPLYO to RFOUT at 2.4 GHz was not measured"
+  quit 1
+end
+
+* Drive the macro's VDD pin alone, the board quiet
+alter vsupplyo ac = 0
+alter vdd ac = 1
+ac dec 100 100k 10g
+let pin_db = db(v(rfout) / (v(vdd) - v(vdd_board)))
+wrdata supply_pin.txt pin_db
+let pin_1mhz_db = -1e30
+meas ac pin_1mhz_db find pin_db at=1meg
+if pin_1mhz_db < -1e29
+  echo "error: the VDD pin to RFOUT at 1 MHz was not measured"
+  quit 1
+end
+let pin_2g4_db = -1e30
+meas ac pin_2g4_db find pin_db at=2.4g
+if pin_2g4_db < -1e29
+  echo "error: the VDD pin to RFOUT at 2.4 GHz was not measured"
+  quit 1
+end
 .endc
 
 .end

@@ -40,9 +40,10 @@ NOISE_BAND_HZ = (0.4e9, 4.4e9)
 SAMPLES = 300
 SUPPLY_POINTS_HZ = {"1 MHz": 1e6, "2.4 GHz": 2.4e9}
 
-# Largest NF rise over the 27 points from the drawn gate resistance, recorded in the design notes
+# Drawn gate resistance of M1 and M3 in ohm, and the run that gives its NF cost
+GATE_OHMS = {"rg1_ohm": 5.6, "rg3_ohm": 5.8}
 GATE_COMMAND = "python -m rfmeas.gate --rg1 5.6 --rg3 5.8"
-GATE_NF_RISE_DB = 0.18
+GATE_RECORD = Path("build/gate/gate.json")
 
 # Design aids: run folder under AID_ROOT and signoff sim arguments
 AID_ROOT = Path("build/datasheet")
@@ -93,6 +94,36 @@ def limit(name, key, path=LIMITS):
 def corner_label(corner, conditions):
     process, vdd, temp = conditions[corner]
     return f"{corner} ({process}, {vdd:g} V, {temp:g} C)"
+
+
+# Gate resistance run
+
+def load_gate(path=GATE_RECORD):
+    """The NF rise at typical and the largest over the 27 points, from the gate resistance run's record."""
+    path = Path(path)
+    advice = f"run {GATE_COMMAND} first"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing, so the gate resistance's NF cost is not known; {advice}")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not JSON ({error}); {advice}") from None
+    if not isinstance(record, dict):
+        raise DatasheetError(f"{path} holds no record; {advice}")
+    for key in ("typical_nf_rise_db", "largest_nf_rise_db", *GATE_OHMS):
+        value = record.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise DatasheetError(f"{path} lacks the number {key}; {advice}")
+    if not isinstance(record.get("command"), str) or not record["command"]:
+        raise DatasheetError(f"{path} does not name its command; {advice}")
+    points = record.get("points")
+    if not isinstance(points, list) or len(points) != 27:
+        raise DatasheetError(f"{path} does not hold the 27 points; {advice}")
+    if other := [key for key, ohms in GATE_OHMS.items() if not math.isclose(record[key], ohms, rel_tol=1e-9)]:
+        raise DatasheetError(f"{path} was run with {', '.join(f'{key} = {record[key]:g}' for key in other)}, "
+                             f"not the drawn gate resistance; {advice}")
+    return {"typical": float(record["typical_nf_rise_db"]), "largest": float(record["largest_nf_rise_db"]),
+            "command": record["command"]}
 
 
 # Netlists of a run
@@ -540,7 +571,7 @@ def table(rows, runs):
     return "\n".join(lines) + "\n"
 
 
-def characteristics(run, networks_grid, responses, sigma300, supply_points):
+def characteristics(run, networks_grid, responses, sigma300, supply_points, gate):
     every = "every corner, 1.62 to 1.98 V, -40 to 85 C"
     corners = "three corners"
     s22 = {point: values["s22"] for point, values in networks_grid.items()}
@@ -560,8 +591,8 @@ def characteristics(run, networks_grid, responses, sigma300, supply_points):
         ("S21 sigma, 30 mismatch seeds", "typical", None, run["sigma30"], None, "dB", 3, "sign-off"),
         (f"S21 sigma, {SAMPLES} mismatch seeds", "typical", None, sigma300, None, "dB", 3, "mismatch"),
         ("NF at 2.4 GHz, without gate resistance", every, nf_low, nf_typical, nf_high, "dB", 2, "sign-off"),
-        ("NF at 2.4 GHz, with the drawn gate resistance", every, None, nf_typical + GATE_NF_RISE_DB,
-         nf_high + GATE_NF_RISE_DB, "dB", 2, "sign-off, gate"),
+        ("NF at 2.4 GHz, with the drawn gate resistance", every, None, nf_typical + gate["typical"],
+         nf_high + gate["largest"], "dB", 2, "sign-off, gate"),
         ("S11 at 2.4 GHz", every, *spread(run["s11"]), "dB", 1, "sign-off"),
         ("S22 at 2.4 GHz", every, *spread(s22), "dB", 1, "sign-off"),
         ("S12 at 2.4 GHz", every, *spread(s12), "dB", 1, "sign-off"),
@@ -606,9 +637,13 @@ def main(argv=None):
     parser.add_argument("--plots", type=Path, default=Path("doc/plots"))
     parser.add_argument("--touchstone", type=Path, default=Path("doc/touchstone"))
     parser.add_argument("--aids", type=Path, default=AID_ROOT, help="folder of the design aids' runs")
+    parser.add_argument("--gate", type=Path, default=GATE_RECORD, help="record of the gate resistance run")
     parser.add_argument("--simulate", action="store_true", help="run the design aids with signoff sim first")
     arguments = parser.parse_args(argv)
     conditions = corner_conditions()
+
+    # Read the gate resistance's NF cost before any run
+    gate = load_gate(arguments.gate)
 
     # Check the sign-off run
     print(f"datasheet: reading the sign-off run in {arguments.signoff}", flush=True)
@@ -671,8 +706,9 @@ def main(argv=None):
         runs[noise_key] = (noise_command, netlist_words(next(iter(curves.values()))[2]))
     runs["mismatch"] = (mismatch_command, netlist_words(mismatch_kinds))
     runs["supply"] = (supply_command, netlist_words(supply_kinds))
-    runs["gate"] = (GATE_COMMAND, f"schematic, largest NF rise {GATE_NF_RISE_DB:g} dB over the 27 points")
-    rows = characteristics(run, networks_grid, responses, sigma300, supply_points)
+    runs["gate"] = (gate["command"], f"schematic, NF rise {gate['typical']:.2f} dB at typical and at most "
+                                     f"{gate['largest']:.2f} dB over the 27 points")
+    rows = characteristics(run, networks_grid, responses, sigma300, supply_points, gate)
     path = arguments.plots / "characteristics.rst"
     path.write_text(table(rows, runs))
     print(f"datasheet: wrote {path}", flush=True)

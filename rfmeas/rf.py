@@ -71,11 +71,14 @@ def mu(s):
 
 
 def mu_min(frequency, s, band=BAND_HZ):
+    """Least mu inside the band and the frequency where it falls."""
     low, high = band
     inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
     if not np.any(inside):
         raise ReductionError(f"no frequency between {low:.4g} and {high:.4g} Hz")
-    return float(np.min(mu(s[inside])))
+    values = mu(s[inside])
+    least = int(np.argmin(values))
+    return float(values[least]), float(frequency[inside][least])
 
 
 def at(frequency, values, hertz, what):
@@ -133,14 +136,15 @@ def reduce(folder):
 
     figures = {f"{name}_db": db(value) for name, value in s.items()}
     figures["nf_db"] = 10 * math.log10(noise_factor(referred))
-    figures["mu_min"] = mu_min(network.f, network.s)
+    figures["mu_min"], hertz = mu_min(network.f, network.s)
+    figures["mu_min_ghz"] = hertz / 1e9
     return figures
 
 
 def main(argv=None):
     def ordered(folder, arguments):
         figures = reduce(folder)
-        return {name: figures[name] for name in ("s21_db", "s11_db", "s22_db", "s12_db", "nf_db", "mu_min")}
+        return {name: figures[name] for name in ("s21_db", "s11_db", "s22_db", "s12_db", "nf_db", "mu_min", "mu_min_ghz")}
 
     return command("rf", ordered, argv)
 

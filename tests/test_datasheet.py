@@ -115,6 +115,16 @@ def signoff_run(root, s21=s21_at, noise_count=5):
         write_cells(root / "spec" / "wakeup" / corner)
 
 
+def write_gate(path, typical=0.11, largest=0.23, rg1=5.6, rg3=5.8):
+    """A gate resistance record with a distinct rise at typical and a larger one elsewhere."""
+    points = [{"corner": corner, "temp": temp, "vdd": vdd, "nf_rise_db": typical} for corner, temp, vdd in POINTS]
+    record = {"command": f"python -m rfmeas.gate --rg1 {rg1:g} --rg3 {rg3:g}", "rg1_ohm": rg1, "rg3_ohm": rg3,
+              "typical_nf_rise_db": typical, "largest_nf_rise_db": largest, "points": points}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record))
+    return record
+
+
 def design_aids(root, samples=datasheet.SAMPLES):
     for corner, (_, vdd, temp) in CONDITIONS.items():
         folder = root / "rf" / "spec" / "rf" / f"{corner}_temp_{temp:g}_vdd_{vdd:g}"
@@ -289,14 +299,50 @@ def test_signoff_missing_or_incomplete_fails(tmp_path):
         datasheet.load_signoff(tmp_path)
 
 
+def test_gate_record_known(tmp_path):
+    write_gate(tmp_path / "gate.json")
+    gate = datasheet.load_gate(tmp_path / "gate.json")
+    say(f"gate record: {gate}")
+    assert gate["typical"] == pytest.approx(0.11)
+    assert gate["largest"] == pytest.approx(0.23)
+    assert gate["command"] == "python -m rfmeas.gate --rg1 5.6 --rg3 5.8"
+
+
+def test_gate_record_missing_or_garbled_fails(tmp_path):
+    path = tmp_path / "gate.json"
+    with pytest.raises(DatasheetError, match="is missing.*run python -m rfmeas.gate --rg1 5.6 --rg3 5.8"):
+        datasheet.load_gate(path)
+    path.write_text("{\"typical_nf_rise_db\": ")
+    with pytest.raises(DatasheetError, match="is not JSON"):
+        datasheet.load_gate(path)
+    record = write_gate(path)
+    del record["largest_nf_rise_db"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(DatasheetError, match="lacks the number largest_nf_rise_db"):
+        datasheet.load_gate(path)
+    record = write_gate(path)
+    record["points"] = record["points"][1:]
+    path.write_text(json.dumps(record))
+    with pytest.raises(DatasheetError, match="does not hold the 27 points"):
+        datasheet.load_gate(path)
+
+
+def test_gate_record_other_resistance_fails(tmp_path):
+    say("a gate run at 11.2 ohm on M1 is not the drawn gate resistance")
+    write_gate(tmp_path / "gate.json", rg1=11.2)
+    with pytest.raises(DatasheetError, match="rg1_ohm = 11.2, not the drawn gate resistance"):
+        datasheet.load_gate(tmp_path / "gate.json")
+
+
 def test_whole_datasheet(tmp_path, monkeypatch):
     signoff_run(tmp_path / "signoff")
     design_aids(tmp_path / "aids")
+    write_gate(tmp_path / "gate.json")
     monkeypatch.chdir(ROOT)
     plots, touchstone = tmp_path / "plots", tmp_path / "touchstone"
     say("whole generator on a made-up sign-off run")
     assert datasheet.main(["--signoff", str(tmp_path / "signoff"), "--aids", str(tmp_path / "aids"),
-                           "--plots", str(plots), "--touchstone", str(touchstone)]) == 0
+                           "--gate", str(tmp_path / "gate.json"), "--plots", str(plots), "--touchstone", str(touchstone)]) == 0
 
     # Check the plots and their metadata
     names = ["s_parameters", "noise_figure", "s21_temperature", "s21_supply", "s21_mismatch", "wakeup", "supply_rejection"]
@@ -323,10 +369,11 @@ def test_whole_datasheet(tmp_path, monkeypatch):
     assert row("S21 at 2.4 GHz")[1:4] == [f"{least:.2f}", f"{s21_at(('typical', 27.0, 1.8)):.2f}", f"{greatest:.2f}"]
     assert row("S12 at 2.4 GHz")[1:4] == ["-40.0", "-40.0", "-40.0"]
     assert row("S22 at 2.4 GHz")[2] == f"{20 * math.log10(S22):.1f}"
-    assert row("NF at 2.4 GHz, with the drawn gate resistance")[3] == f"{5.85 + datasheet.GATE_NF_RISE_DB:.2f}"
+    assert row("NF at 2.4 GHz, with the drawn gate resistance")[2:4] == [f"{5.27 + 0.11:.2f}", f"{5.85 + 0.23:.2f}"]
     assert row("Wake-up from PD release")[1:4] == ["0.30", "0.50", "1.30"]
     assert row(f"S21 sigma, {datasheet.SAMPLES} mismatch seeds")[2] == f"{0.2 * math.sqrt(300 / 299):.3f}"
     assert "``signoff run signoff/daubeta.toml``" in text
+    assert "``python -m rfmeas.gate --rg1 5.6 --rg3 5.8``" in text
 
     # Check the Touchstone copies
     copy = (touchstone / "daubeta_slow_cold.s2p").read_text().splitlines()

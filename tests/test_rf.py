@@ -20,7 +20,7 @@ from spice_run import run_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "rf.sp"
 INCLUDE = ".include ip/daubeta.spice"
-PASSIVES = ".include ip/passives.spice"
+BOARD = ".include benches/board.spice"
 Z0 = 50.0
 KELVIN = 273.15
 
@@ -50,13 +50,14 @@ CASES = {
 
 def stand_in(shunt_in, series, shunt_out):
     return f"""\
-.subckt daubeta VDD VDDO VSS RFIN RFOUT PD
+.subckt daubeta VDD VDDO VSS RFIN LDC RFOUT PD
 rcore VDD VSS {CORE_OHMS!r}
 rbuffer VDDO VSS {BUFFER_OHMS!r}
 rin RFIN VSS {shunt_in!r}
 rseries RFIN RFOUT {series!r}
 rout RFOUT VSS {shunt_out!r}
 rpd PD VSS 1meg
+rldc LDC VSS 1meg
 rpg pg VSS 1meg
 rout_node out VSS 1meg
 rfbp fbp VSS 1meg
@@ -67,6 +68,18 @@ xcore VSS daubeta_stand_in_core
 * Holds the node that the bench's nodesets name inside the core
 .subckt daubeta_stand_in_core VSS
 rnc2 nc2 VSS 1meg
+.ends
+"""
+
+
+# The board's ports joined straight to the macro's pins
+STRAIGHT_BOARD = """\
+.subckt daubeta_board SUPPLY SUPPLYO GND SMA_IN SMA_OUT VDD VDDO VSS RFIN LDC RFOUT
+vsupply SUPPLY VDD 0
+vsupplyo SUPPLYO VDDO 0
+vground GND VSS 0
+vrfin SMA_IN RFIN 0
+vrfout RFOUT SMA_OUT 0
 .ends
 """
 
@@ -105,8 +118,9 @@ def run_bench(folder, pad, celsius):
     assert deck.count(INCLUDE + "\n") == 1, f"{DECK} should include the macro exactly once"
     deck = deck.replace(INCLUDE + "\n", stand_in(*pad) + f".param vdd=1.8\n.temp {celsius}\n")
 
-    # Drop the passive models and the blocks, which the stand-in does not use
-    deck = deck.replace(PASSIVES + "\n", "")
+    # Replace the board by straight connections and drop the blocks, which the stand-in does not use
+    assert deck.count(BOARD + "\n") == 1, f"{DECK} should include the board exactly once"
+    deck = deck.replace(BOARD + "\n", STRAIGHT_BOARD)
     deck = re.sub(r"(?m)^\.include ip/daubeta_\w+\.spice\n", "", deck)
     stdout, log = run_deck(folder, "rf.sp", deck)
     assert f"TEMP = {celsius:.6f}" in log, f"the deck did not run at {celsius} C"
@@ -135,7 +149,7 @@ def test_pad(runs, name):
     say(f"{name}: reduction printed {done.stdout.split()}")
     assert done.returncode == 0, done.stderr
     figures = figures_of(done.stdout)
-    assert set(figures) == {"s21_db", "s11_db", "s22_db", "s12_db", "nf_db", "mu_min"}
+    assert set(figures) == {"s21_db", "s11_db", "s22_db", "s12_db", "nf_db", "mu_min", "mu_min_ghz"}
 
     # Check the printed figures
     for key, (row, column) in {"s11_db": (0, 0), "s21_db": (1, 0), "s12_db": (0, 1), "s22_db": (1, 1)}.items():
@@ -244,14 +258,17 @@ def test_mu_min_takes_least(order):
     low, high = expected_s(200.0, 30.0, 80.0), expected_s(*matched_pi(6.0))
     pair = [low, high] if order == "low_first" else [high, low]
     frequency = np.array([1e9, 2e9])
-    value = rf.mu_min(frequency, np.array(pair))
-    say(f"mu_min {order}: {value:.5f}")
+    value, hertz = rf.mu_min(frequency, np.array(pair))
+    say(f"mu_min {order}: {value:.5f} at {hertz / 1e9:g} GHz")
     assert expected_mu(low) < expected_mu(high) - 1
     assert value == pytest.approx(expected_mu(low), rel=1e-9)
+    assert hertz == (1e9 if order == "low_first" else 2e9)
 
 
 def test_mu_min_band():
     frequency = np.array([0.05e9, 1e9, 12e9])
     s = np.array([expected_s(200.0, 30.0, 80.0), expected_s(*matched_pi(6.0)), expected_s(200.0, 30.0, 80.0)])
     say("mu_min ignores points outside 0.1 to 10 GHz")
-    assert rf.mu_min(frequency, s) == pytest.approx(expected_mu(s[1]), rel=1e-9)
+    value, hertz = rf.mu_min(frequency, s)
+    assert value == pytest.approx(expected_mu(s[1]), rel=1e-9)
+    assert hertz == 1e9

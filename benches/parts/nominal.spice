@@ -1,2 +1,5 @@
 * Board parts at their values
-.param lg=8n ld=16n lg_scale=1 ld_scale=1 lg_q=10 ld_q=10 rfeed=10
+.param lg=6.8n ld=13n lg_scale=1 ld_scale=1 lg_q=10 ld_q=10 rfeed=10
+
+* Supply feed and decoupling: the bead fitted to its 100 MHz and 1 GHz ratings, the 0402 capacitors as mounted
+.param bead_r=600 bead_l=376n bead_c=0.05p bead_rdc=0.7 decap_c=10p decap_esl=0.5n decap_esr=0.2 bulk_c=100n bulk_esl=0.7n bulk_esr=0.05

@@ -120,8 +120,8 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` an
 | `make layout` | draws the core and the OTA into `build/gds/` |
 | `make png` | redraws the layout pictures in `doc/` |
 | `make mismatch` | runs 300 mismatch seeds at typical with each device group's share of the S21 variance |
-| `make crossings` | runs the rf, loop, wakeup, startup and operating benches at the crossings and prints every figure against its limit |
-| `python -m rfmeas.gate --rg1 OHMS --rg3 OHMS` | runs the rf bench with a resistor in series with M1's and M3's gates, against the same run without |
+| `make crossings CROSSINGS_JOBS=4` | runs `signoff sim` on `benches/crossings.toml` at the seven crossings of process, resistor and MIM corners, both ends of supply and temperature, and prints its verdict on every row and on the stacked devices' headroom |
+| `python -m rfmeas.gate --rg1 OHMS --rg3 OHMS` | runs the rf bench with a resistor in series with M1's and M3's gates, against the same run without, and writes the NF rise to `build/gate/gate.json` for the datasheet |
 | `make model-sweeps` | draws the model's gain and NF against R1 and temperature into `doc/plots/` |
 | `make linearity` | runs the model's linearity at the three corners and one two-tone transistor run at typical (about 35 minutes) |
 | `make datasheet` | draws the datasheet's plots and copies the Touchstone files from the last sign-off run |
