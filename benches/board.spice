@@ -6,12 +6,12 @@ lcoil A mid {l}
 rloss mid B {2*3.14159265*f0*l/q}
 .ends daubeta_inductor
 
-* Lg, ahead of the input pad and its bond wire
+* Lg, ahead of the bond wire and the RFIN pad; 6.8 nH with the wire matches the core to 50 ohm, chosen for NF over S11 margin
 .subckt daubeta_lg A B
 xl A B daubeta_inductor l={lg*lg_scale} q={lg_q}
 .ends daubeta_lg
 
-* Ld, from LDC to the decoupled board supply
+* Ld, from LDC to the decoupled supply; 13 nH with the wire centres the output peak near 2.45 GHz against the core's load shunt
 .subckt daubeta_ld A B
 xl A B daubeta_inductor l={ld*ld_scale} q={ld_q}
 .ends daubeta_ld

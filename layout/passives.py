@@ -147,22 +147,25 @@ def interleave(first, second):
     return order
 
 
-def resistor_array(strings, unit, counts=None, dummy_net="VSS", name="resistor_array"):
+def resistor_array(strings, unit, counts=None, dummy_net="VSS", dummies=True, name="resistor_array"):
     """Interleaved strings of identical units with a dummy unit at each end.
 
-    strings is a list of two (first_net, last_net) pairs, R1's and Rf's by default
+    strings is a list of one or two (first_net, last_net) pairs, R1's and Rf's by default
     counts. unit holds the body sizes (high_w, high_l, generic_w, generic_l) and the
     default counts (r1_units, rf_units), so that they live beside the netlist's other
     sizes in the caller. The first string is joined below the array and the second
     above it, so that every join stays on met1. The string ends are brought to met2
     pins, and the dummies' heads are left on met1 for the parent to tie to dummy_net.
+    With dummies unset the units stand alone, for a string that matches no other.
     """
     cell = gdstk.Cell(name)
     pins = {}
     pitch = _unit_width(unit)
     if counts is None:
         counts = (unit["r1_units"], unit["rf_units"])
-    order = [None] + interleave(*counts) + [None]
+    order = interleave(*counts)
+    if dummies:
+        order = [None] + order + [None]
 
     # Units
     heads = {0: [], 1: []}
