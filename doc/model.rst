@@ -1,9 +1,9 @@
 Small-signal model
 ==================
 
-The model computes S21 and NF of daubeta at 2.4 GHz from the small-signal equations of its blocks. The source drives RFIN through 50 ohm, the pad shunts RFIN, and Lg with its series loss brings the signal to IN. Cin couples IN to G1, where the core is a shunt-feedback stage: Gm (M1 and M3, the PMOS half through Cinv) drives OUT, Rf feeds OUT back to G1, and OUT carries its own capacitance and the cascodes' output resistance. Ld reaches VDD from OUT through Cd in series, with the bottom plate of Cd at LDC. The buffer is a follower whose gate is coupled from OUT by a MIM capacitor and whose source drives the 50 ohm load at RFOUT through the DC block. The equations follow the small-signal model of A 300-uW 2.4-GHz PVT-Insensitive Subthreshold Reference-Based LNA (Section III-A, Fig. 4 and Eqs. 1, 5 and 6), extended by the pad, the load branch and the buffer. The code is ``model/daubeta_model.py``.
+The model computes S21 and NF of daubeta on its board at 2.4 GHz from the small-signal equations of its blocks and of the board's parts. The 50 ohm source drives Lg, whose far end reaches the RFIN pad through a bond wire. The pad shunts RFIN to the chip's VSS, and RFIN is the core's IN. Cin couples IN to G1, where the core is a shunt-feedback stage: Gm (M1 and M3, the PMOS half through Cinv) drives OUT, Rf feeds OUT back to G1, and OUT carries its own capacitance and the cascodes' output resistance. Cd couples OUT to LDC, which has its own pad and reaches Ld through a second bond wire. Ld returns to the board supply. The buffer is a follower whose gate is coupled from OUT by a MIM capacitor and whose source drives RFOUT through the DC block. RFOUT has its own pad and reaches the 50 ohm load through a third bond wire. VDD and VDDO each reach the decoupled board supply through a bond wire, and VSS reaches ground through four bond wires in parallel. The core equations follow the small-signal model of A 300-uW 2.4-GHz PVT-Insensitive Subthreshold Reference-Based LNA (Section III-A, Fig. 4 and Eqs. 1, 5 and 6), extended by the board, the load branch and the buffer. The code is ``model/daubeta_model.py``.
 
-Every parameter is taken at the same corner as the transistors it is compared with, from AC and ``.noise`` runs of each block alone at its ports. You never type a parameter in, and the model reads no device probe, because the extracted core and OTA have renamed devices.
+Every parameter is taken at the same corner as the transistors it is compared with, from AC and ``.noise`` runs of each block and each board part alone at its ports. You never type a parameter in, and the model reads no device probe, because the extracted core and OTA have renamed devices.
 
 Running the model
 -----------------
@@ -14,7 +14,7 @@ The model is the command bench ``model`` of ``signoff/daubeta.toml``. Run it one
 
    signoff sim signoff/daubeta.toml model --corner typical
 
-It takes about 7 s a corner on one thread, with at most two ngspice runs at once. The bench prints these figures and writes every parameter, the operating point and each noise source's share into ``model_parameters.json`` in its run folder.
+It takes about 8 s a corner on one thread, with at most two ngspice runs at once. The bench prints these figures and writes every parameter, the operating point and each noise source's share into ``model_parameters.json`` in its run folder.
 
 .. list-table::
    :header-rows: 1
@@ -25,20 +25,29 @@ It takes about 7 s a corner on one thread, with at most two ngspice runs at once
    * - ``s21_db``, ``nf_db``
      - the model's S21 and NF at 2.4 GHz, NF with the drawn gate resistance
    * - ``transistor_s21_db``, ``transistor_nf_db``
-     - the same from the macro's rf deck at the same corner, reduced by ``rfmeas.rf``
+     - the same from the macro's rf deck on the board at the same corner, reduced by ``rfmeas.rf``
    * - ``s21_error_db``
      - the magnitude of the model's S21 less the transistors', judged by the row model_s21_error_db (at most 0.5 dB at every corner)
    * - ``nf_without_gate_resistance_db``
      - the model's NF without Rg1 and Rg3, the figure to compare with ``transistor_nf_db``
    * - ``s11_db``, ``transistor_s11_db``
      - the input match of the model and of the transistors
-   * - ``gm_ms``, ``gm1_ms``, ``rf_ohm``, ``cg1_ff``, ``cout_ff``, ``rout_ohm``, ``cd_ff``, ``lg_nh``, ``ld_nh``, ``buffer_gm_ms``, ``buffer_gmb_ms``, ``buffer_gain_db``
+   * - ``buffer_gain_db``
+     - the voltage gain from OUT to the 50 ohm load, through the buffer, the RFOUT pad and its bond wire
+   * - ``gm_ms``, ``gm1_ms``, ``rf_ohm``, ``cg1_ff``, ``cout_ff``, ``rout_ohm``, ``cd_ff``, ``lg_nh``, ``ld_nh``, ``bond_nh``, ``ground_bonds``, ``buffer_gm_ms``, ``buffer_gmb_ms``
      - the main parameters, for reading only
+
+What the row checks
+-------------------
+
+The core and the buffer enter the model through their port admittances at 2.4 GHz, which the equations reproduce exactly. model_s21_error_db therefore checks the blocks' loading of each other and the wiring of the macro and the board: where each pad, bond wire and inductor is placed, which block port sits on which net, and that the block decks hold their ports where the macro holds them. A change inside a block (a shunt from LDC to VDD, or another capacitor in the core) moves both sides alike and needs no change to the model.
+
+The row does not check the equations themselves. An error in them would be absorbed into the extracted parameters and still give the right S21. The equations are checked instead by known-answer tests in ``tests/test_model.py``. Each compares the model with a hand-worked closed form (the ideal shunt-feedback stage, the input network with its pad and ground bonds, the load branch, the coupling divider and follower, and the whole chain with every bond wire) to 1e-9, and a planted factor of 2 in the ground bonds' parallel combination, the feedback admittance, the transconductances or the pad capacitance is caught. The extraction is tested on hand-written stand-in cells (``tests/cases/model_standin_cells.spice``) with a known Gm, Rf, gm1 and capacitances, run through the bench's own decks in ngspice, and every parameter must come back within 0.1%.
 
 Results
 -------
 
-These are the runs ``signoff sim signoff/daubeta.toml model --corner CORNER`` for each corner, with the core and OTA extracted (capacitance only) and the buffer and start-up block as schematics.
+These are the runs ``signoff sim signoff/daubeta.toml model --corner CORNER --samples 0`` for each corner, with the core (its LDC shunt included) and OTA extracted (capacitance only) and the buffer and start-up block as schematics, on ``benches/board.spice`` with the parts of ``benches/parts/nominal.spice`` (Lg 6.8 nH, Ld 13 nH).
 
 .. list-table::
    :header-rows: 1
@@ -50,36 +59,78 @@ These are the runs ``signoff sim signoff/daubeta.toml model --corner CORNER`` fo
      - Model NF
      - Model NF without Rg
      - Transistor NF
+     - Model S11
+     - Transistor S11
    * - typical
-     - 14.531 dB
-     - 14.447 dB
-     - 0.084 dB
-     - 4.810 dB
-     - 4.726 dB
-     - 4.724 dB
+     - 10.704 dB
+     - 10.766 dB
+     - 0.061 dB
+     - 5.322 dB
+     - 5.234 dB
+     - 5.256 dB
+     - -15.14 dB
+     - -15.23 dB
    * - slow_cold
-     - 15.322 dB
-     - 15.228 dB
-     - 0.093 dB
-     - 4.179 dB
-     - 4.098 dB
-     - 4.095 dB
+     - 11.525 dB
+     - 11.585 dB
+     - 0.059 dB
+     - 4.717 dB
+     - 4.630 dB
+     - 4.642 dB
+     - -11.90 dB
+     - -11.96 dB
    * - fast_hot
-     - 13.041 dB
-     - 12.963 dB
-     - 0.078 dB
-     - 5.496 dB
-     - 5.415 dB
-     - 5.417 dB
+     - 8.971 dB
+     - 9.030 dB
+     - 0.059 dB
+     - 6.073 dB
+     - 5.992 dB
+     - 6.021 dB
+     - -17.82 dB
+     - -17.96 dB
 
-The model reads about 0.08 dB high at every corner. The block runs leave the bias nets open, so the loads that the OTA and the start-up block place on them are missing from the model. That is the likely cause, but it was not isolated. The planted fault ``tests/faults/ld_named_lg.patch``, which instantiates Lg in place of Ld in the top level, leaves the model at 14.53 dB and takes the transistors to 5.65 dB, so s21_error_db reads 8.89 dB at typical.
+The model reads about 0.06 dB low at every corner. On the core before its LDC shunt (Lg 8 nH, Ld 16 nH), where the model read 0.03 dB low, a diagnostic deck that wired the extracted core and the buffer schematic onto the board exactly as the model assumes, with their bias ports held as in the block decks and no OTA or start-up block, gave 18.832 dB against the model's 18.842 dB and the transistors' 18.873 dB. The equations and the extraction therefore agree with ngspice to 0.01 dB, and the rest is what the model leaves out (see Limits of the model).
+
+The planted fault ``tests/faults/ld_named_lg.patch``, which instantiates Lg in place of Ld on the board, leaves the model at 10.70 dB and takes the transistors to 5.54 dB, so s21_error_db reads 5.17 dB at typical.
+
+Board and supply
+----------------
+
+The board parts are simulated alone in the bench's passives deck, from the subcircuits of ``benches/board.spice`` (``daubeta_pad``, ``daubeta_lg``, ``daubeta_ld`` and ``daubeta_bond``) with the parts file that the configuration includes. A change of Lg or Ld in the parts file therefore reaches the model without an edit. The bench counts the bond wires from VSS to GND in ``daubeta_board`` and fails if a pad or a bond wire is no longer where the equations place it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Element
+     - Placed
+     - Typical
+   * - Lg, its loss
+     - from the 50 ohm source to the RFIN bond wire
+     - 6.8 nH, 10.25 ohm
+   * - bond wire, its loss
+     - Lg to RFIN, LDC to Ld, RFOUT to the 50 ohm load, VDD and VDDO each to the board supply
+     - 1 nH, 0.2 ohm
+   * - ground bonds
+     - VSS to GND, in parallel
+     - four
+   * - pad
+     - RFIN, LDC and RFOUT, each to VSS
+     - 100 fF
+   * - Ld, its loss
+     - from the LDC bond wire to the board supply
+     - 13 nH, 19.60 ohm
+
+The supply and ground bonds enter as their impedances, because they are in the signal's path. In rf runs of the transistors at typical on the core before its LDC shunt (18.87 dB), ground bonds without inductance gave 17.69 dB and moved S11 from -7.76 to -11.73 dB, since the output current returns through them and feeds back into the input loop. Supply bonds without inductance gave 18.73 dB, since M3's signal current is drawn from VDD. To give the model these paths, VDD is a port of the core, and VDD and VDDO are ports of the buffer. The model keeps the entries of their rows and columns as couplings beside the named parameters. The board supply behind the bond wires, where Ld also returns, is taken as AC ground. With both kinds of bond without inductance, making the decoupling ideal moved the transistors' S21 by 0.006 dB.
 
 Parameters
 ----------
 
-Each block is simulated alone in its own deck, which includes the signoff header and netlist, so the core and OTA are extracted wherever they are drawn. The bench first runs the macro's rf deck, generated from ``benches/rf.sp`` with the signoff netlist in place of the cell files. Its wake-up and operating point give the DC voltage of every net at a block port (``v(xdut.NET)``) and the supply currents. In the block decks the supplies are held by sources. Every bias port (PG, FBP, FBN, NB, NC, PC, PDB, BN) is held at its operating voltage through a noiseless 1 Gohm, so it is open at AC as it is in the macro. Note that holding every bias port at AC ground raised the model's S21 by 0.26 dB at typical, most of it at NC and BN, because their own bypass capacitors are far from a short at 2.4 GHz.
+Each block is simulated alone in its own deck, which includes the signoff header and netlist, so the core and OTA are extracted wherever they are drawn. The bench first runs the macro's rf deck, generated from ``benches/rf.sp`` with the signoff netlist in place of the cell files. Its wake-up and operating point give the DC voltage of every net at a block port against the macro's VSS, and the supply currents. The bench finds these nets from the block instances in ``ip/daubeta.spice`` and the macro's instance in ``benches/rf.sp``.
 
-Each RF port is driven in turn through a noiseless termination. The admittance matrix is then Y = I V^-1 over the runs, from the port voltages and the currents of the driving sources, so the terminations do not enter it.
+In the block decks the supplies and PDB are held by sources. PDB comes from the start-up block's inverter, 1 to 2 kohm to VDD, and the buffer's 21 kohm gate bias resistor returns to it. Held open, PDB left that resistor unloaded, and on the core before its LDC shunt the model read 0.22 dB high at typical. Every other bias port (PG, FBP, FBN, NB, NC, PC, BN) is held at its operating voltage through a noiseless 1 Gohm, so it is open at AC as it is in the macro, where the other blocks load it only lightly.
+
+Each RF port is driven in turn through a noiseless termination, and each supply port through its holding source. The admittance matrix is then Y = I V^-1 over the runs, from the port voltages and the currents of the driving sources, so the terminations do not enter it.
 
 .. list-table::
    :header-rows: 1
@@ -88,24 +139,15 @@ Each RF port is driven in turn through a noiseless termination. The admittance m
    * - Parameter
      - Source
      - Typical
-   * - Cpad
-     - AC run of ``daubeta_pad`` alone
-     - 100 fF
-   * - Lg, its loss
-     - AC run of ``daubeta_lg`` alone, L = Im Z/w, r = Re Z
-     - 8 nH, 12.06 ohm
-   * - Ld, its loss
-     - AC run of ``daubeta_ld`` alone
-     - 16 nH, 24.13 ohm
    * - Cin
      - the MIM from IN in the netlist, its value from an AC run of the same kit unit at the corner, plus the plain capacitors in parallel with it
      - 2.105 pF
    * - Yg (Gg1 + jw Cg1), Yf (1/Rf + jw Cf), Gm, Yo (1/Rout + jw Cout)
      - core admittances at IN, OUT and LDC with Cin stripped from IN
-     - Cg1 633 fF, Rf 1459 ohm, Gm 16.18 mS, Cout 207 fF, Rout 2009 ohm
-   * - Cd, C at LDC
-     - the core's LDC column
-     - 2.104 pF, 20 fF
+     - Cg1 633 fF, Rf 1459 ohm, Gm 16.17 mS, Cout 207 fF, Rout 2008 ohm
+   * - Cd, C and G at LDC
+     - the core's LDC column, each with its conductance
+     - 2.104 pF, 30 fF, 1/474 ohm (the shunt)
    * - gm1
      - NB and OUT driven at 1 kHz with every bias port shorted
      - 11.80 mS
@@ -114,10 +156,13 @@ Each RF port is driven in turn through a noiseless termination. The admittance m
      - see Noise
    * - buffer Yc, Ygate, Ygs, gm, Ysource (gmb + jw Csource), Cblock
      - buffer admittances at IN and OUT with the coupling MIM and the DC block stripped
-     - gm 19.08 mS, gmb 3.15 mS, gain into 50 ohm -7.93 dB
-   * - buffer noise at RFOUT
-     - ``.noise`` run of the buffer into a noiseless 50 ohm, IN at AC ground
-     - 0.80 nV/sqrt(Hz)
+     - gm 19.05 mS, gmb 3.16 mS, OUT to the load -7.84 dB
+   * - buffer noise current at RFOUT
+     - ``.noise`` run of the buffer into a noiseless 50 ohm, IN at AC ground, turned into a current with the buffer's output admittance
+     - 31 pA/sqrt(Hz)
+   * - couplings
+     - the rows and columns of VDD and VDDO, and the core's coupling between IN and LDC
+     - VDD into OUT -5.2 mS
    * - Rg1, Rg3
      - drawn values (design notes, Gate resistance of the input devices)
      - 5.6 ohm, 5.8 ohm
@@ -125,37 +170,42 @@ Each RF port is driven in turn through a noiseless termination. The admittance m
 Core
 ~~~~
 
-The core is written as a two-node network of G1 and OUT. With Ys the source branch at G1 (the source, pad and Lg in series with Cin) and YL everything on OUT besides the core (the load branch and the buffer's input):
+The core is written as a network of G1 and OUT on VSS. With Ys the source branch at G1 (the source and board in series with Cin) and YL everything on OUT besides the core (the load branch and the buffer's input):
 
 ::
 
    | Ys + Yg + Yf     -Yf         | | vG1  |   | Ys VTh + iG1 |
    | Gm - Yf          Yf + Yo + YL| | vOUT | = | iOUT         |
 
-The admittance into G1 is Yg + Yf (Gm + Yout)/(Yf + Yout), where Yout = Yo + YL. For a resistive load RL it reduces to (1 + Gm RL)/(Rf + RL), and the gain from G1 to OUT to (1 - Gm Rf) RL/(Rf + RL) (Eq. 5 of the paper). Gm is written as |Gm| exp(-jw tau), where tau (35 ps at typical) collects the cascodes' and the Cinv branch's lag. The parameters come from the core's admittances by stripping Cin from IN and reading the intrinsic matrix of G1 and OUT: Yf = -Y12, Gm = Y21 - Y12, Yg = Y11 + Y12 and Yo = Y22 + Y12, with Cd's branch to LDC taken out of Y22 first. The inversion is exact at 2.4 GHz, so an error in Cin moves the named parameters but not S21. The coupling from IN to LDC is left out, since it is 4e-5 of Y11.
+The admittance into G1 is Yg + Yf (Gm + Yout)/(Yf + Yout), where Yout = Yo + YL. For a resistive load RL it reduces to (1 + Gm RL)/(Rf + RL), and the gain from G1 to OUT to (1 - Gm Rf) RL/(Rf + RL) (Eq. 5 of the paper). Gm is written as |Gm| exp(-jw tau), where tau (35 ps at typical) collects the cascodes' and the Cinv branch's lag. The parameters come from the core's admittances by stripping Cin from IN and reading the intrinsic matrix of G1 and OUT: Yf = -Y12, Gm = Y21 - Y12, Yg = Y11 + Y12 and Yo = Y22 + Y12, with Cd's branch to LDC taken out of Y22 first. The inversion is exact at 2.4 GHz, so an error in Cin moves the named parameters but not S21.
 
 The PMOS half of Gm is |Gm - gm1|. gm1 comes from the low-frequency run, where G1 sits on the divider of Rn and Rf and Gm Rf - 1 = Y21/Y11. Rf there is taken from its RF value.
+
+The whole macro is solved as one nodal network at 2.4 GHz with the board's ground as reference. The board's elements are placed as listed above, the blocks' named elements between their nodes and VSS, and the couplings as port entries against VSS. A zero impedance joins its two nodes, so an ideal element needs no large conductance.
 
 Output load and buffer
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The load branch is Cd in series with Ld, whose far end is VDD, and the capacitance of LDC to ground across Ld. The follower's source follows its gate by (gm + Ygs)/(gm + Ygs + Ysource + Yblock), where Yblock is the DC block in series with 50 ohm. For ideal capacitors and no gate-source capacitance this is gm/(gm + gmb + 1/RL). The buffer's input admittance is Yc in series with the gate node, Yg0 + Ygs (1 - follow). Ysource lumps gmb with the follower's and the sink's output conductance.
+The load branch is Cd from OUT to LDC, then the LDC pad and the admittance of LDC to VSS (the poly shunt and the bottom plate), and the bond wire and Ld to the board supply. The shunt returns to VDD in the core, so its coupling to VDD is among the couplings. The follower's gate sits behind the coupling capacitor on Ygate, and its source drives the DC block, the RFOUT pad and the bond wire into 50 ohm. For ideal capacitors, no gate-source capacitance and no pad, the follower's gain is gm/(gm + gmb + 1/RL). Ysource lumps gmb with the follower's and the sink's output conductance.
 
 Noise
 ~~~~~
 
-The model sums, at RFOUT, the thermal noise of Lg's and Ld's series loss, of Rf (4kT Re Yf between OUT and G1), of Rg1 and Rg3 (4kT Rg gm^2 at OUT, with M3's share of Gm for Rg3), a correlated pair of noise currents at G1 and OUT that stands for every device and bias resistor of the core, and the buffer's own output noise. NF refers the total to 4kT0 Rs with T0 = 290 K, as the rf bench does.
+The model sums, at the 50 ohm load, the thermal noise of the series loss of Lg, Ld and every bond wire, of Rf (4kT Re Yf between OUT and G1), of the conductance at LDC (4kT Gldc), of Rg1 and Rg3 (4kT Rg gm^2 at OUT, with M3's share of Gm for Rg3), a correlated pair of noise currents at G1 and OUT that stands for every device and bias resistor of the core, and the buffer's own noise current at RFOUT. NF refers the total to 4kT0 Rs with T0 = 290 K, as the rf bench does.
 
-The pair at G1 and OUT has four unknowns (both densities and the complex cross density). The bench finds them from ``.noise`` runs of the core with IN terminated by 10 ohm, 1 kohm, 10 ohm with 8 nH, 300 ohm with 16 nH and 50 ohm with 4 nH, after taking Rf's own noise out. The fit of the five runs holds to 1e-7, so the pair is a complete description of the core's noise. An uncorrelated pair fitted to two of the runs read a negative density at G1, so the cross density cannot be left out.
+The pair at G1 and OUT has four unknowns (both densities and the complex cross density). The bench finds them from ``.noise`` runs of the core with IN terminated by 10 ohm, 1 kohm, 10 ohm with 8 nH, 300 ohm with 16 nH and 50 ohm with 4 nH, after taking the noise of Rf and of the conductance at LDC out. The fit of the five runs holds to 1e-8, so the pair is a complete description of the core's noise. An uncorrelated pair fitted to two of the runs read a negative density at G1, so the cross density cannot be left out.
 
-At typical the shares of F - 1 are: the drain current 1.21, Rf 0.29, Lg 0.25, G1 0.12, the buffer 0.11, Rg1 0.04, Ld 0.03, Rg3 0.02, and the correlation -0.05.
+At typical the shares of F - 1 are: the drain current 1.43, Rf 0.29, Lg 0.21, the buffer 0.21, the LDC shunt 0.15, G1 0.14, Rg1 0.05, Ld 0.03, Rg3 0.02, the bond wires 0.005, and the correlation -0.13.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
-- The gate resistance enters as noise only. The model leaves out its loss of signal, so it adds 0.08 dB of NF at typical where ``python -m rfmeas.gate --rg1 5.6 --rg3 5.8`` measured 0.18 dB on the schematic. Use the larger figure for a link budget.
+- The OTA and the start-up block are not in the model. The bias nets are open at AC, so their loads on the bias nets and on VDD are missing. On the core before its LDC shunt, wiring the OTA and start-up block to the core deck moved the model's S21 by 0.02 dB at typical.
+- PDB is held at AC ground rather than on the start-up inverter's output resistance.
+- The board supply behind the bond wires is AC ground, so the decoupling capacitors and the ferrite beads are left out.
+- The core's noise is taken with VDD held and the buffer's with its IN at AC ground, so neither sees the supply bond or the core's output impedance.
+- The gate resistance enters as noise only. The model leaves out its loss of signal, so it adds 0.09 dB of NF at typical where ``python -m rfmeas.gate --rg1 5.6 --rg3 5.8`` measured 0.18 dB on the schematic. Use the larger figure for a link budget.
 - Rg3's noise uses M3's share of Gm, which already includes the Cinv divider, so it reads about 20% low.
-- The buffer's noise is taken with its IN at AC ground rather than on the core's output impedance.
 - The model holds only at 2.4 GHz, since each admittance is written as a conductance and a capacitance at that frequency.
 
 Reference equation and the sweeps
@@ -216,4 +266,4 @@ In the sweep over R1, Gm scales with the reference's gm1, so the PMOS half holds
 
 .. image:: plots/model_gain_temperature.png
 
-Both plots come from the model at the typical corner (``python3 -m model.sweeps``), on the extracted core and OTA. The transistor points in the second are the transistor figures of ``signoff sim signoff/daubeta.toml model --corner typical --at temp=-40,27,85``, whose rf deck is the rf bench's. The model's NF includes Rg1 and Rg3 and the transistors' does not.
+The sweep figures and both plots were made on the earlier macro, which held Lg, Ld and the pads itself, and have not been made again on the board. Both plots come from the model at the typical corner (``python3 -m model.sweeps``), on the extracted core and OTA. The transistor points in the second are the transistor figures of ``signoff sim signoff/daubeta.toml model --corner typical --at temp=-40,27,85``, whose rf deck is the rf bench's. The model's NF includes Rg1 and Rg3 and the transistors' does not.

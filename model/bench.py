@@ -18,7 +18,7 @@ from rfmeas.wrdata import ReductionError, need, read_table
 ROOT = Path(__file__).resolve().parents[1]
 RF_DECK = ROOT / "benches" / "rf.sp"
 TOP = ROOT / "ip" / "daubeta.spice"
-PASSIVES = ROOT / "ip" / "passives.spice"
+BOARD = ROOT / "benches" / "board.spice"
 PARAMETERS = "model_parameters.json"
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -29,13 +29,13 @@ JOBS = 2
 RG1 = 5.6
 RG3 = 5.8
 
-# Block ports and the macro nets that they sit on in the model
-CORE_PORTS = {"VDD": "vdd", "VSS": "0", "IN": "xdut.in", "OUT": "xdut.out", "LDC": "xdut.ldc", "PG": "xdut.pg",
-              "FBP": "xdut.fbp", "FBN": "xdut.fbn", "NB": "xdut.nb", "NC": "xdut.nc", "PC": "xdut.pc", "PDB": "xdut.pdb"}
-BUFFER_PORTS = {"VDD": "vdd", "VDDO": "vddo", "VSS": "0", "IN": "xdut.out", "PG": "xdut.pg", "PDB": "xdut.pdb",
-                "BN": "xdut.bn", "OUT": "rfout"}
+# Block ports by role; every other port but VSS is a bias port
+GROUND_PORT = "vss"
+SUPPLY_PORTS = {"vdd", "vddo"}
+# PDB comes from the start-up block's inverter, 1 to 2 kohm to VDD, so it is held by a source as the supplies are.
+# Held open, it left the buffer's 21 kohm gate bias resistor unloaded and read S21 0.22 dB high at typical.
+LOGIC_PORTS = {"pdb"}
 SUPPLIES = {"vdd#branch": "vdd_current", "vddo#branch": "vddo_current"}
-SUPPLY_PORTS = {"VDD", "VDDO"}
 HOLD = 1e9
 
 # Terminations of the block decks, ohm
@@ -44,6 +44,15 @@ CORE_TERMINATION = {"in": 10.0, "out": 100.0, "ldc": 10.0}
 CORE_NOISE_INPUTS = [(10.0, 0.0), (1000.0, 0.0), (10.0, 8e-9), (300.0, 16e-9), (50.0, 4e-9)]
 NO_INDUCTANCE = 1e-15
 BUFFER_TERMINATION = {"in": 10.0, "out": rf.Z0}
+
+# Board parts where the model's equations place them, (subcircuit, net, net), each exactly once
+BOARD_PLACES = [
+    ("daubeta_bond", "rfin_board", "rfin"), ("daubeta_pad", "rfin", "vss"),
+    ("daubeta_pad", "ldc", "vss"), ("daubeta_bond", "ldc", "ldc_board"),
+    ("daubeta_pad", "rfout", "vss"), ("daubeta_bond", "rfout", "sma_out"),
+    ("daubeta_bond", "vdd_board", "vdd"), ("daubeta_bond", "vddo_board", "vddo"),
+]
+GROUND_BOND = ("daubeta_bond", "vss", "gnd")
 
 SWEEP = "lin 3 2.39g 2.41g"
 LOW_SWEEP = "lin 3 0.9k 1.1k"
@@ -74,7 +83,7 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(settings[name]).is_file():
             raise BenchError(f"{name} names {settings[name]}, which is missing")
-    for path in (RF_DECK, TOP, PASSIVES):
+    for path in (RF_DECK, TOP, BOARD):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     try:
@@ -91,8 +100,8 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def subcircuits(text):
-    """Element lines of each subcircuit, continuation lines joined, as {name: (ports, [words])}."""
+def logical_lines(text):
+    """Lines without comments, continuation lines joined."""
     lines = []
     for line in text.splitlines():
         line = line.split("$")[0].rstrip()
@@ -100,17 +109,99 @@ def subcircuits(text):
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """Element lines of each subcircuit, continuation lines joined, as {name: (ports, [words])}."""
     cells, current = {}, None
-    for line in lines:
+    for line in logical_lines(text):
         words = line.lower().split()
         if words[0] == ".subckt":
             current = words[1]
-            cells[current] = (words[2:], [])
+            cells[current] = ([word for word in words[2:] if "=" not in word], [])
         elif words[0] == ".ends":
             current = None
         elif current:
             cells[current][1].append(words)
     return cells
+
+
+def instance_nets(lines, cell, where):
+    """Instance name and nets of the one instance of cell among element lines."""
+    found = [words for words in lines if words[0].startswith("x") and [word for word in words if "=" not in word][-1] == cell]
+    if len(found) != 1:
+        raise BenchError(f"{where} holds {len(found)} instances of {cell}, not one")
+    words = [word for word in found[0] if "=" not in word]
+    return words[0], words[1:-1]
+
+
+def top_lines(text):
+    """Element lines of a deck outside its subcircuits and control section, lower case."""
+    lines, depth, control = [], 0, False
+    for line in logical_lines(text)[1:]:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif words[0] == ".control":
+            control = True
+        elif words[0] == ".endc":
+            control = False
+        elif depth == 0 and not control:
+            lines.append(words)
+    return lines
+
+
+def instance_line(text, cell):
+    """The one line of a deck that instantiates cell at its top level, as written."""
+    found = [line for line in text.splitlines() if line.strip().lower().startswith("x") and line.split("$")[0].split()[-1].lower() == cell]
+    if len(found) != 1:
+        raise BenchError(f"the deck holds {len(found)} lines that instantiate {cell}, not one")
+    return found[0].strip()
+
+
+def block_ports(cells, block, deck_text, top_text):
+    """Each port of a block with the rf deck's net that it sits on, in the block's port order."""
+    if block not in cells:
+        raise BenchError(f"the netlist holds no subcircuit {block}")
+    macro = subcircuits(top_text)
+    if "daubeta" not in macro:
+        raise BenchError(f"{TOP} holds no subcircuit daubeta")
+    pins, body = macro["daubeta"]
+    _, nets = instance_nets(body, block, TOP)
+    dut, deck_nets = instance_nets(top_lines(deck_text), "daubeta", RF_DECK)
+    ports = cells[block][0]
+    if len(nets) != len(ports) or len(deck_nets) != len(pins):
+        raise BenchError(f"the instances of {block} and daubeta do not match their port lists")
+    pin_nets = dict(zip(pins, deck_nets))
+    return {port: pin_nets.get(net, f"{dut}.{net}") for port, net in zip(ports, nets)}
+
+
+def check_ports(ports, block, wanted):
+    if missing := [port for port in wanted if port not in ports]:
+        raise BenchError(f"{block} has no port {', '.join(missing)}")
+
+
+def ground_bonds(text):
+    """Number of bond wires from VSS to GND, after checking that the board places its pads and bonds as the model does."""
+    cells = subcircuits(text)
+    if "daubeta_board" not in cells:
+        raise BenchError(f"{BOARD} holds no subcircuit daubeta_board")
+
+    def count(part, first, second):
+        return sum(1 for words in cells["daubeta_board"][1]
+                   if words[0].startswith("x") and [word for word in words if "=" not in word][-1] == part
+                   and sorted(words[1:3]) == sorted([first, second]))
+
+    for place in BOARD_PLACES:
+        if count(*place) != 1:
+            raise BenchError(f"{BOARD} no longer places one {place[0]} between {place[1]} and {place[2]}")
+    bonds = count(*GROUND_BOND)
+    if bonds < 1:
+        raise BenchError(f"{BOARD} has no bond wire from VSS to GND")
+    return bonds
 
 
 def capacitors_at(cells, cell, port):
@@ -166,18 +257,21 @@ def includes(settings, *more):
     return "".join(f'.include "{path}"\n' for path in paths)
 
 
-def rf_deck(settings, text):
-    """The macro's rf deck with the signoff netlist in place of the cell files, printing the operating point."""
+def deck_nets(*blocks):
+    return sorted({net for ports in blocks for net in ports.values() if net != "0"})
+
+
+def rf_deck(settings, text, nets):
+    """The macro's rf deck with the signoff netlist in place of the cell files, printing the operating point of nets."""
     lines = text.splitlines()
     if not lines or lines[0].lstrip().startswith("."):
         raise BenchError(f"{RF_DECK} has no title line")
     body = CELL_INCLUDE.sub("", "\n".join(lines[1:]))
-    for path in ("ip/daubeta.spice", "ip/passives.spice"):
+    for path in ("ip/daubeta.spice", "benches/board.spice"):
         pattern = re.compile(rf"(?im)^\s*\.include\s+{re.escape(path)}\s*$")
         if not pattern.search(body):
             raise BenchError(f"{RF_DECK} no longer includes {path}")
         body = pattern.sub("", body)
-    nets = sorted({net for net in [*CORE_PORTS.values(), *BUFFER_PORTS.values()] if net != "0"})
     vectors = [f"v({net})" for net in nets] + list(SUPPLIES)
     operating = "\n".join(f"print {vector}" for vector in vectors)
     control = list(re.finditer(r"(?im)^\s*op\s*$", body))
@@ -185,20 +279,19 @@ def rf_deck(settings, text):
         raise BenchError(f"{RF_DECK} should hold exactly one op line, it holds {len(control)}")
     start, end = control[0].span()
     body = body[:start] + f"save {' '.join(vectors)}\n" + body[start:end] + "\n" + operating + body[end:]
-    return f"{lines[0]}, run by the model bench\n" + includes(settings, TOP, PASSIVES) + body + "\n"
+    return f"{lines[0]}, run by the model bench\n" + includes(settings, TOP, BOARD) + body + "\n"
 
 
-def operating_point(log):
+def operating_point(log, nets, ground):
+    """DC voltage of each net against the macro's VSS net, and the supply currents."""
     values = {}
     for line in log.splitlines():
         if match := OP_VALUE.match(line):
             values[match.group(1).lower()] = float(match.group(2))
-    nets = {net for net in [*CORE_PORTS.values(), *BUFFER_PORTS.values()] if net != "0"}
     wanted = [f"v({net})" for net in nets] + list(SUPPLIES)
     if missing := [name for name in wanted if name not in values]:
         raise BenchError(f"the rf run printed no value for {', '.join(sorted(missing))}")
-    point = {net: values[f"v({net})"] for net in nets}
-    point["0"] = 0.0
+    point = {net: values[f"v({net})"] - values[f"v({ground})"] for net in nets}
     for vector, name in SUPPLIES.items():
         point[name] = -values[vector]
     return point
@@ -208,32 +301,31 @@ def holding_sources(ports, point, driven):
     """DC sources that hold every port that is not driven at its operating voltage.
 
     Bias ports are held through a noiseless 1 Gohm, so they are open at AC as in the macro, where the other
-    blocks load them only lightly. Shorting them at AC lifted S21 by 0.26 dB at typical, mostly at NC and BN,
-    since their own bypass capacitors leave them well short of an AC ground.
+    blocks load them only lightly. Shorting them at AC lifted S21 by 0.26 dB at typical on the earlier board,
+    mostly at NC and BN, since their own bypass capacitors leave them well short of an AC ground.
     """
     lines = []
     for port, net in ports.items():
-        name = port.lower()
-        if port == "VSS" or name in driven:
+        if port == GROUND_PORT or port in driven:
             continue
-        if port in SUPPLY_PORTS:
-            lines.append(f"vhold_{name} {name} 0 dc {point[net]!r}")
+        if port in SUPPLY_PORTS | LOGIC_PORTS:
+            lines.append(f"vhold_{port} {port} 0 dc {point[net]!r}")
         else:
-            lines.append(f"vhold_{name} {name}_hold 0 dc {point[net]!r}\nrhold_{name} {name}_hold {name} {HOLD!r} noisy=0")
+            lines.append(f"vhold_{port} {port}_hold 0 dc {point[net]!r}\nrhold_{port} {port}_hold {port} {HOLD!r} noisy=0")
     return "\n".join(lines)
 
 
-def holds(ports, resistance):
+def holds(ports, driven, resistance):
     """Alter every bias port's holding resistor."""
-    return "\n".join(f"alter rhold_{port.lower()} = {resistance!r}" for port in ports if port != "VSS" and port not in SUPPLY_PORTS
-                     and port.lower() not in CORE_TERMINATION)
+    return "\n".join(f"alter rhold_{port} = {resistance!r}" for port in ports
+                     if port != GROUND_PORT and port not in SUPPLY_PORTS | LOGIC_PORTS and port not in driven)
 
 
 def terminations(ports, point, values, inductive=()):
     """A source and a noiseless resistor at each port, with a series inductor where the noise runs need one."""
     lines = []
     for port, resistance in values.items():
-        dc = point[ports[port.upper()]]
+        dc = point[ports[port]]
         lines.append(f"v{port}_drive {port}_emf 0 dc {dc!r} ac 0")
         if port in inductive:
             lines.append(f"r{port}_term {port}_emf {port}_series {resistance!r} noisy=0")
@@ -241,6 +333,22 @@ def terminations(ports, point, values, inductive=()):
         else:
             lines.append(f"r{port}_term {port}_emf {port} {resistance!r} noisy=0")
     return "\n".join(lines)
+
+
+def instance(name, ports, cell):
+    nodes = ["0" if port == GROUND_PORT else port for port in ports]
+    return f"{name} {' '.join(nodes)} {cell}"
+
+
+def driven_ports(termination, ports):
+    """The terminated RF ports, then the supply ports, which are driven through their holding sources."""
+    return list(termination) + [f"vhold_{port}" for port in ports if port in SUPPLY_PORTS]
+
+
+def port_vectors(driven):
+    voltages = [f"v({port.removeprefix('vhold_')})" for port in driven]
+    currents = [f"i({port})" if port.startswith("vhold_") else f"i(v{port}_drive)" for port in driven]
+    return voltages, currents
 
 
 def ac_runs(ports, file_prefix, vectors, sweep=SWEEP):
@@ -255,10 +363,10 @@ def ac_runs(ports, file_prefix, vectors, sweep=SWEEP):
 NOISE_SAVE = "onoise_spectrum inoise_spectrum onoise_total inoise_total"
 
 
-def core_deck(settings, point):
-    ports = list(CORE_TERMINATION)
-    currents = " ".join(f"i(v{port}_drive)" for port in ports)
-    vectors = " ".join(f"v({port})" for port in ports) + " " + currents
+def core_deck(settings, ports, point):
+    check_ports(ports, "daubeta_core", [*CORE_TERMINATION, "vdd", "nb", GROUND_PORT])
+    driven = driven_ports(CORE_TERMINATION, ports)
+    vectors = " ".join(sum(port_vectors(driven), []))
     low = "v(nb) v(out) i(vhold_nb) i(vout_drive)"
     noise = []
     for number, (resistance, inductance) in enumerate(CORE_NOISE_INPUTS):
@@ -269,12 +377,12 @@ def core_deck(settings, point):
 {includes(settings)}.option num_threads=1
 
 * Ports held at the macro's operating point
-{holding_sources(CORE_PORTS, point, ports)}
+{holding_sources(ports, point, CORE_TERMINATION)}
 
 * IN, OUT and LDC through noiseless terminations
-{terminations(CORE_PORTS, point, CORE_TERMINATION, inductive=("in",))}
+{terminations(ports, point, CORE_TERMINATION, inductive=("in",))}
 
-xcore vdd 0 in out ldc pg fbp fbn nb nc pc pdb daubeta_core
+{instance("xcore", ports, "daubeta_core")}
 
 .control
 set wr_singlescale
@@ -283,13 +391,13 @@ unset sqrnoise
 save {vectors} v(nb) i(vhold_nb) {NOISE_SAVE}
 op
 
-* Admittances at 2.4 GHz
-{ac_runs(ports, "core", vectors)}
+* Admittances at 2.4 GHz, VDD driven through its holding source
+{ac_runs(driven, "core", vectors)}
 
 * NB and OUT at low frequency for gm1, every bias port shorted so that FBP and PG cannot close the loop
-{holds(CORE_PORTS, 1e-3)}
+{holds(ports, CORE_TERMINATION, 1e-3)}
 {ac_runs(["vhold_nb", "out"], "core_low", low, LOW_SWEEP)}
-{holds(CORE_PORTS, HOLD)}
+{holds(ports, CORE_TERMINATION, HOLD)}
 
 * Noise at OUT over the terminations at IN
 {chr(10).join(noise)}
@@ -299,19 +407,20 @@ op
 """
 
 
-def buffer_deck(settings, point):
-    ports = list(BUFFER_TERMINATION)
-    vectors = " ".join(f"v({port})" for port in ports) + " " + " ".join(f"i(v{port}_drive)" for port in ports)
+def buffer_deck(settings, ports, point):
+    check_ports(ports, "daubeta_buffer", [*BUFFER_TERMINATION, "vdd", "vddo", GROUND_PORT])
+    driven = driven_ports(BUFFER_TERMINATION, ports)
+    vectors = " ".join(sum(port_vectors(driven), []))
     return f"""daubeta buffer alone at its ports
 {includes(settings)}.option num_threads=1
 
 * Ports held at the macro's operating point
-{holding_sources(BUFFER_PORTS, point, ports)}
+{holding_sources(ports, point, BUFFER_TERMINATION)}
 
 * IN and OUT through noiseless terminations, OUT into the port's 50 ohm
-{terminations(BUFFER_PORTS, point, BUFFER_TERMINATION)}
+{terminations(ports, point, BUFFER_TERMINATION)}
 
-xbuffer vdd vddo 0 in pg pdb bn out daubeta_buffer
+{instance("xbuffer", ports, "daubeta_buffer")}
 
 .control
 set wr_singlescale
@@ -320,8 +429,8 @@ unset sqrnoise
 save {vectors} {NOISE_SAVE}
 op
 
-* Admittances at 2.4 GHz
-{ac_runs(ports, "buffer", vectors)}
+* Admittances at 2.4 GHz, VDD and VDDO driven through their holding sources
+{ac_runs(driven, "buffer", vectors)}
 
 * Noise at OUT with IN at AC ground
 alter vin_drive ac = 1
@@ -334,23 +443,22 @@ wrdata buffer_noise.txt onoise_spectrum
 """
 
 
+BOARD_PARTS = ["pad", "lg", "ld", "bond"]
+
+
 def passives_deck(settings, mims):
     units = []
     for group, sizes in mims.items():
         for number, (width, length) in enumerate(sizes):
             name = f"{group}_{number}"
             units.append(f"v{name} {name} 0 dc 0 ac 1\nx{name} {name} 0 {MIM} w={width!r} l={length!r}")
-    currents = " ".join(["i(vpad)", "i(vlg)", "i(vld)"] + [f"i(v{group}_{number})" for group, sizes in mims.items() for number in range(len(sizes))])
-    return f"""daubeta pad, Lg, Ld and MIM units alone
-{includes(settings, PASSIVES)}.option num_threads=1
+    parts = "\n".join(f"v{part} {part} 0 dc 0 ac 1\nx{part} {part} 0 daubeta_{part}" for part in BOARD_PARTS)
+    currents = " ".join([f"i(v{part})" for part in BOARD_PARTS] + [f"i(v{group}_{number})" for group, sizes in mims.items() for number in range(len(sizes))])
+    return f"""daubeta board parts and MIM units alone
+{includes(settings, BOARD)}.option num_threads=1
 
-* Pad, Lg and Ld, each driven with its far end grounded
-vpad pad 0 dc 0 ac 1
-xpad pad 0 daubeta_pad
-vlg lg 0 dc 0 ac 1
-xlg lg 0 daubeta_lg
-vld ld 0 dc 0 ac 1
-xld ld 0 daubeta_ld
+* Pad, Lg, Ld and a bond wire of the board, each driven with its far end grounded
+{parts}
 
 * MIM units of the cells at the corner
 {chr(10).join(units)}
@@ -390,6 +498,11 @@ def admittance_matrix(folder, prefix, ports, voltage_names, current_names, hertz
     return current @ np.linalg.inv(voltage)
 
 
+def block_matrix(folder, prefix, termination, ports):
+    driven = driven_ports(termination, ports)
+    return admittance_matrix(folder, prefix, driven, *port_vectors(driven))
+
+
 def noise_density(path):
     (value,) = at_hertz(path, ["onoise_spectrum"])
     if not value > 0:
@@ -401,49 +514,57 @@ def mim_capacitance(currents, w):
     return sum((-current).imag / w for current in currents)
 
 
-def reduce_blocks(folders, mims, plain, temp):
+def reduce_blocks(folders, mims, plain, temp, bonds, core_ports, buffer_ports):
     w = dm.omega()
 
-    # Pad, Lg, Ld and the MIM units
-    names = ["i(vpad)", "i(vlg)", "i(vld)"] + [f"i(v{group}_{number})" for group, sizes in mims.items() for number in range(len(sizes))]
+    # Board parts and the MIM units
+    names = [f"i(v{part})" for part in BOARD_PARTS] + [f"i(v{group}_{number})" for group, sizes in mims.items() for number in range(len(sizes))]
     values = dict(zip(names, at_hertz(folders["passives"] / "passives.txt", names)))
     pad = -values["i(vpad)"]
-    zlg, zld = 1 / -values["i(vlg)"], 1 / -values["i(vld)"]
+    zlg, zld, zbond = (1 / -values[f"i(v{part})"] for part in ("lg", "ld", "bond"))
     capacitance = {group: mim_capacitance([values[f"i(v{group}_{number})"] for number in range(len(sizes))], w) + plain[group]
                    for group, sizes in mims.items()}
-    network = dm.InputNetwork(cpad=pad.imag / w, lg=zlg.imag / w, rlg=zlg.real)
-    load = dm.Load(ld=zld.imag / w, rld=zld.real)
+    board = dm.Board(lg=zlg.imag / w, rlg=zlg.real, ld=zld.imag / w, rld=zld.real, lbond=zbond.imag / w, rbond=zbond.real,
+                     cpad=pad.imag / w, ground_bonds=float(bonds))
 
-    # Core: admittances, gm1 at low frequency, then its noise
-    ports = list(CORE_TERMINATION)
-    y = admittance_matrix(folders["core"], "core", ports, [f"v({port})" for port in ports], [f"i(v{port}_drive)" for port in ports])
-    core = dm.core_from_ports(y, capacitance["cin"], 0.0, w)
+    # Core: admittances with VDD, gm1 at low frequency, then its noise
+    y = block_matrix(folders["core"], "core", CORE_TERMINATION, core_ports)
+    if y.shape != (4, 4):
+        raise BenchError(f"the core gave a {y.shape} admittance matrix, not one over IN, OUT, LDC and VDD")
+    core = dm.core_from_ports(y[:3, :3], capacitance["cin"], 0.0, w)
     if not core.gf > 0:
         raise BenchError(f"the core shows no feedback conductance ({core.gf:g} S)")
+    couplings = {"core": dm.couplings_from_ports(y, "core", w)}
     low = admittance_matrix(folders["core"], "core_low", ["vhold_nb", "out"], ["v(nb)", "v(out)"], ["i(vhold_nb)", "i(vout_drive)"], LOW_HERTZ)
     core.gm1 = dm.gm1_from_low_frequency(low, 1 / core.gf)
-    rout, rldc = CORE_TERMINATION["out"], CORE_TERMINATION["ldc"]
-    ydc = 1 / (1 / dm.capacitor(core.cd, w) + dm.parallel(rldc, 1 / dm.capacitor(core.cldc, w)))
-    cases = [(dm.inductor(inductance, resistance, w), 1 / rout + ydc) for resistance, inductance in CORE_NOISE_INPUTS]
+    cases = [{"in": dm.inductor(inductance, resistance, w), "out": CORE_TERMINATION["out"], "ldc": CORE_TERMINATION["ldc"]}
+             for resistance, inductance in CORE_NOISE_INPUTS]
     densities = [noise_density(folders["core"] / f"core_noise_{number}.txt") for number in range(len(CORE_NOISE_INPUTS))]
-    noise, misfit = dm.core_noise(core, cases, densities, temp, w)
+    noise, misfit = dm.core_noise(core, couplings, cases, densities, temp, w)
     say(f"core noise fitted on {len(cases)} terminations within {misfit:.1e} of each density")
     for name, value in noise.items():
         setattr(core, name, value)
 
-    # Buffer
-    ports = list(BUFFER_TERMINATION)
-    y_buffer = admittance_matrix(folders["buffer"], "buffer", ports, [f"v({port})" for port in ports], [f"i(v{port}_drive)" for port in ports])
-    buffer = dm.buffer_from_ports(y_buffer, capacitance["couple"], capacitance["block"], noise_density(folders["buffer"] / "buffer_noise.txt"), w)
-    model = dm.Daubeta(temp=temp, rg1=RG1, rg3=RG3, input=network, core=core, load=load, buffer=buffer)
-    # The model leaves out the core's coupling from IN to LDC, so record its size
-    checks = {"core_noise_misfit": misfit, "core_in_to_ldc_ratio": float(abs(y[0, 2]) / abs(y[0, 0]))}
+    # Buffer, its noise as a current at OUT
+    y_buffer = block_matrix(folders["buffer"], "buffer", BUFFER_TERMINATION, buffer_ports)
+    if y_buffer.shape != (4, 4):
+        raise BenchError(f"the buffer gave a {y_buffer.shape} admittance matrix, not one over IN, OUT, VDD and VDDO")
+    signal = y_buffer[:2, :2]
+    noise_current = dm.output_noise_current(noise_density(folders["buffer"] / "buffer_noise.txt"), signal,
+                                            BUFFER_TERMINATION["in"], BUFFER_TERMINATION["out"])
+    buffer = dm.buffer_from_ports(signal, capacitance["couple"], capacitance["block"], noise_current, w)
+    couplings["buffer"] = dm.couplings_from_ports(y_buffer, "buffer", w)
+    model = dm.Daubeta(temp=temp, rg1=RG1, rg3=RG3, board=board, core=core, buffer=buffer, couplings=couplings)
+
+    # The named Cd branch is reciprocal, so record how far the core's is not
+    checks = {"core_noise_misfit": misfit, "core_in_to_ldc_ratio": float(abs(y[0, 2]) / abs(y[0, 0])),
+              "core_cd_asymmetry": float(abs(y[2, 1] - y[1, 2]) / abs(y[1, 2]))}
     return model, checks
 
 
-def summary(model):
+def summary(model, figures):
     """Main parameters with their units in their names."""
-    core, buffer = model.core, model.buffer
+    core, buffer, board = model.core, model.buffer, model.board
     return {
         "gm_ms": core.gm * 1e3,
         "gm1_ms": core.gm1 * 1e3,
@@ -452,11 +573,13 @@ def summary(model):
         "cout_ff": core.cout * 1e15,
         "rout_ohm": 1 / core.gout if core.gout > 0 else math.inf,
         "cd_ff": core.cd * 1e15,
-        "lg_nh": model.input.lg * 1e9,
-        "ld_nh": model.load.ld * 1e9,
+        "lg_nh": board.lg * 1e9,
+        "ld_nh": board.ld * 1e9,
+        "bond_nh": board.lbond * 1e9,
+        "ground_bonds": board.ground_bonds,
         "buffer_gm_ms": buffer.gm * 1e3,
         "buffer_gmb_ms": buffer.gmb * 1e3,
-        "buffer_gain_db": dm.db(dm.buffer_response(buffer, dm.omega())[0]),
+        "buffer_gain_db": figures["buffer_gain_db"],
     }
 
 
@@ -466,19 +589,26 @@ def main():
         folder = Path(settings["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
         cells = subcircuits(Path(settings["SIGNOFF_NETLIST"]).read_text(errors="replace"))
+        deck_text, top_text = RF_DECK.read_text(), TOP.read_text()
+        core_ports = block_ports(cells, "daubeta_core", deck_text, top_text)
+        buffer_ports = block_ports(cells, "daubeta_buffer", deck_text, top_text)
+        if core_ports[GROUND_PORT] != buffer_ports[GROUND_PORT]:
+            raise BenchError("the core and the buffer sit on different VSS nets")
+        bonds = ground_bonds(BOARD.read_text())
         mims, plain = {}, {}
         for group, cell, port in (("cin", "daubeta_core", "in"), ("couple", "daubeta_buffer", "in"), ("block", "daubeta_buffer", "out")):
             mims[group], plain[group] = capacitors_at(cells, cell, port)
         folders = {name: folder / name for name in ("rf", "passives", "core", "buffer")}
+        nets = deck_nets(core_ports, buffer_ports)
 
-        # Macro and passives
-        say(f"{settings['SIGNOFF_CORNER']}: macro rf deck and the passives")
+        # Macro and the board's parts
+        say(f"{settings['SIGNOFF_CORNER']}: macro rf deck and the board's parts")
         with ThreadPoolExecutor(JOBS) as pool:
-            macro = pool.submit(run_deck, folders["rf"], "rf.sp", rf_deck(settings, RF_DECK.read_text()))
+            macro = pool.submit(run_deck, folders["rf"], "rf.sp", rf_deck(settings, deck_text, nets))
             passives = pool.submit(run_deck, folders["passives"], "passives.sp", passives_deck(settings, mims))
             log = macro.result()
             passives.result()
-        point = operating_point(log)
+        point = operating_point(log, nets, core_ports[GROUND_PORT])
         try:
             transistors = rf.reduce(folders["rf"])
         except (ReductionError, OSError) as error:
@@ -487,11 +617,11 @@ def main():
         # Blocks at the macro's operating point
         say(f"{settings['SIGNOFF_CORNER']}: core and buffer alone")
         with ThreadPoolExecutor(JOBS) as pool:
-            core = pool.submit(run_deck, folders["core"], "core.sp", core_deck(settings, point))
-            buffer = pool.submit(run_deck, folders["buffer"], "buffer.sp", buffer_deck(settings, point))
+            core = pool.submit(run_deck, folders["core"], "core.sp", core_deck(settings, core_ports, point))
+            buffer = pool.submit(run_deck, folders["buffer"], "buffer.sp", buffer_deck(settings, buffer_ports, point))
             core.result()
             buffer.result()
-        model, checks = reduce_blocks(folders, mims, plain, settings["temp"])
+        model, checks = reduce_blocks(folders, mims, plain, settings["temp"], bonds, core_ports, buffer_ports)
         figures = dm.figures(model)
     except (BenchError, dm.ModelError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -506,7 +636,7 @@ def main():
         "nf_without_gate_resistance_db": figures["nf_without_gate_resistance_db"],
         "s11_db": figures["s11_db"],
         "transistor_s11_db": transistors["s11_db"],
-        **summary(model),
+        **summary(model, figures),
     }
     shares = dm.analyse(model)["shares"]
     record = {

@@ -15,6 +15,33 @@ T0 = 290.0
 Z0 = 50.0
 HERTZ = 2.4e9
 
+# Nodes of the board and the macro
+GROUND = "gnd"
+SMA_IN = "sma_in"
+RFIN_BOARD = "rfin_board"
+RFIN = "rfin"
+G1 = "g1"
+OUT = "out"
+LDC = "ldc"
+LDC_BOARD = "ldc_board"
+GATE = "gate"
+FOLLOWER = "follower"
+RFOUT = "rfout"
+SMA_OUT = "sma_out"
+VDD = "vdd"
+VDDO = "vddo"
+VSS = "vss"
+
+# Block ports on the macro's nodes, VSS being each block's reference
+PORT_NODES = {
+    "core": {"in": RFIN, "out": OUT, "ldc": LDC, "vdd": VDD},
+    "buffer": {"in": OUT, "out": RFOUT, "vdd": VDD, "vddo": VDDO},
+}
+SUPPLY_PORTS = ("vdd", "vddo")
+
+# Port pairs that the named parameters leave out, besides those of a supply port
+UNNAMED_PAIRS = {"core": [("in", "ldc"), ("ldc", "in")], "buffer": []}
+
 
 class ModelError(Exception):
     pass
@@ -24,15 +51,16 @@ def omega(hertz=HERTZ):
     return 2 * math.pi * hertz
 
 
-def parallel(first, second):
-    return first * second / (first + second)
-
-
 @dataclass
-class InputNetwork:
-    cpad: float
+class Board:
     lg: float
     rlg: float
+    ld: float
+    rld: float
+    lbond: float
+    rbond: float
+    cpad: float
+    ground_bonds: float
 
 
 @dataclass
@@ -47,18 +75,14 @@ class Core:
     gm1: float
     gout: float
     cout: float
+    gcd: float
     cd: float
+    gldc: float
     cldc: float
     noise_g1: float
     noise_out: float
     noise_cross_real: float
     noise_cross_imag: float
-
-
-@dataclass
-class Load:
-    ld: float
-    rld: float
 
 
 @dataclass
@@ -81,21 +105,26 @@ class Daubeta:
     temp: float
     rg1: float
     rg3: float
-    input: InputNetwork
+    board: Board
     core: Core
-    load: Load
     buffer: Buffer
+    couplings: dict
 
 
 # Passive elements
 
 def capacitor(capacitance, w):
-    """Admittance of a capacitor, zero for no capacitor."""
+    """Admittance of a capacitor."""
     return 1j * w * capacitance
 
 
+def dc_block(capacitance, w):
+    """Impedance of a series capacitor, zero for an infinite one."""
+    return 0.0 if capacitance == math.inf else 1 / capacitor(capacitance, w)
+
+
 def inductor(inductance, loss, w):
-    """Impedance of an inductor with its series loss (doc/model.rst, Input network)."""
+    """Impedance of an inductor or bond wire with its series loss."""
     return loss + 1j * w * inductance
 
 
@@ -103,29 +132,115 @@ def quality(inductance, loss, w):
     return w * inductance / loss if loss else math.inf
 
 
+def parallel(*impedances):
+    """Impedance of branches in parallel, zero if any branch is a short."""
+    if any(impedance == 0 for impedance in impedances):
+        return 0.0
+    return 1 / sum(1 / impedance for impedance in impedances)
+
+
 def thermal(temp):
     """4kT at a temperature in C."""
     return 4 * BOLTZMANN * (temp + KELVIN)
 
 
-# Input network
-
-def source_network(network, w, rs=Z0):
-    """Thevenin equivalent of the source, pad and Lg seen from IN: (EMF factor, impedance).
-
-    The pad shunts RFIN, so the source EMF reaches Lg divided by Rs and the pad.
-    """
-    ypad = capacitor(network.cpad, w)
-    factor = 1 / (1 + rs * ypad)
-    return factor, inductor(network.lg, network.rlg, w) + rs * factor
-
-
-# Core: shunt feedback around Gm
-
 def transconductance(gm, delay, w):
-    """Gm = gm1 + gm3 through Cinv, with the cascodes' delay."""
+    """A transconductance with a small lag, |gm| exp(-j w delay)."""
     return gm * cmath.exp(-1j * w * delay)
 
+
+# Nodal analysis at one frequency
+
+class Network:
+    """Nodal admittance matrix with GND as the reference.
+
+    A zero impedance merges its two nodes, so that ideal wiring needs no huge conductance.
+    """
+
+    def __init__(self):
+        self.merged = {}
+        self.entries = []
+
+    def node(self, name):
+        while name in self.merged:
+            name = self.merged[name]
+        return name
+
+    def short(self, first, second):
+        first, second = self.node(first), self.node(second)
+        if first == second:
+            return
+        if second == GROUND:
+            first, second = second, first
+        self.merged[second] = first
+
+    def entry(self, row, column, value):
+        self.entries.append((row, column, value))
+
+    def admittance(self, first, second, value):
+        self.entry(first, first, value)
+        self.entry(second, second, value)
+        self.entry(first, second, -value)
+        self.entry(second, first, -value)
+
+    def impedance(self, first, second, value):
+        if value == 0:
+            self.short(first, second)
+        else:
+            self.admittance(first, second, 1 / value)
+
+    def transconductance(self, source, sink, plus, minus, value):
+        """A current value (v(plus) - v(minus)) out of node source and into node sink."""
+        self.entry(source, plus, value)
+        self.entry(source, minus, -value)
+        self.entry(sink, plus, -value)
+        self.entry(sink, minus, value)
+
+    def matrix(self):
+        names = sorted({self.node(name) for row, column, _ in self.entries for name in (row, column)} - {GROUND})
+        index = {name: number for number, name in enumerate(names)}
+        matrix = np.zeros((len(names), len(names)), complex)
+        for row, column, value in self.entries:
+            row, column = self.node(row), self.node(column)
+            if GROUND not in (row, column):
+                matrix[index[row], index[column]] += value
+        return index, matrix
+
+    def solve(self):
+        index, matrix = self.matrix()
+        try:
+            return Solution(self, index, np.linalg.inv(matrix))
+        except np.linalg.LinAlgError:
+            raise ModelError("the network is singular; a node has no path to ground") from None
+
+    def port_matrix(self, nodes):
+        """Admittance matrix at the given nodes against GND, every other node left open."""
+        index, matrix = self.matrix()
+        ports = [index[self.node(name)] for name in nodes]
+        inner = [number for number in range(len(index)) if number not in ports]
+        reduced = matrix[np.ix_(ports, ports)]
+        if inner:
+            reduced = reduced - matrix[np.ix_(ports, inner)] @ np.linalg.solve(matrix[np.ix_(inner, inner)], matrix[np.ix_(inner, ports)])
+        return reduced
+
+
+class Solution:
+    def __init__(self, network, index, impedance):
+        self.network, self.index, self.impedance = network, index, impedance
+
+    def voltage(self, node, into):
+        """Voltage at node per ampere into node into, returning through GND."""
+        node, into = self.network.node(node), self.network.node(into)
+        if GROUND in (node, into):
+            return 0.0
+        return self.impedance[self.index[node], self.index[into]]
+
+    def transfer(self, node, into, out_of=GROUND):
+        """Voltage at node per ampere into node into and out of node out_of."""
+        return self.voltage(node, into) - self.voltage(node, out_of)
+
+
+# Blocks
 
 def core_admittances(core, w):
     """Shunt at G1, feedback, Gm and shunt at OUT."""
@@ -134,135 +249,137 @@ def core_admittances(core, w):
     return yg, yf, transconductance(core.gm, core.gm_delay, w), core.gout + capacitor(core.cout, w)
 
 
-def core_matrix(core, ysource, yload, w):
-    """Nodal matrix of G1 and OUT.
+def add_core(network, core, w):
+    """Shunt-feedback core on RFIN, OUT and LDC against VSS.
 
     It follows the small-signal model of A 300-uW 2.4-GHz PVT-Insensitive Subthreshold Reference-Based LNA,
-    Section III-A, Fig. 4(b).
-
-    ysource is the source branch at G1 through Cin, yload everything on OUT besides the core.
+    Section III-A, Fig. 4(b), with Cin ahead of G1 and Cd to LDC.
     """
     yg, yf, gm, yo = core_admittances(core, w)
-    return np.array([[ysource + yg + yf, -yf], [gm - yf, yf + yo + yload]], complex)
+    network.impedance(RFIN, G1, dc_block(core.cin, w))
+    network.admittance(G1, VSS, yg)
+    network.admittance(G1, OUT, yf)
+    network.transconductance(OUT, VSS, G1, VSS, gm)
+    network.admittance(OUT, VSS, yo)
+    network.admittance(OUT, LDC, core.gcd + capacitor(core.cd, w))
+    network.admittance(LDC, VSS, core.gldc + capacitor(core.cldc, w))
 
 
-def through_cin(core, zsource, w):
-    """Source branch at G1, the source impedance in series with Cin."""
-    if core.cin == math.inf:
-        return 1 / zsource
-    return 1 / (zsource + 1 / capacitor(core.cin, w))
+def add_buffer(network, buffer, w):
+    """Source follower from OUT through the coupling capacitor, into RFOUT through the DC block."""
+    network.impedance(OUT, GATE, dc_block(buffer.ccouple, w))
+    network.admittance(GATE, VSS, buffer.ggate + capacitor(buffer.cgate, w))
+    network.admittance(GATE, FOLLOWER, buffer.ggs + capacitor(buffer.cgs, w))
+    network.transconductance(VSS, FOLLOWER, GATE, FOLLOWER, transconductance(buffer.gm, buffer.gm_delay, w))
+    network.admittance(FOLLOWER, VSS, buffer.gmb + capacitor(buffer.csource, w))
+    network.impedance(FOLLOWER, RFOUT, dc_block(buffer.cblock, w))
 
 
-def shunt_feedback_gain(gm, rf, rl):
-    """Voltage gain from the gate to OUT of an ideal stage.
+def coupling_key(row, column):
+    return f"{row}/{column}"
 
-    (1 - Gm Rf) RL/(Rf + RL), from A 300-uW 2.4-GHz PVT-Insensitive Subthreshold Reference-Based LNA, Section III-A, Eq. 5.
+
+def add_couplings(network, couplings, block, w):
+    """Port admittances that the named parameters leave out, on the block's nodes against VSS."""
+    nodes = PORT_NODES[block]
+    for key, value in couplings.get(block, {}).items():
+        row, column = (nodes[port] for port in key.split("/"))
+        admittance = value["g"] + capacitor(value["c"], w)
+        network.entry(row, column, admittance)
+        network.entry(row, VSS, -admittance)
+        network.entry(VSS, column, -admittance)
+        network.entry(VSS, VSS, admittance)
+
+
+# Whole macro on the board
+
+def build(model, w, rs=Z0):
+    """Network of the source, board and macro, the output node, and every series loss as (name, node, node, impedance, loss).
+
+    Lg and Ld return to the board's supply, which the decoupling holds at AC ground. VDD and VDDO reach it through
+    one bond wire each, and VSS reaches GND through the ground bonds in parallel.
     """
-    return (1 - gm * rf) * rl / (rf + rl)
+    board = model.board
+    if board.ground_bonds < 1:
+        raise ModelError(f"the board has {board.ground_bonds:g} ground bonds")
+    network = Network()
+    bond = inductor(board.lbond, board.rbond, w)
+    ground = parallel(*[bond] * int(board.ground_bonds))
+    pad = capacitor(board.cpad, w)
+    losses = []
 
+    def series(name, first, second, impedance, loss):
+        network.impedance(first, second, impedance)
+        losses.append((name, first, second, impedance, loss))
 
-def input_admittance(yg, yf, gm, yout):
-    """Admittance into G1, Yg + Yf (Gm + Yout)/(Yf + Yout), which is (1 + Gm RL)/(Rf + RL) for a resistive load.
+    # Source, Lg, bond wire and the RFIN pad
+    network.admittance(SMA_IN, GROUND, 1 / rs)
+    series("lg", SMA_IN, RFIN_BOARD, inductor(board.lg, board.rlg, w), board.rlg)
+    series("bonds", RFIN_BOARD, RFIN, bond, board.rbond)
+    network.admittance(RFIN, VSS, pad)
 
-    yout is the whole admittance on OUT, the core's own shunt included.
-    """
-    return yg + yf * (gm + yout) / (yf + yout)
+    # Core, then the LDC pad, bond wire and Ld
+    add_core(network, model.core, w)
+    add_couplings(network, model.couplings, "core", w)
+    network.admittance(LDC, VSS, pad)
+    series("bonds", LDC, LDC_BOARD, bond, board.rbond)
+    series("ld", LDC_BOARD, GROUND, inductor(board.ld, board.rld, w), board.rld)
 
+    # Buffer, the RFOUT pad, bond wire and the load
+    output = OUT
+    if model.buffer is not None:
+        add_buffer(network, model.buffer, w)
+        add_couplings(network, model.couplings, "buffer", w)
+        network.admittance(RFOUT, VSS, pad)
+        series("bonds", RFOUT, SMA_OUT, bond, board.rbond)
+        network.admittance(SMA_OUT, GROUND, 1 / rs)
+        output = SMA_OUT
 
-# Output load: Cd in series with Ld to VDD, the bottom plate at LDC
+    # Supply and ground bonds
+    series("bonds", VDD, GROUND, bond, board.rbond)
+    series("bonds", VDDO, GROUND, bond, board.rbond)
+    series("bonds", VSS, GROUND, ground, ground.real if ground else 0.0)
+    return network, output, losses
 
-def load_branch(core, load, w):
-    """Admittance of the Cd, LDC and Ld branch seen from OUT."""
-    if load is None or core.cd == 0:
-        return 0
-    zld = inductor(load.ld, load.rld, w)
-    zldc = parallel(zld, 1 / capacitor(core.cldc, w)) if core.cldc else zld
-    return 1 / (1 / capacitor(core.cd, w) + zldc)
-
-
-def load_noise_share(core, load, w):
-    """Current into OUT per volt of series noise in Ld's loss."""
-    if load is None or core.cd == 0:
-        return 0
-    zld = inductor(load.ld, load.rld, w)
-    ycldc = capacitor(core.cldc, w)
-    return load_branch(core, load, w) / (1 + zld * ycldc)
-
-
-# Buffer: follower into RL through the DC block
-
-def follower_gain(gm, gmb, rl):
-    """Source follower into a resistor, gm/(gm + gmb + 1/RL)."""
-    return gm / (gm + gmb + 1 / rl)
-
-
-def buffer_response(buffer, w, rl=Z0):
-    """Voltage gain from IN to the load and the admittance into IN (doc/model.rst, Buffer)."""
-    if buffer is None:
-        return 1, 0
-    yblock = 1 / (1 / capacitor(buffer.cblock, w) + rl) if buffer.cblock != math.inf else 1 / rl
-    ygs = buffer.ggs + capacitor(buffer.cgs, w)
-    gm = transconductance(buffer.gm, buffer.gm_delay, w)
-    ysource = buffer.gmb + capacitor(buffer.csource, w)
-
-    # Follow the gate at the source
-    follow = (gm + ygs) / (gm + ygs + ysource + yblock)
-
-    # Divide the input by the coupling capacitor
-    ygate = buffer.ggate + capacitor(buffer.cgate, w) + ygs * (1 - follow)
-    ycouple = capacitor(buffer.ccouple, w) if buffer.ccouple != math.inf else None
-    if ycouple is None:
-        divider, yin = 1, ygate
-    else:
-        divider, yin = ycouple / (ycouple + ygate), parallel(ycouple, ygate)
-    return divider * follow * rl * yblock, yin
-
-
-# Whole macro
 
 def analyse(model, w=omega(), rs=Z0):
     """S21, S11 and the noise factor with each source's share of F - 1.
 
-    The noise sources are Lg's and Ld's loss, Rf, the correlated pair of noise currents at G1 and OUT that
-    stands for the devices and bias resistors of the core, the gate resistances, and the buffer's own noise at
-    RFOUT (A 300-uW 2.4-GHz PVT-Insensitive Subthreshold Reference-Based LNA, Section III-A, Eq. 6).
+    The noise sources are the series loss of Lg, Ld and the bond wires, Rf, the conductance at LDC (a poly shunt),
+    the correlated pair of noise currents at G1 and OUT that stands for the devices and bias resistors of the core,
+    the gate resistances, and the buffer's own noise current at RFOUT (A 300-uW 2.4-GHz PVT-Insensitive Subthreshold Reference-Based LNA, Section III-A, Eq. 6).
     """
     core, buffer = model.core, model.buffer
-    factor, zsource = source_network(model.input, w, rs)
-    ysource = through_cin(core, zsource, w)
-    gain, ybuffer = buffer_response(buffer, w, rs)
-    yload = load_branch(core, model.load, w) + ybuffer
-    transfer = np.linalg.inv(core_matrix(core, ysource, yload, w))
-    from_g1, from_out = transfer[1, 0] * gain, transfer[1, 1] * gain
+    network, output, losses = build(model, w, rs)
+    solution = network.solve()
 
-    # Signal from the source EMF to RFOUT
-    s21 = 2 * from_g1 * ysource * factor
+    # Signal from the source EMF, injected as a Norton current
+    s21 = 2 * solution.transfer(output, SMA_IN) / rs
+    s11 = 2 * solution.transfer(SMA_IN, SMA_IN) / rs - 1
 
-    # Input match
-    yg, yf, gm, yo = core_admittances(core, w)
-    zcore = 1 / input_admittance(yg, yf, gm, yo + yload) + (1 / capacitor(core.cin, w) if core.cin != math.inf else 0)
-    zin = zcore + inductor(model.input.lg, model.input.rlg, w)
-    ypad = capacitor(model.input.cpad, w)
-    zrfin = 1 / (ypad + 1 / zin)
-    s11 = (zrfin - rs) / (zrfin + rs)
-
-    # Output noise densities, V^2/Hz at RFOUT
+    # Output noise densities, V^2/Hz
     kt = thermal(model.temp)
+    from_g1 = solution.transfer(output, G1, VSS)
+    from_out = solution.transfer(output, OUT, VSS)
     gm3 = abs(transconductance(core.gm, core.gm_delay, w) - core.gm1)
-    noise = {
-        "lg": kt * model.input.rlg * abs(from_g1 * ysource) ** 2,
-        "rf": kt * core.gf * abs(from_g1 - from_out) ** 2,
+    noise = {"lg": 0.0, "ld": 0.0, "bonds": 0.0}
+    for name, first, second, impedance, loss in losses:
+        if loss:
+            noise[name] += kt * loss * abs(solution.transfer(output, first, second) / impedance) ** 2
+    noise.update({
+        "rf": kt * core.gf * abs(solution.transfer(output, G1, OUT)) ** 2,
+        "ldc": kt * core.gldc * abs(solution.transfer(output, LDC, VSS)) ** 2,
         "g1": core.noise_g1 * abs(from_g1) ** 2,
         "out": core.noise_out * abs(from_out) ** 2,
         "correlation": 2 * (from_g1 * np.conj(from_out) * complex(core.noise_cross_real, core.noise_cross_imag)).real,
         "rg1": kt * model.rg1 * core.gm1**2 * abs(from_out) ** 2,
         "rg3": kt * model.rg3 * gm3**2 * abs(from_out) ** 2,
-        "ld": kt * (model.load.rld if model.load else 0) * abs(load_noise_share(core, model.load, w) * from_out) ** 2,
-        "buffer": buffer.noise_out if buffer else 0.0,
-    }
-    source = 4 * BOLTZMANN * T0 * rs * abs(s21 / 2) ** 2
+        "buffer": buffer.noise_out * abs(solution.transfer(output, RFOUT, VSS)) ** 2 if buffer else 0.0,
+    })
+    source = 4 * BOLTZMANN * T0 / rs * abs(solution.transfer(output, SMA_IN)) ** 2
     shares = {name: value / source for name, value in noise.items()}
-    return {"s21": s21, "s11": s11, "noise_factor": 1 + sum(shares.values()), "shares": shares}
+    buffer_gain = solution.transfer(output, SMA_IN) / solution.transfer(OUT, SMA_IN)
+    return {"s21": s21, "s11": s11, "noise_factor": 1 + sum(shares.values()), "shares": shares, "buffer_gain": buffer_gain}
 
 
 def db(value):
@@ -277,11 +394,12 @@ def figures(model, w=omega()):
         "s11_db": db(result["s11"]),
         "nf_db": 10 * math.log10(result["noise_factor"]),
         "nf_without_gate_resistance_db": 10 * math.log10(gateless["noise_factor"]),
+        "buffer_gain_db": db(result["buffer_gain"]),
     }
 
 
 def replace_gates(model, rg1, rg3):
-    return Daubeta(model.temp, rg1, rg3, model.input, model.core, model.load, model.buffer)
+    return Daubeta(model.temp, rg1, rg3, model.board, model.core, model.buffer, model.couplings)
 
 
 # Parameters from the blocks' port admittances at one frequency
@@ -301,7 +419,7 @@ def y_from_abcd(abcd):
 
 
 def strip_series(y, first, second):
-    """Two-port inside series impedances at its ports (doc/model.rst, Parameters)."""
+    """Two-port inside series impedances at its ports."""
     abcd = np.linalg.inv(series_abcd(first)) @ abcd_from_y(y) @ np.linalg.inv(series_abcd(second))
     return y_from_abcd(abcd)
 
@@ -312,24 +430,29 @@ def delay_of(value, w):
 
 
 def core_from_ports(y, cin, gm1, w=omega()):
-    """Core parameters from its admittance matrix at IN, OUT and LDC, Cin from the netlist."""
+    """Core parameters from its admittance matrix at IN, OUT and LDC, Cin from the netlist.
+
+    The Cd branch is taken from the OUT row, so it is reciprocal, and the coupling between IN and LDC is left
+    to the couplings.
+    """
     ydc = -y[1, 2]
     two_port = y[:2, :2].copy()
     two_port[1, 1] -= ydc
-    inner = strip_series(two_port, 1 / capacitor(cin, w), 0)
+    inner = strip_series(two_port, dc_block(cin, w), 0)
     yf = -inner[0, 1]
     gm = inner[1, 0] - inner[0, 1]
     yg = inner[0, 0] + inner[0, 1]
     yo = inner[1, 1] + inner[0, 1]
+    yldc = y[2, 2] - ydc
     return Core(
         cin=cin, gg1=yg.real, cg1=yg.imag / w, gf=yf.real, cf=yf.imag / w, gm=abs(gm), gm_delay=delay_of(gm, w),
-        gm1=gm1, gout=yo.real, cout=yo.imag / w, cd=ydc.imag / w, cldc=(y[2, 2] - ydc).imag / w,
+        gm1=gm1, gout=yo.real, cout=yo.imag / w, gcd=ydc.real, cd=ydc.imag / w, gldc=yldc.real, cldc=yldc.imag / w,
         noise_g1=0.0, noise_out=0.0, noise_cross_real=0.0, noise_cross_imag=0.0)
 
 
 def buffer_from_ports(y, ccouple, cblock, noise_out, w=omega()):
     """Buffer parameters from its admittance matrix at IN and OUT, the MIM capacitors from the netlist."""
-    inner = strip_series(y, 1 / capacitor(ccouple, w), 1 / capacitor(cblock, w))
+    inner = strip_series(y, dc_block(ccouple, w), dc_block(cblock, w))
     ygs = -inner[0, 1]
     gm = inner[0, 1] - inner[1, 0]
     ygate = inner[0, 0] + inner[0, 1]
@@ -339,26 +462,62 @@ def buffer_from_ports(y, ccouple, cblock, noise_out, w=omega()):
         gm_delay=delay_of(gm, w), gmb=ysource.real, csource=ysource.imag / w, cblock=cblock, noise_out=noise_out)
 
 
+def couplings_from_ports(y, block, w=omega()):
+    """Entries of a block's admittance matrix that its named parameters leave out, as {"row/column": {"g", "c"}}.
+
+    These are the rows and columns of its supply ports and the pairs in UNNAMED_PAIRS. y follows the order of
+    PORT_NODES[block].
+    """
+    ports = list(PORT_NODES[block])
+    if y.shape != (len(ports), len(ports)):
+        raise ModelError(f"the {block} needs a {len(ports)}-port matrix over {', '.join(ports)}, not {y.shape}")
+    found = {}
+    for row, first in enumerate(ports):
+        for column, second in enumerate(ports):
+            if first in SUPPLY_PORTS or second in SUPPLY_PORTS or (first, second) in UNNAMED_PAIRS[block]:
+                value = y[row, column]
+                found[coupling_key(first, second)] = {"g": float(value.real), "c": float(value.imag / w)}
+    return found
+
+
 def gm1_from_low_frequency(y, rf):
     """M1's gm from NB and OUT driven at low frequency, where G1 sits on the Rn and Rf divider."""
     return (y[1, 0] / y[0, 0] + 1).real / rf
 
 
-def core_noise(core, terminations, densities, temp, w=omega()):
-    """Correlated noise currents at G1 and at OUT from .noise runs of the core alone (doc/model.rst, Noise).
+def output_noise_current(density, y, zin, zout):
+    """Noise current density at port 2 of a two-port from its voltage density there, port 1 on zin and port 2 on zout."""
+    yout = y[1, 1] - y[1, 0] * y[0, 1] / (y[0, 0] + 1 / zin)
+    return density * abs(yout + 1 / zout) ** 2
 
-    Each termination is (impedance at IN, admittance on OUT besides the core) and each density the noise
-    at OUT in V^2/Hz. Rf's own noise is taken out first. Four terminations fix the two densities and the
-    complex cross density; more are fitted by least squares. Returns the parameters and the worst
-    relative misfit of the densities.
+
+def terminated_core(core, couplings, termination, w):
+    """The core alone on its bench: VDD and VSS at ground, each RF port on its termination impedance."""
+    network = Network()
+    network.short(VSS, GROUND)
+    network.short(VDD, GROUND)
+    add_core(network, core, w)
+    add_couplings(network, couplings, "core", w)
+    for port, node in (("in", RFIN), ("out", OUT), ("ldc", LDC)):
+        network.impedance(node, GROUND, termination[port])
+    return network.solve()
+
+
+def core_noise(core, couplings, terminations, densities, temp, w=omega()):
+    """Correlated noise currents at G1 and at OUT from .noise runs of the core alone.
+
+    Each termination gives the impedance at "in", "out" and "ldc", and each density the noise at OUT in V^2/Hz.
+    The thermal noise of Rf and of the conductance at LDC is taken out first. Four terminations fix the two densities and the complex cross density;
+    more are fitted by least squares. Returns the parameters and the worst relative misfit of the densities.
     """
     rows, rest = [], []
-    for (zin, yout), density in zip(terminations, densities):
-        transfer = np.linalg.inv(core_matrix(core, through_cin(core, zin, w), yout, w))
-        from_g1, from_out = transfer[1, 0], transfer[1, 1]
+    for termination, density in zip(terminations, densities):
+        solution = terminated_core(core, couplings, termination, w)
+        from_g1, from_out = solution.transfer(OUT, G1), solution.transfer(OUT, OUT)
         cross = 2 * from_g1 * np.conj(from_out)
         rows.append([abs(from_g1) ** 2, abs(from_out) ** 2, cross.real, -cross.imag])
-        rest.append(density - thermal(temp) * core.gf * abs(from_g1 - from_out) ** 2)
+        own = core.gf * abs(from_g1 - from_out) ** 2 + core.gldc * abs(solution.transfer(OUT, LDC)) ** 2
+        rest.append(density - thermal(temp) * own)
     if len(rows) < 4:
         raise ModelError(f"the core's noise needs four terminations, {len(rows)} given")
     rows, rest = np.array(rows), np.array(rest)
@@ -438,7 +597,7 @@ def weak_inversion_gm1(r1, ratio):
 
 # Parameter files
 
-SECTIONS = {"input": InputNetwork, "core": Core, "load": Load, "buffer": Buffer}
+SECTIONS = {"board": Board, "core": Core, "buffer": Buffer}
 SCALARS = ("temp", "rg1", "rg3")
 
 
@@ -458,7 +617,24 @@ def from_dict(data):
         if not isinstance(section, dict):
             raise ModelError(f"the parameters lack the section {name}")
         values[name] = kind(**{field.name: number(section, field.name, f"{name}.{field.name}") for field in fields(kind)})
+    values["couplings"] = couplings_from_dict(data.get("couplings"))
     return Daubeta(**values)
+
+
+def couplings_from_dict(data):
+    if not isinstance(data, dict):
+        raise ModelError("the parameters lack the section couplings")
+    couplings = {}
+    for block, entries in data.items():
+        if block not in PORT_NODES or not isinstance(entries, dict):
+            raise ModelError(f"couplings.{block} is not a block's table")
+        couplings[block] = {}
+        for key, value in entries.items():
+            pair = key.split("/")
+            if len(pair) != 2 or not set(pair) <= set(PORT_NODES[block]) or not isinstance(value, dict):
+                raise ModelError(f"couplings.{block} holds {key!r}, which is no pair of its ports")
+            couplings[block][key] = {part: number(value, part, f"couplings.{block}.{key}.{part}") for part in ("g", "c")}
+    return couplings
 
 
 def number(table, key, where):

@@ -40,7 +40,7 @@ FIT_DB = 0.5
 OUT_DRIFT_V = 0.01
 LOADS = [10, 20, 50, 100, 200, 500, 1e3, 2e3, 5e3, 1e4, 2e4, 5e4, 1e5]
 
-PORT_NODES = ["in", "out", "ldc", "pg", "fbp", "fbn", "nb", "nc", "pc", "pdb", "bn"]
+PORT_NODES = ["in", "out", "ldc", "pg", "fbp", "fbn", "nb", "nc", "pc", "pdb", "bn", "vdd", "vddo", "rfout"]
 LINE = re.compile(r"^(\w+) (\S+)$")
 
 
@@ -54,6 +54,17 @@ def say(text):
 
 def includes():
     return bench.includes(bench.environment())
+
+
+def macro_nets(netlist):
+    """The rf deck's net under each core port, the buffer's BN, VDDO and OUT (as rfout), and VSS."""
+    cells = bench.subcircuits(Path(netlist).read_text(errors="replace"))
+    deck, top = bench.RF_DECK.read_text(), bench.TOP.read_text()
+    core = bench.block_ports(cells, "daubeta_core", deck, top)
+    buffer = bench.block_ports(cells, "daubeta_buffer", deck, top)
+    bench.check_ports(core, "daubeta_core", [node for node in PORT_NODES if node not in ("bn", "vddo", "rfout")] + ["vss"])
+    bench.check_ports(buffer, "daubeta_buffer", ["bn", "vddo", "out", "vss"])
+    return {**core, "bn": buffer["bn"], "vddo": buffer["vddo"], "rfout": buffer["out"]}
 
 
 def run(folder, name, deck):
@@ -74,26 +85,30 @@ def read_values(path):
     return values
 
 
-def macro_deck():
-    """The whole macro woken from power-down, its port voltages and its voltage gains at 2.4 GHz."""
-    saves = " ".join(f"v(xdut.{node})" for node in PORT_NODES)
-    echoes = "\n".join(f'let value = v(xdut.{node})\necho "{node} $&value" >> macro_op.txt' for node in PORT_NODES)
+def macro_deck(settings, nets):
+    """The whole macro on its board woken from power-down, its port voltages against VSS and its voltage gains at 2.4 GHz."""
+    deck = bench.RF_DECK.read_text()
+    board, dut = bench.instance_line(deck, "daubeta_board"), bench.instance_line(deck, "daubeta")
+    ground = nets["vss"]
+    saves = " ".join(f"v({nets[node]})" for node in PORT_NODES)
+    echoes = "\n".join(f'let value = v({nets[node]}) - v({ground})\necho "{node} $&value" >> macro_op.txt' for node in PORT_NODES)
     return f"""daubeta operating point and gains for the linearity model
-{includes()}.include "{ROOT}/ip/daubeta.spice"
-.include "{ROOT}/ip/passives.spice"
-
-* Supplies, PD released at 0.5 us while parked
+{bench.includes(settings, bench.TOP, bench.BOARD)}
+* Supplies and pin meters as in the rf bench, PD released at 0.5 us while parked
 .param park=1
-vdd vdd 0 {{vdd}}
-vddo vddo 0 {{vdd}}
+vsupply supply 0 {{vdd}}
+vsupplyo supplyo 0 {{vdd}}
+vdd vdd vdd_board 0
+vddo vddo vddo_board 0
 vpd pd_drive 0 pwl(0 {{vdd*park}} 0.5u {{vdd*park}} 0.501u 0)
 rpd pd_drive pd 1k
 
-* Ports of 50 ohm
+* Ports of 50 ohm at the board's connectors
 vp1 emf1 0 dc 0 ac 1
 rp1 emf1 rfin 50
 rp2 rfout 0 50
-xdut vdd vddo 0 rfin rfout pd daubeta
+{board}
+{dut}
 
 .param guess_pg=0 guess_out=0 guess_fbp=0 guess_nc=0 guess_nc2=0
 .nodeset v(xdut.pg)={{guess_pg}} v(xdut.out)={{guess_out}} v(xdut.fbp)={{guess_fbp}} v(xdut.nc)={{guess_nc}} v(xdut.xcore.nc2)={{guess_nc2}}
@@ -116,19 +131,19 @@ alterparam park = 0
 reset
 
 * Write the port voltages
-save vdd#branch {saves} v(emf1) v(rfin) v(rfout)
+save vdd#branch {saves} v({ground}) v(emf1)
 op
 let value = -1000 * vdd#branch
 echo "core_ma $&value" > macro_op.txt
 {echoes}
 
-* Write the voltage gains of the input network, the core and the buffer
+* Write the voltage gains of the input network, the core and the buffer, the last to its own pin
 ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}
-let value = mag(v(xdut.in) / v(emf1))
+let value = mag(v({nets["in"]}) / v(emf1))
 echo "input_gain $&value" > macro_ac.txt
-let value = mag(v(xdut.out) / v(xdut.in))
+let value = mag(v({nets["out"]}) / v({nets["in"]}))
 echo "core_gain $&value" >> macro_ac.txt
-let value = mag(v(rfout) / v(xdut.out))
+let value = mag(v({nets["rfout"]}) / v({nets["out"]}))
 echo "buffer_gain $&value" >> macro_ac.txt
 .endc
 .end
@@ -144,7 +159,7 @@ def core_deck(voltages, analysis, load=1e3):
     return f"""daubeta core transfer for the linearity model
 {includes()}
 .param amplitude=0 rload={load:.6g}
-vdd vdd 0 {{vdd}}
+vdd vdd 0 {voltages["vdd"]:.6f}
 {sources(["pg", "fbp", "nb", "nc", "pc", "pdb"], voltages)}
 vldc ldc_feed 0 dc {voltages["ldc"]:.6f}
 rload ldc_feed ldc {{rload}}
@@ -159,8 +174,8 @@ def buffer_deck(voltages, analysis):
     return f"""daubeta buffer transfer for the linearity model
 {includes()}
 .param amplitude=0
-vdd vdd 0 {{vdd}}
-vddo vddo 0 {{vdd}}
+vdd vdd 0 {voltages["vdd"]:.6f}
+vddo vddo 0 {voltages["vddo"]:.6f}
 {sources(["pg", "pdb", "bn"], voltages)}
 vin in 0 dc {voltages["out"]:.6f} ac 1 sin({voltages["out"]:.6f} {{amplitude}} {TEST_HZ:g})
 xbuffer vdd vddo 0 in pg pdb bn out daubeta_buffer
@@ -317,8 +332,9 @@ def stage(folder, block, deck, voltages, supply):
 def reduce(folder):
     folder = Path(folder)
 
-    say("waking the macro for its port voltages and gains")
-    run(folder, "macro.sp", macro_deck())
+    say("waking the macro on its board for its port voltages and gains")
+    settings = bench.environment()
+    run(folder, "macro.sp", macro_deck(settings, macro_nets(settings["SIGNOFF_NETLIST"])))
     voltages = read_values(folder / "macro_op.txt")
     gains = read_values(folder / "macro_ac.txt")
     if voltages["core_ma"] < 0.3:

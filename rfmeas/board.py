@@ -11,6 +11,7 @@ CORNERS = ["typical", "slow_cold", "fast_hot"]
 SCALES = [0.95, 1.0, 1.05]
 QUALITY = [8, 15]
 NOMINAL_Q = 10
+TYPICAL = ("typical", 27.0, 1.8)
 SUPPLIES = "vdd=1.62,1.8,1.98"
 TEMPERATURES = "temp=-40,27,85"
 PARAMETERS = re.compile(r"\blg_scale=\S+ ld_scale=\S+ lg_q=\S+ ld_q=\S+")
@@ -42,10 +43,19 @@ def point(folder):
     return match.group(1), float(match.group(2)), float(match.group(3))
 
 
+def noise_figure(folder):
+    """NF at 2.4 GHz as the rf bench's reduction printed it in the run folder."""
+    path = Path(folder) / "post.log"
+    found = re.findall(r"(?m)^nf_db = (\S+)$", path.read_text()) if path.is_file() else []
+    if len(found) != 1:
+        raise BoardError(f"{path} does not print nf_db exactly once")
+    return float(found[0])
+
+
 def collect(run, expected):
     """Figures of every run folder of the rf bench under run, by (corner, temp, vdd)."""
     folders = sorted(path for path in (Path(run) / "spec" / "rf").iterdir() if path.is_dir())
-    figures = {point(folder): response.response(folder) for folder in folders}
+    figures = {point(folder): {**response.response(folder), "nf_db": noise_figure(folder)} for folder in folders}
     if len(figures) != expected:
         raise BoardError(f"{run} holds {len(figures)} rf runs, not {expected}")
     return figures
@@ -60,6 +70,8 @@ def summary(results):
             "s21_low_db": min(value["s21_db"] for value in values),
             "s21_high_db": max(value["s21_db"] for value in values),
             "s11_worst_db": max(value["s11_db"] for value in values),
+            "nf_typical_db": figures.get(TYPICAL, {}).get("nf_db", float("nan")),
+            "nf_worst_db": max(value["nf_db"] for value in values),
             "slope_low": min(value["slope_db_per_ghz"] for value in values),
             "slope_high": max(value["slope_db_per_ghz"] for value in values),
             "above_band_db": max(value["peak_db"] - value["s21_db"] for value in values),
@@ -100,9 +112,10 @@ def main(argv=None):
 
     # Print each case, then the range over every case
     rows = summary(results)
-    print(f"{'case':12s} {'S21 low':>8s} {'S21 high':>8s} {'S11 worst':>9s} {'slope':>13s} {'above':>6s} {'5 GHz':>6s}")
+    print(f"{'case':14s} {'S21 low':>8s} {'S21 high':>8s} {'S11 worst':>9s} {'NF typ':>7s} {'NF worst':>8s} {'slope':>13s} {'above':>6s} {'5 GHz':>6s}")
     for name, row in rows.items():
-        print(f"{name:12s} {row['s21_low_db']:8.2f} {row['s21_high_db']:8.2f} {row['s11_worst_db']:9.2f} "
+        print(f"{name:14s} {row['s21_low_db']:8.2f} {row['s21_high_db']:8.2f} {row['s11_worst_db']:9.2f} "
+              f"{row['nf_typical_db']:7.2f} {row['nf_worst_db']:8.2f} "
               f"{row['slope_low']:6.2f}..{row['slope_high']:5.2f} {row['above_band_db']:6.2f} {row['rejection_5ghz_db']:6.1f}")
     for label, names in (("Lg and Ld at 0.95 to 1.05", [name for name, _, _, q in cases() if q == NOMINAL_Q]),
                          ("Q of 8 and 15", ["lg1_ld1", *[f"q{q}" for q in QUALITY]])):

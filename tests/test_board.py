@@ -35,14 +35,14 @@ def test_parts_file_must_set_each_once(text):
         board.parts_file(text, 1, 1, 10)
 
 
-def figures(s21, s11, peak, slope, s21_5ghz):
-    return {"s21_db": s21, "s11_db": s11, "peak_db": peak, "slope_db_per_ghz": slope, "s21_5ghz_db": s21_5ghz}
+def figures(s21, s11, peak, slope, s21_5ghz, nf=5.0):
+    return {"s21_db": s21, "s11_db": s11, "peak_db": peak, "slope_db_per_ghz": slope, "s21_5ghz_db": s21_5ghz, "nf_db": nf}
 
 
 @pytest.mark.parametrize("order", ["worse_first", "worse_last"])
 def test_summary_picks_the_worst(order):
-    worse = figures(8.0, -9.0, 9.5, -2.0, -10.0)
-    better = figures(11.0, -15.0, 11.2, 3.0, -16.0)
+    worse = figures(8.0, -9.0, 9.5, -2.0, -10.0, nf=6.1)
+    better = figures(11.0, -15.0, 11.2, 3.0, -16.0, nf=5.2)
     points = [worse, better] if order == "worse_first" else [better, worse]
     row = board.summary({"case": {("typical", 27.0, 1.8): points[0], ("fast_hot", 85.0, 1.98): points[1]}})["case"]
     say(f"{order}: {row}")
@@ -51,6 +51,8 @@ def test_summary_picks_the_worst(order):
     assert row["slope_low"] == -2.0 and row["slope_high"] == 3.0
     assert row["above_band_db"] == pytest.approx(1.5)
     assert row["rejection_5ghz_db"] == pytest.approx(18.0)
+    assert row["nf_worst_db"] == 6.1
+    assert row["nf_typical_db"] == (6.1 if order == "worse_first" else 5.2)
 
 
 def test_point_names():
@@ -64,3 +66,11 @@ def test_missing_runs_fail(tmp_path):
     (tmp_path / "spec" / "rf").mkdir(parents=True)
     with pytest.raises(board.BoardError):
         board.collect(tmp_path, 27)
+
+
+def test_noise_figure(tmp_path):
+    (tmp_path / "post.log").write_text("s21_db = 10.5\nnf_db = 5.19354\nmu_min = 1.09\n")
+    assert board.noise_figure(tmp_path) == pytest.approx(5.19354)
+    (tmp_path / "post.log").write_text("s21_db = 10.5\n")
+    with pytest.raises(board.BoardError):
+        board.noise_figure(tmp_path)

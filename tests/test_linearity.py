@@ -10,8 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import linearity  # noqa: E402
+from model import bench, linearity  # noqa: E402
 from rfmeas.wrdata import ReductionError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 # Inverting and non-inverting cubics that compress, and one that expands
 CUBICS = {
@@ -170,3 +172,25 @@ def test_table_garbled_line():
     say("a bench line without figures must fail")
     with pytest.raises(runner.LinearityError):
         runner.parse("linearity typical: ngspice failed\n", "linearity")
+
+
+def test_macro_deck_on_the_board():
+    say("the macro deck must place the macro on the rf bench's board, its voltages taken against VSS")
+    nets = linearity.macro_nets(CASES / "model_tiny_cells.spice")
+    assert nets["in"] == "pin_rfin" and nets["rfout"] == "pin_rfout" and nets["bn"] == "xdut.bn" and nets["vss"] == "vss"
+    settings = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+    deck = linearity.macro_deck(settings, nets)
+    rf_deck = bench.RF_DECK.read_text()
+    for cell in ("daubeta_board", "daubeta"):
+        assert bench.instance_line(rf_deck, cell) in deck.splitlines()
+    assert f'.include "{bench.BOARD}"' in deck and "passives" not in deck
+    assert 'let value = v(pin_rfin) - v(vss)' in deck and "mag(v(pin_rfout) / v(xdut.out))" in deck
+
+
+def test_macro_nets_need_the_buffer(tmp_path):
+    say("a netlist without the buffer must fail")
+    cells = (CASES / "model_tiny_cells.spice").read_text()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells[: cells.index(".subckt daubeta_buffer")])
+    with pytest.raises(bench.BenchError, match="daubeta_buffer"):
+        linearity.macro_nets(netlist)

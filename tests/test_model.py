@@ -19,158 +19,373 @@ from model import daubeta_model as dm  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 W = dm.omega()
 ROOM = dm.T0 - dm.KELVIN
+RS = 50.0
+TIGHT = 1e-9
 
 
 def say(text):
     print(f"[model] {text}", flush=True)
 
 
-def ideal(gm=20e-3, rf=1e3, rl=500.0, lg=0.0, rlg=0.0, cpad=0.0, noise_out=0.0):
-    """A shunt-feedback stage driven through an ideal DC block, with no buffer and no Ld."""
-    core = dm.Core(cin=math.inf, gg1=0.0, cg1=0.0, gf=1 / rf, cf=0.0, gm=gm, gm_delay=0.0, gm1=gm, gout=1 / rl, cout=0.0,
-                   cd=0.0, cldc=0.0, noise_g1=0.0, noise_out=noise_out, noise_cross_real=0.0, noise_cross_imag=0.0)
-    return dm.Daubeta(temp=ROOM, rg1=0.0, rg3=0.0, input=dm.InputNetwork(cpad=cpad, lg=lg, rlg=rlg), core=core, load=None, buffer=None)
+def board(lg=0.0, rlg=0.0, ld=0.0, rld=0.0, lbond=0.0, rbond=0.0, cpad=0.0, ground_bonds=4):
+    return dm.Board(lg=lg, rlg=rlg, ld=ld, rld=rld, lbond=lbond, rbond=rbond, cpad=cpad, ground_bonds=ground_bonds)
 
 
-# Shunt-feedback stage, worked by hand for Gm = 20 mS, Rf = 1 kohm, RL = 500 ohm, Rs = 50 ohm
-
-def test_gain_from_gate():
-    # (1 - 20) 500 / 1500
-    assert dm.shunt_feedback_gain(20e-3, 1e3, 500.0) == pytest.approx(-6.333333, rel=1e-6)
-
-
-def test_input_resistance():
-    # (1000 + 500) / (1 + 10)
-    admittance = dm.input_admittance(0.0, 1e-3, 20e-3, 1 / 500)
-    say(f"input resistance {1 / admittance.real:.4f} ohm")
-    assert 1 / admittance == pytest.approx(136.3636, rel=1e-6)
+def stage(gm=20e-3, rf=1e3, rl=500.0, cd=0.0, cldc=0.0, noise_out=0.0):
+    """A shunt-feedback core behind an ideal DC block with its load RL on OUT."""
+    return dm.Core(cin=math.inf, gg1=0.0, cg1=0.0, gf=1 / rf, cf=0.0, gm=gm, gm_delay=0.0, gm1=gm, gout=1 / rl, cout=0.0,
+                   gcd=0.0, cd=cd, gldc=0.0, cldc=cldc, noise_g1=0.0, noise_out=noise_out, noise_cross_real=0.0, noise_cross_imag=0.0)
 
 
-def test_stage_s21_sign_and_size():
-    # 2 x 136.36 / 186.36 x -6.3333
-    result = dm.analyse(ideal())
-    say(f"S21 of the ideal stage {result['s21']:.5f}")
-    assert result["s21"] == pytest.approx(-9.268293, rel=1e-6)
-    assert dm.analyse(ideal(rl=1e3))["s21"].real < result["s21"].real
+def follower(gm=19e-3, gmb=3e-3, ccouple=math.inf, ggate=0.0, cgate=0.0, noise_out=0.0):
+    """A follower with no gate-source capacitance and ideal DC blocks."""
+    return dm.Buffer(ccouple=ccouple, ggate=ggate, cgate=cgate, ggs=0.0, cgs=0.0, gm=gm, gm_delay=0.0, gmb=gmb, csource=0.0,
+                     cblock=math.inf, noise_out=noise_out)
 
+
+def macro(core=None, parts=None, buffer=None, couplings=None):
+    return dm.Daubeta(temp=ROOM, rg1=0.0, rg3=0.0, board=parts or board(), core=core or stage(), buffer=buffer,
+                      couplings=couplings or {})
+
+
+def impedance_of(inductance, loss):
+    return loss + 1j * W * inductance
+
+
+def capacitance(value):
+    return 1j * W * value
+
+
+def shunt_feedback(gm, rf, yout):
+    """Admittance into the gate and gain to OUT of a shunt-feedback stage with everything on OUT in yout."""
+    yf = 1 / rf
+    return yf * (gm + yout) / (yf + yout), (yf - gm) / (yf + yout)
+
+
+# Known answers of the equations, each a dictionary of (model, hand) pairs
+
+GM, RF, RL = 20e-3, 1e3, 500.0
+LG, RLG = 8e-9, 2 * math.pi * 2.4e9 * 8e-9 / 10
+BOND, RBOND, PAD = 1e-9, 0.2, 100e-15
+
+
+def ideal_stage():
+    # Rin = (1000 + 500)/(1 + 10) = 1500/11 ohm and the gain (1 - 20) 500/1500, so S21 = 2 x 1500/2050 x -19/3 = -380/41
+    result = dm.analyse(macro())
+    return {"s21": (result["s21"], -380 / 41), "s11": (result["s11"], 19 / 41)}
+
+
+def input_network():
+    """Source, Lg, bond wire, RFIN pad and four ground bonds around the ideal stage; the chip is then a one-port on VSS.
+
+    The LDC pad and bond wire (Ld shorted) make a second path from VSS to GND.
+    """
+    parts = board(lg=LG, rlg=RLG, lbond=BOND, rbond=RBOND, cpad=PAD)
+    result = dm.analyse(macro(parts=parts))
+    bond = impedance_of(BOND, RBOND)
+    ground = 1 / (4 / bond + 1 / (1 / capacitance(PAD) + bond))
+    yin, gain = shunt_feedback(GM, RF, 1 / RL)
+    chip = 1 / (capacitance(PAD) + yin)
+    zin = impedance_of(LG, RLG) + bond + chip + ground
+    return {"s11": (result["s11"], (zin - RS) / (zin + RS)), "s21": (result["s21"], 2 * (ground + gain * chip) / (RS + zin))}
+
+
+def supply_bond():
+    """The input network with an admittance from VDD to VSS, which opens a third path to GND through the VDD bond."""
+    parts = board(lg=LG, rlg=RLG, lbond=BOND, rbond=RBOND, cpad=PAD)
+    supply = 20e-3 + capacitance(5e-12)
+    couplings = {"core": {"vdd/vdd": {"g": 20e-3, "c": 5e-12}}}
+    result = dm.analyse(macro(parts=parts, couplings=couplings))
+    bond = impedance_of(BOND, RBOND)
+    ground = 1 / (4 / bond + 1 / (1 / capacitance(PAD) + bond) + 1 / (1 / supply + bond))
+    yin, _ = shunt_feedback(GM, RF, 1 / RL)
+    zin = impedance_of(LG, RLG) + bond + 1 / (capacitance(PAD) + yin) + ground
+    return {"s11": (result["s11"], (zin - RS) / (zin + RS))}
+
+
+def load_branch():
+    """Cd to LDC, its pad and Cldc to VSS, and Ld to ground, with ideal bond wires."""
+    ld, rld, cd, cldc = 16e-9, 24.13, 2e-12, 20e-15
+    parts = board(ld=ld, rld=rld, cpad=PAD)
+    result = dm.analyse(macro(core=stage(cd=cd, cldc=cldc), parts=parts))
+    branch = 1 / (capacitance(cldc + PAD) + 1 / impedance_of(ld, rld))
+    yin, gain = shunt_feedback(GM, RF, 1 / RL + 1 / (1 / capacitance(cd) + branch))
+    chip = 1 / (capacitance(PAD) + yin)
+    return {"s21": (result["s21"], 2 * chip / (RS + chip) * gain), "s11": (result["s11"], (chip - RS) / (chip + RS))}
+
+
+def buffer_chain():
+    """Coupling divider into the follower's gate and the follower into the RFOUT pad and 50 ohm, ideal bond wires."""
+    ccouple, ggate, cgate, gm, gmb = 0.5e-12, 5e-5, 30e-15, 19e-3, 3e-3
+    model = macro(parts=board(cpad=PAD), buffer=follower(gm=gm, gmb=gmb, ccouple=ccouple, ggate=ggate, cgate=cgate))
+    result = dm.analyse(model)
+    ycouple, ygate = capacitance(ccouple), ggate + capacitance(cgate)
+    yin, gain = shunt_feedback(GM, RF, 1 / RL + 1 / (1 / ycouple + 1 / ygate))
+    chip = 1 / (capacitance(PAD) + yin)
+    follow = gm / (gm + gmb + capacitance(PAD) + 1 / RS)
+    expected = 2 * chip / (RS + chip) * gain * ycouple / (ycouple + ygate) * follow
+    return {"s21": (result["s21"], expected)}
+
+
+def bonded_chain():
+    """Ideal stage and follower with every bond wire in place, no pads, solved by loop analysis.
+
+    I1 enters RFIN, I2 leaves RFOUT into the bond wire and 50 ohm, I1 - I2 leaves VSS through the four ground
+    bonds, and vf is the follower's source against VSS.
+    """
+    gm, gmb = 19e-3, 3e-3
+    model = macro(parts=board(lbond=BOND, rbond=RBOND), buffer=follower(gm=gm, gmb=gmb))
+    result = dm.analyse(model)
+    bond = impedance_of(BOND, RBOND)
+    ground = bond / 4
+    yin, gain = shunt_feedback(GM, RF, 1 / RL)
+    core = 1 / yin
+    loops = np.array([
+        [RS + bond + core + ground, -ground, 0],
+        [gm * gain * core, -1, -(gm + gmb)],
+        [ground, -(ground + bond + RS), 1],
+    ], complex)
+    first, second, _ = np.linalg.solve(loops, [1, 0, 0])
+    return {"s21": (result["s21"], 2 * RS * second), "s11": (result["s11"], 1 - 2 * RS * first)}
+
+
+KNOWN = {"ideal_stage": ideal_stage, "input_network": input_network, "supply_bond": supply_bond, "load_branch": load_branch,
+         "buffer_chain": buffer_chain, "bonded_chain": bonded_chain}
+
+
+def worst_error(answers):
+    return max(abs(found / expected - 1) for found, expected in answers.values())
+
+
+@pytest.mark.parametrize("name", list(KNOWN))
+def test_known_answer(name):
+    answers = KNOWN[name]()
+    for figure, (found, expected) in answers.items():
+        say(f"{name}: {figure} {found:.6f} against {expected:.6f} by hand")
+    assert worst_error(answers) < TIGHT
+
+
+def test_known_answers_are_not_trivial():
+    # Each configuration must differ from the ideal stage alone, or its elements would go unchecked
+    bare = ideal_stage()["s21"][1]
+    for name in ("input_network", "load_branch", "buffer_chain", "bonded_chain"):
+        moved = abs(KNOWN[name]()["s21"][1] / bare - 1)
+        say(f"{name} moves S21 by {moved:.1%} from the ideal stage")
+        assert moved > 0.02
+    assert abs(supply_bond()["s11"][1] / input_network()["s11"][1] - 1) > 1e-3
+
+
+PLANTED = {
+    "ground bonds in parallel": ("parallel", lambda original: lambda *impedances: 2 * original(*impedances)),
+    "feedback admittance": ("core_admittances", lambda original: lambda core, w: (lambda yg, yf, gm, yo: (yg, 2 * yf, gm, yo))(*original(core, w))),
+    "transconductance": ("transconductance", lambda original: lambda gm, delay, w: 2 * original(gm, delay, w)),
+    "pad admittance": ("capacitor", lambda original: lambda value, w: original(2 * value if value == PAD else value, w)),
+}
+
+
+@pytest.mark.parametrize("fault", list(PLANTED))
+def test_planted_factor_of_two_is_caught(monkeypatch, fault):
+    name, wrap = PLANTED[fault]
+    monkeypatch.setattr(dm, name, wrap(getattr(dm, name)))
+    errors = {known: worst_error(build()) for known, build in KNOWN.items()}
+    say(f"{fault} doubled: worst relative error {max(errors.values()):.3g} in {max(errors, key=errors.get)}")
+    assert max(errors.values()) > 1e-3
+
+
+# Noise
 
 def test_stage_noise_factor():
     # F = 1 + Rs/Rf ((1 + Gm Rs)/(Gm Rs - Rs/Rf))^2 + gamma/(Gm Rs) ((1 + Rs/Rf)/(1 - 1/(Gm Rf)))^2 = 1 + 0.221607 + 1.221607
     drain = 4 * dm.BOLTZMANN * dm.T0 * 20e-3
-    result = dm.analyse(ideal(noise_out=drain))
+    result = dm.analyse(macro(core=stage(noise_out=drain)))
     say(f"noise factor {result['noise_factor']:.6f}, shares {result['shares']}")
     assert result["shares"]["rf"] == pytest.approx(0.221607, rel=1e-5)
     assert result["shares"]["out"] == pytest.approx(1.221607, rel=1e-5)
     assert result["noise_factor"] == pytest.approx(2.443213, rel=1e-5)
 
     # The load carries no noise of its own, so it does not enter F
-    assert dm.analyse(ideal(rl=2e3, noise_out=drain))["noise_factor"] == pytest.approx(2.443213, rel=1e-5)
+    assert dm.analyse(macro(core=stage(rl=2e3, noise_out=drain)))["noise_factor"] == pytest.approx(2.443213, rel=1e-5)
 
 
-# Series inductor
+def test_series_loss_share():
+    # Lg's loss sits in series with the source, ahead of the pad, so its share is r/Rs at T0 whatever the chip
+    result = dm.analyse(macro(parts=board(lg=LG, rlg=RLG, cpad=PAD)))
+    say(f"Lg loss share {result['shares']['lg']:.6f}")
+    assert dm.quality(LG, RLG, W) == pytest.approx(10.0, rel=1e-9)
+    assert result["shares"]["lg"] == pytest.approx(RLG / RS, rel=1e-9)
+    assert result["shares"]["bonds"] == 0
 
-def test_lossless_inductor():
-    impedance = dm.inductor(8e-9, 0.0, W)
-    assert impedance == pytest.approx(120.6372j, rel=1e-6)
-    assert dm.analyse(ideal(lg=8e-9))["shares"]["lg"] == 0
-
-
-def test_lossy_inductor():
-    # Q = 10 at 2.4 GHz gives 12.06 ohm, whose noise adds r/Rs at T0
-    loss = 2 * math.pi * 2.4e9 * 8e-9 / 10
-    assert dm.quality(8e-9, loss, W) == pytest.approx(10.0, rel=1e-9)
-    assert dm.inductor(8e-9, loss, W) == pytest.approx(12.06372 + 120.6372j, rel=1e-6)
-    share = dm.analyse(ideal(lg=8e-9, rlg=loss))["shares"]["lg"]
-    say(f"Lg loss share {share:.6f}")
-    assert share == pytest.approx(loss / 50, rel=1e-9)
-
-
-def test_pad_raises_lg_noise():
-    # |1 + j w Cpad Rs|^2 = 1 + 0.075398^2 for 100 fF
-    loss = 12.06372
-    share = dm.analyse(ideal(lg=8e-9, rlg=loss, cpad=100e-15))["shares"]["lg"]
-    assert share == pytest.approx(loss / 50 * 1.0056849, rel=1e-6)
+    # Without pads the RFIN bond is in series with the source, while the ground bonds' noise also lifts VSS, on which
+    # the stage's output stands: v_out = v_ground (1 - H) when the EMF gives E H
+    result = dm.analyse(macro(parts=board(lbond=BOND, rbond=RBOND)))
+    bond = impedance_of(BOND, RBOND)
+    yin, gain = shunt_feedback(GM, RF, 1 / RL)
+    through = (bond / 4 + gain / yin) / (RS + bond + 1 / yin + bond / 4)
+    expected = (RBOND * abs(through) ** 2 + RBOND / 4 * abs(1 - through) ** 2) / (RS * abs(through) ** 2)
+    say(f"bond wire share {result['shares']['bonds']:.6f} against {expected:.6f}")
+    assert result["shares"]["bonds"] == pytest.approx(expected, rel=1e-9)
 
 
-# Buffer
-
-def test_follower_gain():
-    # 20 / (20 + 3 + 20)
-    assert dm.follower_gain(20e-3, 3e-3, 50.0) == pytest.approx(0.4651163, rel=1e-6)
-    buffer = dm.Buffer(ccouple=math.inf, ggate=0.0, cgate=0.0, ggs=0.0, cgs=0.0, gm=20e-3, gm_delay=0.0, gmb=3e-3, csource=0.0,
-                       cblock=math.inf, noise_out=0.0)
-    gain, admittance = dm.buffer_response(buffer, W)
-    assert gain == pytest.approx(0.4651163, rel=1e-6)
-    assert admittance == 0
-
-
-# Parameters from port admittances
-
-def test_strip_series_resistor():
-    # A 100 ohm series resistor less 30 ohm at port 1 and 20 ohm at port 2 leaves 50 ohm
-    y = np.array([[1, -1], [-1, 1]]) / 100
-    inner = dm.strip_series(y, 30.0, 20.0)
-    assert inner == pytest.approx(np.array([[1, -1], [-1, 1]]) / 50, rel=1e-9)
+def test_shunt_noise_share():
+    # A conductance at LDC makes 4kT G of noise there; nodes RFIN (G1 behind an ideal Cin), OUT and LDC, by hand
+    gldc, cd, ld = 2e-3, 2e-12, 13e-9
+    core = stage(cd=cd)
+    core.gldc = gldc
+    result = dm.analyse(macro(core=core, parts=board(ld=ld, cpad=PAD)))
+    yf, ycd = 1 / RF, capacitance(cd)
+    nodes = np.array([
+        [1 / RS + capacitance(PAD) + yf, -yf, 0],
+        [GM - yf, yf + 1 / RL + ycd, -ycd],
+        [0, -ycd, ycd + gldc + capacitance(PAD) + 1 / impedance_of(ld, 0.0)],
+    ])
+    impedance = np.linalg.inv(nodes)
+    expected = gldc * abs(impedance[1, 2]) ** 2 / (RS * abs(impedance[1, 0] / RS) ** 2)
+    say(f"LDC shunt share {result['shares']['ldc']:.5f} against {expected:.5f}")
+    assert result["shares"]["ldc"] == pytest.approx(expected, rel=1e-9)
 
 
-def test_core_round_trip():
-    known = dict(cin=2e-12, gg1=1e-4, cg1=600e-15, gf=1 / 1400, cf=-5e-15, gm=16e-3, gm_delay=35e-12, gout=5e-4, cout=200e-15)
-    yg = known["gg1"] + 1j * W * known["cg1"]
-    yf = known["gf"] + 1j * W * known["cf"]
-    gm = known["gm"] * np.exp(-1j * W * known["gm_delay"])
-    yo = known["gout"] + 1j * W * known["cout"]
-    inner = np.array([[yg + yf, -yf], [gm - yf, yo + yf]])
-    outer = dm.y_from_abcd(dm.series_abcd(1 / (1j * W * known["cin"])) @ dm.abcd_from_y(inner))
-
-    # Add Cd of 2 pF to LDC, with 20 fF from LDC to ground
-    ycd, ycldc = 1j * W * 2e-12, 1j * W * 20e-15
-    y = np.zeros((3, 3), complex)
-    y[:2, :2] = outer
-    y[1, 1] += ycd
-    y[1, 2] = y[2, 1] = -ycd
-    y[2, 2] = ycd + ycldc
-    core = dm.core_from_ports(y, known["cin"], 12e-3, W)
-    for name, value in known.items():
-        assert getattr(core, name) == pytest.approx(value, rel=1e-6), name
-    assert core.cd == pytest.approx(2e-12, rel=1e-9)
-    assert core.cldc == pytest.approx(20e-15, rel=1e-6)
+def test_buffer_noise_share():
+    # A noise current at RFOUT against VSS sees the follower's 1/(gm + gmb) beside the 50 ohm load
+    current = 1e-22
+    gm, gmb = 19e-3, 3e-3
+    result = dm.analyse(macro(buffer=follower(gm=gm, gmb=gmb, noise_out=current)))
+    output = current / abs(gm + gmb + 1 / RS) ** 2
+    expected = output / (4 * dm.BOLTZMANN * dm.T0 * RS * abs(result["s21"] / 2) ** 2)
+    assert result["shares"]["buffer"] == pytest.approx(expected, rel=1e-9)
 
 
-def test_buffer_round_trip():
-    known = dict(ccouple=0.5e-12, ggate=5e-5, cgate=30e-15, ggs=0.0, cgs=40e-15, gm=19e-3, gm_delay=1e-12, gmb=3e-3, csource=300e-15,
-                 cblock=7.2e-12)
-    buffer = dm.Buffer(noise_out=0.0, **known)
-    ygate = known["ggate"] + 1j * W * known["cgate"]
-    ygs = 1j * W * known["cgs"]
-    gm = known["gm"] * np.exp(-1j * W * known["gm_delay"])
-    ysource = known["gmb"] + 1j * W * known["csource"]
-    inner = np.array([[ygate + ygs, -ygs], [-ygs - gm, ygs + ysource + gm]])
-    abcd = dm.series_abcd(1 / (1j * W * known["ccouple"])) @ dm.abcd_from_y(inner) @ dm.series_abcd(1 / (1j * W * known["cblock"]))
-    found = dm.buffer_from_ports(dm.y_from_abcd(abcd), known["ccouple"], known["cblock"], 0.0, W)
-    for name, value in known.items():
-        assert getattr(found, name) == pytest.approx(value, rel=1e-6, abs=1e-15), name
-
-    # The gain into 50 ohm falls below the bare follower's, because of the divider and the DC block
-    gain, _ = dm.buffer_response(buffer, W)
-    assert 0.3 < abs(gain) < dm.follower_gain(19e-3, 3e-3, 50.0)
+def test_output_noise_current():
+    # A series 40 ohm after a 10 ohm source gives 50 ohm out, so 1 V/sqrt(Hz) into 50 ohm is 40 mA/sqrt(Hz) short-circuited
+    y = np.array([[1, -1], [-1, 1]]) / 40
+    assert dm.output_noise_current(1.0, y, 10.0, 50.0) == pytest.approx(0.04**2, rel=1e-12)
+    assert dm.output_noise_current(1.0, np.diag([0.0, 1 / 25]), 10.0, 50.0) == pytest.approx(0.06**2, rel=1e-12)
 
 
 def test_core_noise_recovers_sources():
     core = dm.Core(cin=2e-12, gg1=1e-4, cg1=600e-15, gf=1 / 1400, cf=0.0, gm=16e-3, gm_delay=35e-12, gm1=12e-3, gout=5e-4, cout=200e-15,
-                   cd=0.0, cldc=0.0, noise_g1=0.0, noise_out=0.0, noise_cross_real=0.0, noise_cross_imag=0.0)
+                   gcd=0.0, cd=2e-12, gldc=2e-3, cldc=20e-15, noise_g1=0.0, noise_out=0.0, noise_cross_real=0.0, noise_cross_imag=0.0)
+    couplings = {"core": {"in/ldc": {"g": 1e-6, "c": 1e-16}}}
     truth = {"noise_g1": 8e-24, "noise_out": 4e-22, "noise_cross_real": -8e-24, "noise_cross_imag": 1.3e-23}
-    cases = [(dm.inductor(l, r, W), 1 / 100) for r, l in bench.CORE_NOISE_INPUTS]
+    cases = [{"in": dm.inductor(l, r, W), "out": 100.0, "ldc": 10.0} for r, l in bench.CORE_NOISE_INPUTS]
     densities = []
-    for zin, yout in cases:
-        transfer = np.linalg.inv(dm.core_matrix(core, dm.through_cin(core, zin, W), yout, W))
-        a, b = transfer[1, 0], transfer[1, 1]
+    for case in cases:
+        solution = dm.terminated_core(core, couplings, case, W)
+        a, b = solution.transfer(dm.OUT, dm.G1), solution.transfer(dm.OUT, dm.OUT)
         cross = complex(truth["noise_cross_real"], truth["noise_cross_imag"])
+        shunt = solution.transfer(dm.OUT, dm.LDC)
         densities.append(abs(a) ** 2 * truth["noise_g1"] + abs(b) ** 2 * truth["noise_out"] + 2 * (a * np.conj(b) * cross).real
-                         + dm.thermal(27) * core.gf * abs(a - b) ** 2)
-    found, misfit = dm.core_noise(core, cases, densities, 27, W)
+                         + dm.thermal(27) * (core.gf * abs(a - b) ** 2 + core.gldc * abs(shunt) ** 2))
+    found, misfit = dm.core_noise(core, couplings, cases, densities, 27, W)
     assert misfit < 1e-9
     for name, value in truth.items():
         assert found[name] == pytest.approx(value, rel=1e-6), name
+    with pytest.raises(dm.ModelError, match="four"):
+        dm.core_noise(core, couplings, cases[:3], densities[:3], 27, W)
+
+
+# Parameters from port admittances
+
+def reduce_nodes(matrix, keep):
+    """Admittance matrix at the kept nodes of a nodal matrix, the others left open."""
+    inner = [number for number in range(len(matrix)) if number not in keep]
+    return matrix[np.ix_(keep, keep)] - matrix[np.ix_(keep, inner)] @ np.linalg.solve(matrix[np.ix_(inner, inner)], matrix[np.ix_(inner, keep)])
+
+
+CORE_KNOWN = dict(cin=2e-12, gg1=1e-4, cg1=600e-15, gf=1 / 1400, cf=-5e-15, gm=16e-3, gm_delay=35e-12, gout=5e-4, cout=200e-15,
+                  gcd=1e-6, cd=2e-12, gldc=2e-3, cldc=20e-15)
+# Unequal in each direction, so that a swapped row and column shows
+CORE_COUPLINGS = {"in/ldc": 3e-6 + 1e-17j, "ldc/in": -2e-6 + 4e-17j, "in/vdd": 1e-5 - 2e-16j, "vdd/in": 4e-5 + 3e-15j,
+                  "out/vdd": 3e-3 - 5e-14j, "vdd/out": -1e-4 - 6e-14j, "ldc/vdd": -2e-3 + 1e-16j, "vdd/ldc": -2.5e-3 + 2e-16j,
+                  "vdd/vdd": 4e-3 + 1.05e-12j}
+
+
+def core_ports():
+    """Port matrix over IN, OUT, LDC and VDD of the known core, from its nodes IN, G1, OUT and LDC."""
+    k = CORE_KNOWN
+    ycin, yg, yf = capacitance(k["cin"]), k["gg1"] + capacitance(k["cg1"]), k["gf"] + capacitance(k["cf"])
+    gm = k["gm"] * np.exp(-1j * W * k["gm_delay"])
+    yo, ydc, yldc = k["gout"] + capacitance(k["cout"]), k["gcd"] + capacitance(k["cd"]), k["gldc"] + capacitance(k["cldc"])
+    nodes = np.array([
+        [ycin, -ycin, 0, 0],
+        [-ycin, ycin + yg + yf, -yf, 0],
+        [0, gm - yf, yf + yo + ydc, -ydc],
+        [0, 0, -ydc, ydc + yldc],
+    ])
+    y = np.zeros((4, 4), complex)
+    y[:3, :3] = reduce_nodes(nodes, [0, 2, 3])
+    ports = list(dm.PORT_NODES["core"])
+    for key, value in CORE_COUPLINGS.items():
+        row, column = (ports.index(port) for port in key.split("/"))
+        y[row, column] += value
+    return y
+
+
+def test_core_round_trip():
+    y = core_ports()
+    core = dm.core_from_ports(y[:3, :3], CORE_KNOWN["cin"], 12e-3, W)
+    for name, value in CORE_KNOWN.items():
+        assert getattr(core, name) == pytest.approx(value, rel=1e-6), name
+    couplings = {"core": dm.couplings_from_ports(y, "core", W)}
+    assert sorted(couplings["core"]) == sorted(CORE_COUPLINGS)
+
+    # Check that the network rebuilds the whole port matrix, VSS at ground
+    network = dm.Network()
+    network.short(dm.VSS, dm.GROUND)
+    dm.add_core(network, core, W)
+    dm.add_couplings(network, couplings, "core", W)
+    rebuilt = network.port_matrix([dm.PORT_NODES["core"][port] for port in dm.PORT_NODES["core"]])
+    say(f"core port matrix rebuilt within {np.max(np.abs(rebuilt - y)) / np.max(np.abs(y)):.1e}")
+    assert np.allclose(rebuilt, y, rtol=0, atol=1e-9 * np.max(np.abs(y)))
+
+
+BUFFER_KNOWN = dict(ccouple=0.5e-12, ggate=5e-5, cgate=30e-15, ggs=1e-5, cgs=40e-15, gm=19e-3, gm_delay=1e-12, gmb=3e-3, csource=300e-15,
+                    cblock=7.2e-12)
+BUFFER_COUPLINGS = {"vdd/vdd": 1e-5 + 5e-13j, "vddo/vddo": 2e-4 + 2e-12j, "vddo/in": 1.6e-2 + 1.7e-13j, "in/vddo": 2e-6 + 1e-16j,
+                    "vddo/out": -1.6e-2 - 2e-13j, "out/vddo": -3e-4 + 1e-15j, "vdd/vddo": 1e-6 + 3e-16j, "vddo/vdd": -4e-6 + 1e-16j}
+
+
+def test_buffer_round_trip():
+    k = BUFFER_KNOWN
+    ycouple, yblock = capacitance(k["ccouple"]), capacitance(k["cblock"])
+    ygate, ygs, ysource = k["ggate"] + capacitance(k["cgate"]), k["ggs"] + capacitance(k["cgs"]), k["gmb"] + capacitance(k["csource"])
+    gm = k["gm"] * np.exp(-1j * W * k["gm_delay"])
+
+    # Nodes IN, gate, source, OUT
+    nodes = np.array([
+        [ycouple, -ycouple, 0, 0],
+        [-ycouple, ycouple + ygate + ygs, -ygs, 0],
+        [0, -ygs - gm, ygs + ysource + gm + yblock, -yblock],
+        [0, 0, -yblock, yblock],
+    ])
+    y = np.zeros((4, 4), complex)
+    y[:2, :2] = reduce_nodes(nodes, [0, 3])
+    ports = list(dm.PORT_NODES["buffer"])
+    for key, value in BUFFER_COUPLINGS.items():
+        row, column = (ports.index(port) for port in key.split("/"))
+        y[row, column] = value
+    found = dm.buffer_from_ports(y[:2, :2], k["ccouple"], k["cblock"], 0.0, W)
+    for name, value in k.items():
+        assert getattr(found, name) == pytest.approx(value, rel=1e-6), name
+
+    couplings = {"buffer": dm.couplings_from_ports(y, "buffer", W)}
+    network = dm.Network()
+    network.short(dm.VSS, dm.GROUND)
+    dm.add_buffer(network, found, W)
+    dm.add_couplings(network, couplings, "buffer", W)
+    rebuilt = network.port_matrix([dm.PORT_NODES["buffer"][port] for port in dm.PORT_NODES["buffer"]])
+    assert np.allclose(rebuilt, y, rtol=0, atol=1e-9 * np.max(np.abs(y)))
+
+
+def test_couplings_need_the_whole_matrix():
+    with pytest.raises(dm.ModelError, match="4-port"):
+        dm.couplings_from_ports(np.eye(3, dtype=complex), "core", W)
+
+
+def test_network_without_ground_fails():
+    network = dm.Network()
+    network.admittance("a", "b", 1e-3)
+    with pytest.raises(dm.ModelError, match="singular"):
+        network.solve()
 
 
 # Reference equation
@@ -215,11 +430,9 @@ def test_reference_moderate_inversion():
 # Parameter files
 
 def parameters():
-    model = ideal(noise_out=1e-22)
+    model = macro(core=stage(noise_out=1e-22, cd=2e-12), parts=board(lg=LG, rlg=RLG, ld=16e-9, rld=24.13, lbond=BOND, rbond=RBOND, cpad=PAD),
+                  buffer=dm.Buffer(noise_out=6e-23, **BUFFER_KNOWN), couplings={"core": {"out/vdd": {"g": 3e-3, "c": -5e-14}}})
     model.core.cin = 2e-12
-    model.load = dm.Load(ld=16e-9, rld=24.13)
-    model.buffer = dm.Buffer(ccouple=0.5e-12, ggate=5e-5, cgate=30e-15, ggs=0.0, cgs=40e-15, gm=19e-3, gm_delay=1e-12, gmb=3e-3,
-                             csource=300e-15, cblock=7.2e-12, noise_out=6e-19)
     return {"model": dm.to_dict(model)}
 
 
@@ -228,6 +441,8 @@ def test_parameters_round_trip(tmp_path):
     path.write_text(json.dumps(parameters()))
     model, _ = dm.load_parameters(path)
     assert model.core.gm == 20e-3
+    assert model.couplings["core"]["out/vdd"] == {"g": 3e-3, "c": -5e-14}
+    assert dm.figures(model)["s21_db"] == pytest.approx(dm.figures(dm.from_dict(parameters()["model"]))["s21_db"], abs=1e-12)
 
 
 def test_parameters_missing(tmp_path):
@@ -257,6 +472,29 @@ def test_parameters_bad_value(tmp_path, change):
         dm.load_parameters(path)
 
 
+@pytest.mark.parametrize("change", ["section", "block", "pair", "value"])
+def test_parameters_bad_coupling(tmp_path, change):
+    data = parameters()
+    model = data["model"]
+    if change == "section":
+        del model["couplings"]
+    elif change == "block":
+        model["couplings"]["ota"] = {}
+    elif change == "pair":
+        model["couplings"]["core"]["out/vddo"] = {"g": 0.0, "c": 0.0}
+    else:
+        model["couplings"]["core"]["out/vdd"]["c"] = "50f"
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(dm.ModelError, match="couplings"):
+        dm.load_parameters(path)
+
+
+def test_no_ground_bond_fails():
+    with pytest.raises(dm.ModelError, match="ground bonds"):
+        dm.analyse(macro(parts=board(ground_bonds=0)))
+
+
 # Bench
 
 def test_netlist_capacitors():
@@ -269,13 +507,47 @@ def test_netlist_capacitors():
         bench.capacitors_at(cells, "daubeta_ota", "out")
 
 
+def test_block_ports_follow_the_macro():
+    cells = bench.subcircuits((CASES / "model_tiny_cells.spice").read_text())
+    deck, top = bench.RF_DECK.read_text(), bench.TOP.read_text()
+    core = bench.block_ports(cells, "daubeta_core", deck, top)
+    buffer = bench.block_ports(cells, "daubeta_buffer", deck, top)
+    say(f"core ports {core}")
+    assert core["in"] == "pin_rfin" and core["ldc"] == "ldc" and core["out"] == "xdut.out" and core["vss"] == "vss"
+    assert buffer["in"] == "xdut.out" and buffer["out"] == "pin_rfout" and buffer["vddo"] == "vddo"
+    with pytest.raises(bench.BenchError, match="instances of daubeta"):
+        bench.block_ports(cells, "daubeta_core", deck.replace("daubeta\n", "daubeta_old\n"), top)
+
+
+def test_board_places():
+    text = bench.BOARD.read_text()
+    assert bench.ground_bonds(text) == 4
+    say("a board without the RFOUT bond wire, or without a ground bond, must fail")
+    with pytest.raises(bench.BenchError, match="rfout and sma_out"):
+        bench.ground_bonds(text.replace("xbond_rfout RFOUT SMA_OUT daubeta_bond", "rbond_rfout RFOUT SMA_OUT 0.2"))
+    unbonded = "\n".join(line for line in text.splitlines() if not line.lower().startswith("xbond_vss"))
+    with pytest.raises(bench.BenchError, match="VSS to GND"):
+        bench.ground_bonds(unbonded)
+
+
 def test_rf_deck_replaces_cells():
     settings = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
-    deck = bench.rf_deck(settings, bench.RF_DECK.read_text())
+    deck = bench.rf_deck(settings, bench.RF_DECK.read_text(), ["vss", "xdut.out"])
     assert '.include "/run/header.spice"' in deck and '.include "/run/cells.spice"' in deck
+    assert f'.include "{bench.BOARD}"' in deck and f'.include "{bench.TOP}"' in deck
     assert "ip/daubeta_core.spice" not in deck and "print v(xdut.out)" in deck
     with pytest.raises(bench.BenchError, match="op line"):
-        bench.rf_deck(settings, bench.RF_DECK.read_text().replace("\nop\n", "\n"))
+        bench.rf_deck(settings, bench.RF_DECK.read_text().replace("\nop\n", "\n"), ["vss"])
+    with pytest.raises(bench.BenchError, match="board.spice"):
+        bench.rf_deck(settings, bench.RF_DECK.read_text().replace(".include benches/board.spice", ""), ["vss"])
+
+
+def test_operating_point_against_vss():
+    log = "v(vss) = 2.0e-04\nv(xdut.out) = 7.3e-01\nvdd#branch = -1.0e-03\nvddo#branch = -5.0e-03\n"
+    point = bench.operating_point(log, ["vss", "xdut.out"], "vss")
+    assert point["xdut.out"] == pytest.approx(0.7298) and point["vss"] == 0 and point["vdd_current"] == pytest.approx(1e-3)
+    with pytest.raises(bench.BenchError, match="xdut.pg"):
+        bench.operating_point(log, ["vss", "xdut.pg"], "vss")
 
 
 def test_garbled_output(tmp_path):
@@ -289,6 +561,82 @@ def test_failing_deck(tmp_path):
     deck = "deck with a missing include\n.include \"/nonexistent/file.spice\"\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n"
     with pytest.raises(bench.BenchError):
         bench.run_deck(tmp_path / "run", "missing.sp", deck)
+
+
+# Extraction on stand-in cells of known parameters, through ngspice
+
+def standin_extraction(folder):
+    settings = {"SIGNOFF_HEADER": str(CASES / "model_standin_header.spice"), "SIGNOFF_NETLIST": str(CASES / "model_standin_cells.spice")}
+    cells = bench.subcircuits(Path(settings["SIGNOFF_NETLIST"]).read_text())
+    deck, top = bench.RF_DECK.read_text(), bench.TOP.read_text()
+    core_ports = bench.block_ports(cells, "daubeta_core", deck, top)
+    buffer_ports = bench.block_ports(cells, "daubeta_buffer", deck, top)
+    point = {net: 0.9 for net in bench.deck_nets(core_ports, buffer_ports)}
+    point.update({core_ports["vdd"]: 1.8, buffer_ports["vddo"]: 1.8, core_ports["vss"]: 0.0})
+    mims, plain = {}, {}
+    for group, cell, port in (("cin", "daubeta_core", "in"), ("couple", "daubeta_buffer", "in"), ("block", "daubeta_buffer", "out")):
+        mims[group], plain[group] = bench.capacitors_at(cells, cell, port)
+    folders = {name: folder / name for name in ("passives", "core", "buffer")}
+    bench.run_deck(folders["passives"], "passives.sp", bench.passives_deck(settings, mims))
+    bench.run_deck(folders["core"], "core.sp", bench.core_deck(settings, core_ports, point))
+    bench.run_deck(folders["buffer"], "buffer.sp", bench.buffer_deck(settings, buffer_ports, point))
+    return bench.reduce_blocks(folders, mims, plain, 27.0, 4, core_ports, buffer_ports)
+
+
+@pytest.fixture(scope="module")
+def standin(tmp_path_factory):
+    say("extracting the stand-in core and buffer with ngspice")
+    return standin_extraction(tmp_path_factory.mktemp("standin"))
+
+
+def mim(width, length):
+    return 2e-15 * width * length
+
+
+def test_standin_board_parts(standin):
+    model, _ = standin
+    # Lg 5 nH x 1.2 at Q 12, Ld 10 nH x 0.9 at Q 15, from the stand-in header's parameters
+    expected = {"lg": 6e-9, "rlg": W * 6e-9 / 12, "ld": 9e-9, "rld": W * 9e-9 / 15, "lbond": 1e-9, "rbond": 0.2, "cpad": 100e-15,
+                "ground_bonds": 4}
+    for name, value in expected.items():
+        assert getattr(model.board, name) == pytest.approx(value, rel=1e-3), name
+
+
+def test_standin_core(standin):
+    model, checks = standin
+    core = model.core
+    shunt = 1 / (10e3 + 1 / capacitance(100e-12))
+    expected = {"cin": mim(31.6, 31.6), "gg1": shunt.real, "cg1": 600e-15 + shunt.imag / W, "gf": 1 / 1.4e3, "gm": 16e-3, "gm1": 16e-3,
+                "gout": 1 / 2e3, "cout": 250e-15, "cd": mim(31.6, 31.6), "cldc": 20e-15,
+                "noise_g1": dm.thermal(27) * shunt.real, "noise_out": dm.thermal(27) / 2e3}
+    for name, value in expected.items():
+        say(f"stand-in core {name}: {getattr(core, name):.5g} against {value:.5g}")
+        assert getattr(core, name) == pytest.approx(value, rel=1e-3), name
+    assert abs(core.cf) < 1e-18 and abs(core.gm_delay) < 1e-15 and abs(core.gldc) < 1e-9
+    assert checks["core_noise_misfit"] < 1e-6
+
+    # VDD drives 3 mS into OUT and carries 1 pF to VSS and 50 fF to OUT
+    couplings = model.couplings["core"]
+    assert couplings["out/vdd"]["g"] == pytest.approx(3e-3, rel=1e-3)
+    assert couplings["out/vdd"]["c"] == pytest.approx(-50e-15, rel=1e-3)
+    assert couplings["vdd/out"]["c"] == pytest.approx(-50e-15, rel=1e-3)
+    assert couplings["vdd/vdd"]["c"] == pytest.approx(1.05e-12, rel=1e-3)
+    assert abs(couplings["vdd/out"]["g"]) < 1e-9 and abs(couplings["in/vdd"]["g"]) < 1e-9
+
+
+def test_standin_buffer(standin):
+    model, _ = standin
+    buffer = model.buffer
+    expected = {"ccouple": mim(16, 16), "ggate": 1 / 20e3, "cgate": 30e-15, "cgs": 40e-15, "gm": 19e-3, "gmb": 3e-3, "csource": 300e-15,
+                "cblock": 4 * mim(30, 30)}
+    for name, value in expected.items():
+        say(f"stand-in buffer {name}: {getattr(buffer, name):.5g} against {value:.5g}")
+        assert getattr(buffer, name) == pytest.approx(value, rel=1e-3), name
+    assert abs(buffer.ggs) < 1e-9 and buffer.noise_out > 0
+    couplings = model.couplings["buffer"]
+    assert couplings["vdd/vdd"]["c"] == pytest.approx(0.5e-12, rel=1e-3)
+    assert couplings["vddo/vddo"]["c"] == pytest.approx(2e-12, rel=1e-3)
+    assert abs(couplings["out/vddo"]["g"]) < 1e-9 and abs(couplings["in/vdd"]["g"]) < 1e-9
 
 
 def run_bench(tmp_path, **changes):
