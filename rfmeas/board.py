@@ -12,6 +12,7 @@ SCALES = [0.95, 1.0, 1.05]
 QUALITY = [8, 15]
 NOMINAL_Q = 10
 TYPICAL = ("typical", 27.0, 1.8)
+OWN_PARAMETERS = re.compile(r"_(lg|ld)_(scale|q)_")
 SUPPLIES = "vdd=1.62,1.8,1.98"
 TEMPERATURES = "temp=-40,27,85"
 PARAMETERS = re.compile(r"\blg_scale=\S+ ld_scale=\S+ lg_q=\S+ ld_q=\S+")
@@ -54,7 +55,10 @@ def noise_figure(folder):
 
 def collect(run, expected):
     """Figures of every run folder of the rf bench under run, by (corner, temp, vdd)."""
-    folders = sorted(path for path in (Path(run) / "spec" / "rf").iterdir() if path.is_dir())
+    # Skip the runs of rows that set parameters of their own, such as the S11 row at the parts' tolerance, whose
+    # lg_scale and ld_scale override the parts file
+    folders = sorted(path for path in (Path(run) / "spec" / "rf").iterdir()
+                     if path.is_dir() and not OWN_PARAMETERS.search(path.name))
     figures = {point(folder): {**response.response(folder), "nf_db": noise_figure(folder)} for folder in folders}
     if len(figures) != expected:
         raise BoardError(f"{run} holds {len(figures)} rf runs, not {expected}")

@@ -74,3 +74,9 @@ def test_noise_figure(tmp_path):
     (tmp_path / "post.log").write_text("s21_db = 10.5\n")
     with pytest.raises(board.BoardError):
         board.noise_figure(tmp_path)
+
+
+def test_runs_of_other_rows_are_skipped(tmp_path):
+    (tmp_path / "spec" / "rf" / "typical_ld_scale_0.95_lg_scale_1.05_temp_27.0_vdd_1.8").mkdir(parents=True)
+    with pytest.raises(board.BoardError, match="holds 0 rf runs"):
+        board.collect(tmp_path, 27)
