@@ -105,8 +105,14 @@ model-sweeps: venv
 linearity: venv
 	$(BIN)/python -m rfmeas.linearity -j 2
 
-# Datasheet plots, Touchstone copies and characteristics from the last sign-off run and the design aids
-datasheet: venv
+# NF cost of the drawn gate resistance of M1 and M3, rerun when the circuit or the board changes
+GATE_RECORD := build/gate/gate.json
+GATE_JOBS ?= 4
+$(GATE_RECORD): $(wildcard ip/*.spice) benches/rf.sp benches/board.spice benches/parts/nominal.spice | venv
+	$(BIN)/python -m rfmeas.gate --rg1 5.6 --rg3 5.8 -j $(GATE_JOBS)
+
+# Datasheet plots, Touchstone copies and characteristics from the last sign-off run, the gate record and the design aids
+datasheet: venv $(GATE_RECORD)
 	$(MAKE) model-sweeps
 	$(BIN)/python -m rfmeas.datasheet --simulate
 

@@ -3,27 +3,28 @@ daubeta 2.4 GHz low-noise amplifier
 
 daubeta is a 2.4 GHz low-noise amplifier hard macro for the receiver of a low-power IoT radio on SKY130. The LNA is an inverter with cascodes and resistive feedback, and it is embedded in a beta-multiplier reference. The NMOS and PMOS input devices are the reference loop's own transistors, so the loop sets their transconductance to track 1/R1 of an on-chip poly resistor. The feedback resistor Rf is built from the same poly unit as R1. The gain goes as Gm Rf, so S21 holds over process, supply and temperature without trim.
 
-A source follower on its own supply pin drives RFOUT into 50 ohm. The macro contains no logic. A single pin (PD) powers it down, and the same start-up network that ends power-down starts the macro from a supply ramp.
+The macro is the on-chip part alone. The input inductor Lg and the load inductor Ld are board parts, and the macro brings out both nodes they land on, RFIN and LDC. A load shunt of two R1 units (474 ohm) from LDC to VDD sits inside the core and sets the output tank's Q near 1. A source follower on its own supply pin drives RFOUT into 50 ohm. The macro contains no logic. A single pin (PD) powers it down, and the same start-up network that ends power-down starts the macro from a supply ramp.
 
 Block diagram
 -------------
 
 ::
 
-            Lg (Q=10)            +-----------------+  OUT   +----------------+
- RFIN --+----UUUU------ IN ----->| daubeta_core    |------->| daubeta_buffer |---> RFOUT
-        |                        | M1..M4, R1, Rf, |        | follower into  |     (50 ohm)
-    Cpad 100 fF                  | Cinv, Cin, Cd   |        | 50 ohm, VDDO   |
-        |                        +-----------------+        +----------------+
-       VSS                LDC |   FBP |  FBN |   ^ PG             ^ PG, PDB, BN
-                              |       v      v   |                |
-                    Ld (Q=10) |    +--------------+                |
-                        UUUU       | daubeta_ota  |----------------+
-                         |         +--------------+   PG
-                        VDD               ^ NB (tail bias)
-                           +-----------------+
- PD ---------------------->| daubeta_startup |---> power-down clamps and the start-up kick
-                           +-----------------+
+  board                               | daubeta
+                                      |
+  SMA_IN --Lg--bond--+-------------- RFIN --Cin--> daubeta_core --OUT--> daubeta_buffer --> RFOUT --+--bond--> SMA_OUT
+                     |                |              |   |  ^ PG            ^ PG, PDB, BN          |
+                  pad 100 fF          |              Cd  |  |               |                  pad 100 fF
+                                      |              |   |  +- daubeta_ota -+
+  VDD node --Ld--bond--+------------- LDC -----------+   |       ^ FBP, FBN, NB
+                       |              |   shunt 474 ohm  |
+                  pad 100 fF          |   LDC to VDD     +-- daubeta_startup <-- PD
+                                      |
+  SUPPLY --10 ohm--bead--+ VDD node --bond-- VDD
+  SUPPLYO --10 ohm--bead--+ VDDO node --bond-- VDDO
+  paddle (board ground) --4 bonds-- VSS
+
+The VDD node is decoupled by a 10 pF part at the VDD bond, another at Ld's return and a 100 nF part, and the VDDO node by one 10 pF and one 100 nF part, as the application circuit below lists.
 
 Pins
 ----
@@ -37,16 +38,19 @@ Pins
      - Description
    * - VDD
      - supply
-     - Core, OTA and start-up block. It is also the AC ground of Ld.
+     - Core, OTA, start-up block and the buffer's bias copy, 1.62 to 1.98 V. The load shunt returns LDC to it on chip.
    * - VDDO
      - supply
-     - Output follower only. Tie it to VDD on the board.
+     - Output follower alone. Tie it to VDD on the board.
    * - VSS
      - ground
-     -
+     - Four down bonds to the paddle.
    * - RFIN
      - RF input
-     - Input pad with 100 fF to VSS, driven from 50 ohm. The board must give it a DC path to VSS.
+     - The core's input, DC blocked on chip by Cin. Its pad (100 fF) and bond wire follow Lg on the board.
+   * - LDC
+     - RF load
+     - The load node behind Cd. Ld runs from it to the decoupled board supply.
    * - RFOUT
      - RF output
      - Follower output, DC blocked on chip, into 50 ohm.
@@ -76,7 +80,7 @@ Operating conditions
      - 27
      - 85
      - C
-   * - Source impedance at RFIN and load impedance at RFOUT
+   * - Source impedance at SMA_IN and load impedance at SMA_OUT
      -
      - 50
      -
@@ -109,50 +113,157 @@ The characteristics are given at three process corners, each simulated at every 
      - 1.98 V
      - 85 C
 
-VDDO is brought out apart from VDD only so that the core's current can be measured on its own. You must tie the two on the board. The buffer's bias copy sits on VDD, because its gate PG is referred to VDD, and VDDO feeds the follower alone (Design review, Review of the first cut, case C5). With VDDO 50 mV above or below VDD, S21 at typical moves by at most 0.023 dB over the nine supply and temperature points (schematic, Design notes, Buffer copy on VDD). Every figure in this datasheet is simulated with the pins tied.
+VDDO is brought out apart from VDD only so that the core's current can be measured on its own. You must tie the two on the board. The buffer's bias copy sits on VDD, because its gate PG is referred to VDD, and VDDO feeds the follower alone (Design review, Review of the first cut, case C5). On the first cut's schematic, VDDO 50 mV above or below VDD moved S21 at typical by at most 0.023 dB over the nine supply and temperature points. That run has not been repeated on the present network. Every figure in this datasheet is simulated with both rails driven from the same supply voltage.
 
 Application notes
 -----------------
 
+Application circuit
+~~~~~~~~~~~~~~~~~~~
+
+Every figure in this datasheet is simulated with the macro on the board of ``benches/board.spice``, whose part values are set in ``benches/parts/nominal.spice``. Build your board to the same parts, because S11, S21 and NF all depend on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Part
+     - Value
+     - Placed
+   * - Lg
+     - 6.8 nH, 5%, Q at least 10 at 2.4 GHz
+     - from the 50 ohm source to RFIN's bond wire
+   * - Ld
+     - 13 nH, 5%, Q at least 10 at 2.4 GHz
+     - from LDC's bond wire to the decoupled VDD node
+   * - Bond wires
+     - 1 nH and 0.2 ohm each, about 1 mm of 25 um gold
+     - one each at RFIN, LDC, RFOUT, VDD and VDDO
+   * - VSS bonds
+     - four bond wires as above, in parallel
+     - from VSS to the paddle, which is the board ground
+   * - Pads
+     - 100 fF to VSS
+     - at RFIN, LDC and RFOUT
+   * - Feed resistor
+     - 10 ohm
+     - in each supply feed, ahead of the bead
+   * - Ferrite bead
+     - GHz-band 0402, at least 220 ohm at 100 MHz and 600 ohm at 1 GHz, at most 0.7 ohm DC
+     - from the feed resistor to the decoupled node, one per rail
+   * - 10 pF C0G, 0402
+     - mounted ESL 0.9 nH or less
+     - on the VDD node at the VDD bond, a second at Ld's return, and one on the VDDO node at its bond
+   * - 100 nF
+     - mounted ESL about 0.7 nH
+     - one on each decoupled node
+
+The benches model each inductor as a lumped coil with a series loss set by Q = 10 at 2.4 GHz, the bead as 0.7 ohm in series with 376 nH, 600 ohm and 0.05 pF in parallel, each 10 pF part with 0.5 nH and 0.2 ohm and each 100 nF part with 0.7 nH and 0.05 ohm. VDDO is fed like VDD. The two rails are one on your board and are kept apart in the benches only to measure the currents.
+
 Input and output networks
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Lg (8 nH) and Ld (16 nH) are not drawn in the macro. Every figure here includes them as lumped inductors with a Q of 10 at 2.4 GHz, set by a series loss. Lg sits between the RFIN pad and the core input IN, and Ld between the load node LDC and VDD. Both are part of the macro's top-level netlist as lumped models, so its pins are RFIN and RFOUT. They are not drawn, and the nodes they reach on the drawn core are IN and LDC. Build them to these values and this Q, because S11, S21 and NF all depend on them. Ld resonates OUT near 3 GHz, above the band, since a resonance at 2.4 GHz would lower the input resistance and S11 with it. S21 therefore still rises through 2.4 GHz (the slope and peak are in the characteristics), and any capacitance you add at OUT or IN moves it.
+Lg with the RFIN bond wire matches the core to the 50 ohm source, and Ld with the LDC bond wire tunes OUT through Cd. The core's feedback loads OUT to a Q near 1.6, while the input match needs a Q near 3. The load shunt lowers the output tank's Q to near 1, so the response is centred on the band, 5% parts move S21 little, and the loop of the core with the bond wires stays stable. Without the shunt, mu fell to 0.22. Lg's own loss (12 ohm at Q 10, in series with the source) costs about 0.9 dB of NF, so the smallest Lg that holds S11 with the parts at their tolerance was chosen. The candidates compared and their figures are in the Design notes, Input and output networks.
 
-The input pad is modelled as 100 fF to VSS at RFIN. If your pad and its protection present more, retune Lg against it and repeat the rf bench.
+The parts are 5% parts. With Lg and Ld each at 0.95 and 1.05, S11 at typical is at most -12.7 dB (Lg at 0.95 with Ld at 1.05), from the sign-off run's own row on the parts (``signoff run signoff/daubeta.toml``, core and OTA extracted). Over the nine combinations of Lg and Ld at 0.95, 1 and 1.05 and the 27 points, S21 runs from 8.49 to 12.15 dB, a spread of 3.67 dB, and S11 is at most -9.29 dB (Lg at 0.95 with Ld at 1.05, slow_cold, 85 C, 1.62 V). That S11 meets the specification's limit of -6 dB but misses the network's own target of -10 dB at every point and part value, as Lg at 0.95 with Ld at 1 does (-9.85 dB). With exact parts the worst S11 is -10.86 dB at the same point (``make board``, core and OTA extracted).
 
-RFIN has no DC bias of its own, because Cin blocks it from the gate of M1. The board must give RFIN a DC path to VSS, such as the 50 ohm source itself or a shunt inductor, so that the node does not charge. RFOUT is DC blocked on chip and needs no capacitor outside.
+The figures assume a Q of 10 at 2.4 GHz in both inductors, and you should use parts of at least that Q. ``make board`` also runs both inductors at Q 8 and Q 15 (core and OTA extracted). A higher Q raises S21 and lowers NF, and it thins the match: at Q 15 S11 reaches -9.43 dB at slow_cold, 85 C and 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q of Lg and Ld
+     - S21 over the 27 points
+     - S11, worst
+     - NF at typical
+     - NF, worst
+   * - 8
+     - 8.28 to 11.43 dB
+     - -12.02 dB
+     - 5.52 dB
+     - 6.58 dB
+   * - 10
+     - 8.70 to 11.97 dB
+     - -10.86 dB
+     - 5.26 dB
+     - 6.29 dB
+   * - 15
+     - 9.29 to 12.71 dB
+     - -9.43 dB
+     - 4.89 dB
+     - 5.88 dB
+
+NF here leaves out the gate resistance (Noise figure and gate resistance).
+
+RFIN carries no DC. Cin (2 pF MIM) blocks it from M1's gate on chip, so the board needs no DC block and no DC path at RFIN, and the macro draws no current through it. In the benches the 50 ohm source returns RFIN to ground through Lg. LDC sits at VDD, since the shunt ties it to VDD on chip and Ld ties it to the board supply, so Ld carries almost no DC. RFOUT is DC blocked on chip and needs no capacitor outside.
+
+The pads are modelled as 100 fF to VSS. If your pads and their protection present more, retune Lg and Ld against them and repeat the rf bench and ``make board``.
 
 Supply
 ~~~~~~
 
-Decouple VDD well at 2.4 GHz, next to Ld. Ld returns the output node to VDD, so RF on VDD reaches RFOUT with little or no loss (see the VDD to RFOUT rows and the supply rejection plot). VDDO couples far less, through the follower's drain. At low frequency both paths are blocked by the output's DC block.
+Ripple on the supply reaches RFOUT by two paths. Ld returns the output tank to the decoupled VDD node, and M3's source is the VDD pin. The feed of the application circuit holds both off the band. The bead and the 10 ohm resistor isolate the decoupled node from the supply above about 100 MHz, and the 10 pF parts hold the node at 2.4 GHz. The resistor damps the bead against the 100 nF part, whose inductance resonates with the 10 pF parts near 1.15 GHz. There the figure of both rails peaks at -22.7 to -23.5 dB over the three corners, as the supply rejection plot shows.
+
+The supply bench drives the board supplies (SUPPLY and SUPPLYO) together and each alone, with RFIN and RFOUT in 50 ohm. Its last case drives a source in series with the macro's VDD pin while the board is quiet. That case is the macro's own rejection, about -6.5 dB at 2.4 GHz because M3's source is VDD, and it is what any ripple picked up between the decoupling and the pad sees. Keep the VDD bond short and the 10 pF part at its land.
+
+.. include:: plots/supply.rst
+
+The feed was chosen with the supply bench on the core before the load shunt (core and OTA extracted), with the parts file's values moved, and those runs were not repeated on the present network. Without the bead, with the same feed resistor and capacitors, the figure of both rails at 2.4 GHz rested on where the 10 pF parts self-resonate. A mounted ESL of 0.3, 0.4, 0.5, 0.6, 0.7 and 0.8 nH gave -14.5, -25.4, -22.5, -14.7, -11.0 and -8.8 dB at typical, and at slow_cold the figure rose above -10 dB from 0.7 nH. With the bead, 0.3, 0.7 and 0.9 nH give -47.8, -44.5 and -40.4 dB at slow_cold, and a bead 40% low at 1 GHz (360 ohm) with 0.9 nH still gives -36.4 dB. On-chip MIM decoupling between VDD and VSS (5, 20 and 50 pF) was simulated and is not used. With the bond wires it made new resonances, up to +13.6 dB at the VDD pin between 0.49 and 1.95 GHz, and it cannot improve the pin's own rejection, since a source at the pin moves the whole chip against the board ground.
 
 Power-down and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Drive PD high to power the macro down. PG is then parked at VDD, the low bias nodes are clamped to VSS and the PMOS cascode bias is pulled to VDD, so every branch has two off devices in series. When PD falls, a kick device pulls PG down until the core draws current, and the reference loop then settles. The wake-up time is measured from the PD edge until the core current stays within 5% of its final value. Budget the worst figure over mismatch at slow_cold, not the nominal one. Apply RF only after that time, because S21 and the match follow the core current.
+Drive PD high to power the macro down. PG is then parked at VDD, the low bias nodes are clamped to VSS and the PMOS cascode bias is pulled to VDD, so every branch has two off devices in series. When PD falls, a kick device pulls PG down until the core draws current, and the reference loop then settles. The wake-up time is measured from the PD edge until the macro's VDD current stays within 5% of its final value. Apply RF only after that time, because S21 and the match follow the core current.
 
-With PD held low, the same kick starts the macro from a supply ramp. The start-up time is measured from the start of a 10 us ramp of VDD and VDDO until the core current stays within 5% of its final value.
+The wake-up figures below are from ``signoff sim`` runs of the wakeup bench with the core and OTA extracted and the buffer and start-up block as schematics. Budget the worst figure over mismatch, not the nominal one. The worst over every seed run is 4.58 us, on the fast_hot models at 1.62 V and -40 C, above the 4.04 us of 120 seeds at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Conditions
+     - Nominal
+     - Over mismatch seeds
+     - Run
+   * - three corners at their own supply and temperature
+     - 0.28 to 1.37 us (slow_cold)
+     -
+     - ``signoff run signoff/daubeta.toml``
+   * - slow_cold, 30 seeds
+     - 1.37 us
+     - 0.67 to 2.99 us
+     - ``signoff run signoff/daubeta.toml``
+   * - fast_hot models (ff, res and cap low) at 1.62 V and -40 C, 60 seeds
+     - 1.90 us
+     - 0.79 to 4.58 us (sigma 0.78 us)
+     - ``signoff sim signoff/daubeta.toml wakeup --corner fast_hot --at vdd=1.62 --at temp=-40 --samples 60``
+   * - slow_cold, 120 seeds 20001 to 20120
+     - 1.37 us
+     - 0.69 to 4.04 us (sigma 0.50 us)
+     - ``signoff sim signoff/daubeta.toml wakeup --corner slow_cold --samples 120 --seed 2``
+
+In power-down the macro draws 0.853 uA at fast_hot, 1.98 V and 85 C, and 0.790 to 0.893 uA over 30 mismatch seeds (sigma 0.027 uA), from ``signoff sim signoff/daubeta.toml powerdown --corner fast_hot --at vdd=1.98 --at temp=85 --samples 30`` (core and OTA extracted).
+
+With PD held low, the same kick starts the macro from a supply ramp. The start-up time is measured from the start of a 10 us ramp of VDD and VDDO until the macro's VDD current stays within 5% of its final value.
 
 Noise figure and gate resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kit's MOS models have no gate resistance and the extraction is capacitance only, so the simulated NF leaves out the gate poly of M1 and M3. Both devices are drawn with every finger contacted at both ends, which gives 5.6 and 5.8 ohm. In series with the gates these add at most 0.18 dB of NF over the 27 points (``python -m rfmeas.gate --rg1 5.6 --rg3 5.8``, schematic, Design notes, Gate resistance of the input devices). The characteristics give NF both without and with that rise. Use the second for your link budget.
+The kit's MOS models have no gate resistance and the extraction is capacitance only, so the simulated NF leaves out the gate poly of M1 and M3. Both devices are drawn with every finger contacted at both ends, which gives 5.6 and 5.8 ohm. In series with the gates they raise NF by 0.146 dB at typical and by at most 0.154 dB over the 27 points (typical, 85 C, 1.62 V), and they lower S21 by at most 0.114 dB. On that run the worst NF is 5.48 dB without them and 5.64 dB with them, both at fast_hot, 85 C and 1.62 V. The figures are from ``python -m rfmeas.gate --rg1 5.6 --rg3 5.8``, which runs the rf bench on the schematic with and without the resistors and keeps its record in ``build/gate/gate.json``. The characteristics give NF without the gate resistance and with these rises added to the extracted figures. Use the second for your link budget.
 
 Electrical characteristics
 --------------------------
 
-Min and max are taken over every corner at 1.62, 1.8 and 1.98 V and at -40, 27 and 85 C (27 points), or over the three corners at their own supply and temperature where the conditions say so. Typ is the typical corner at 1.8 V and 27 C. The Run column names the run in the second table that made each figure and whether it ran on the extracted layout or on the schematic. No figure in this table comes from the model. The model's agreement with the transistors and the linearity, which comes from the model with one transistor check, follow in their own sections. The sign-off run simulates the core and the OTA extracted (capacitance only) and the buffer and start-up block as schematics, since those two are not drawn yet. For that reason the run's own results table marks each row as met on the schematic.
+Min and max are taken over every corner at 1.62, 1.8 and 1.98 V and at -40, 27 and 85 C (27 points), or over the three corners at their own supply and temperature where the conditions say so. Typ is the typical corner at 1.8 V and 27 C. The Run column names the run in the second table that made each figure, and the second table says whether it ran on the extracted layout or on the schematic. No figure in this table comes from the model. The sign-off run simulates the core and the OTA extracted (capacitance only) and the buffer and start-up block as schematics, since those two are not drawn yet. For that reason the run's own results table marks each row as met on the schematic.
 
 .. include:: plots/characteristics.rst
 
-S21, NF and S11 are judged by the sign-off run at the 27 points, and their extremes here are its own. S22 and S12 are read from the Touchstone file of each of the 27 run folders, and the gain peak, its frequency, the slope at 2.4 GHz and S21 at 5 GHz from those of the three corners (``python -m rfmeas.response``, slope fitted through the five points nearest 2.4 GHz). The 30-seed sigma is the sign-off's locked row on the extracted core. The 300-seed figure is on the schematic and scatters far less from one set of seeds to another.
+S21, NF and S11 are judged by the sign-off run at the 27 points, and their extremes here are its own. S22 and S12 are read from the Touchstone file of each of the 27 run folders, and the gain peak, its frequency, the slope at 2.4 GHz and S21 at 5 GHz from those of the three corners (``python -m rfmeas.response``, slope fitted through the five points nearest 2.4 GHz). The 30-seed sigma is the sign-off's locked row on the extracted core. The same 30 seeds on the schematic give 0.251 dB (S21 9.73 to 10.62 dB, ``signoff sim signoff/daubeta.toml rf --corner typical --at vdd=1.8 --at temp=27 --samples 30 --schematic``). The 300-seed figure is on the schematic and scatters far less from one set of seeds to another.
 
 Supply current at wake-up and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The wakeup and startup benches print the peak current of VDD, of VDDO and of the two together from the event until the final value 60 us later. The figures are from the sign-off run (``signoff run signoff/daubeta.toml``, core and OTA extracted, buffer and start-up block as schematics), each corner at its own supply and temperature. Size your supply for the start-up peak, which is at most 1.5 times the final total. Over the 30 mismatch seeds at slow_cold the wake-up peak is at most 1.08 times its final total.
+The wakeup and startup benches print the peak current at the macro's VDD pin, at its VDDO pin and of the two together, from the event until the final value 60 us later. The board's decoupling is outside these currents. The figures are from the sign-off run (``signoff run signoff/daubeta.toml``, core and OTA extracted, buffer and start-up block as schematics), each corner at its own supply and temperature. Size your supply for the start-up peak, which is at most 1.5 times the final total. Over the 30 mismatch seeds at slow_cold the wake-up peak is at most 1.06 times its final total.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +276,7 @@ The wakeup and startup benches print the peak current of VDD, of VDDO and of the
    * - Wake-up, typical
      - 1.05 mA
      - 2.58 mA
-     - 3.63 mA
+     - 3.62 mA
      - 3.53 mA
    * - Wake-up, slow_cold
      - 0.75 mA
@@ -174,29 +285,29 @@ The wakeup and startup benches print the peak current of VDD, of VDDO and of the
      - 2.64 mA
    * - Wake-up, fast_hot
      - 1.44 mA
-     - 3.25 mA
-     - 4.69 mA
+     - 3.24 mA
+     - 4.68 mA
      - 4.64 mA
    * - Start-up, typical
      - 1.12 mA
      - 3.35 mA
      - 4.39 mA
-     - 3.54 mA
+     - 3.53 mA
    * - Start-up, slow_cold
      - 0.77 mA
-     - 3.07 mA
-     - 3.75 mA
+     - 3.06 mA
+     - 3.77 mA
      - 2.64 mA
    * - Start-up, fast_hot
      - 1.93 mA
-     - 4.93 mA
-     - 6.85 mA
+     - 4.92 mA
+     - 6.84 mA
      - 4.64 mA
 
 Model
 -----
 
-A small-signal model of the macro (``model/daubeta_model.py``) gives S21 and NF at 2.4 GHz from the input network, the shunt-feedback core, the Ld and Cd branch and the buffer. Its parameters come from AC and ``.noise`` runs of each block alone at its ports, at the same corner as the transistors it is compared with, and its NF carries the drawn gate resistance of M1 and M3 as thermal noise. Its equations and parameters are described in the note Small-signal model. The figures are from the sign-off run's model bench (``signoff run signoff/daubeta.toml``, core and OTA extracted), whose locked row holds the error within 0.5 dB at every corner.
+A small-signal model of the macro on its board (``model/daubeta_model.py``) gives S21 and NF at 2.4 GHz from the input network, the shunt-feedback core, the Cd, LDC and Ld branch and the buffer, with the pads, the bond wires and the supply and ground bonds where the board puts them. Its parameters come from AC and ``.noise`` runs of each block alone at its ports, at the same corner as the transistors it is compared with. Its NF carries the drawn gate resistance of M1 and M3 as thermal noise and the load shunt's noise at LDC. The equations, the parameters and what the agreement does and does not check are described in the note Small-signal model. The figures are from the sign-off run's model bench (``signoff run signoff/daubeta.toml``, core and OTA extracted), whose locked row holds the error within 0.5 dB at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -209,30 +320,30 @@ A small-signal model of the macro (``model/daubeta_model.py``) gives S21 and NF 
      - Model NF without them
      - Transistor NF
    * - typical
-     - 14.53 dB
-     - 14.45 dB
-     - 0.084 dB
-     - 4.81 dB
-     - 4.73 dB
-     - 4.72 dB
+     - 10.704 dB
+     - 10.766 dB
+     - 0.061 dB
+     - 5.32 dB
+     - 5.23 dB
+     - 5.26 dB
    * - slow_cold
-     - 15.32 dB
-     - 15.23 dB
-     - 0.093 dB
-     - 4.18 dB
-     - 4.10 dB
-     - 4.10 dB
+     - 11.525 dB
+     - 11.585 dB
+     - 0.059 dB
+     - 4.72 dB
+     - 4.63 dB
+     - 4.64 dB
    * - fast_hot
-     - 13.04 dB
-     - 12.96 dB
-     - 0.078 dB
-     - 5.50 dB
-     - 5.42 dB
-     - 5.42 dB
+     - 8.971 dB
+     - 9.030 dB
+     - 0.059 dB
+     - 6.07 dB
+     - 5.99 dB
+     - 6.02 dB
 
-The model's gate resistance adds only its noise, 0.08 dB at typical, while the transistor run with the resistors in series (``python -m rfmeas.gate``) measured up to 0.18 dB. The characteristics use the larger figure.
+The model's gate resistance adds only its noise, 0.09 dB at typical, while the transistor run with the resistors in series (``python -m rfmeas.gate``, schematic) measured 0.146 dB. The characteristics use the transistor figure. The planted circuit fault ``ld_named_lg``, which puts Lg's subcircuit in Ld's place on the board, moves the model's error to 5.17 dB at typical (model 10.70 dB, transistors 5.54 dB), so the locked row catches it.
 
-For the sweeps over R1 and temperature, gm1 follows the beta-multiplier equation in moderate inversion with M2's body term. The two plots below are made by ``python3 -m model.sweeps`` (``make model-sweeps``). Against R1 the gain holds within 0.8 dB over +/-20% when Rf moves with R1, as it does on silicon, and falls by 1.8 dB when R1 moves alone.
+For the sweeps over R1 and temperature, gm1 follows the beta-multiplier equation in moderate inversion with M2's body term. The two plots below are made by ``python3 -m model.sweeps`` (``make model-sweeps``) from the model bench at typical. Against R1 the gain holds within 1.1 dB over +/-20% when Rf moves with R1, as it does on silicon, and moves by 2.8 dB when R1 moves alone. Over -40 to 85 C the model's S21 falls from 11.02 to 10.42 dB, against 11.22, 10.77 and 10.41 dB from the transistors at -40, 27 and 85 C.
 
 .. figure:: plots/model_gain_r1.png
 
@@ -246,6 +357,8 @@ Linearity
 ---------
 
 daubeta's linearity at 2.4 GHz is given as the input third-order intercept (IIP3, per tone) and the input 1 dB compression point (P1dB). Both are the available power of the 50 ohm source at RFIN, with RFOUT into 50 ohm. Every figure in this section comes from the two benches that ``make linearity`` runs, and the target writes the table below into ``build/linearity/table.md``.
+
+The figures in this section were made on the earlier network, before the load shunt, with Lg 8 nH and Ld 16 nH inside the old top-level netlist and S21 of 14.4 dB at typical. They have not been rerun on the present macro and board, so treat them as a record of that network rather than of this one. The description of the benches below is that of the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +512,7 @@ Plots
 
 .. figure:: plots/s_parameters.png
 
-   S21, S11 and S22 from 0.1 to 10 GHz at the three corners, extracted core and OTA.
+   S21, S11 and S22 at the board's SMA ports from 0.1 to 10 GHz at the three corners, sign-off run, core and OTA extracted.
 
 .. figure:: plots/noise_figure.png
 
@@ -407,11 +520,11 @@ Plots
 
 .. figure:: plots/s21_temperature.png
 
-   S21 at 2.4 GHz against temperature at 1.8 V, sign-off run.
+   S21 at 2.4 GHz against temperature at 1.8 V, sign-off run, core and OTA extracted.
 
 .. figure:: plots/s21_supply.png
 
-   S21 at 2.4 GHz against supply at 27 C, sign-off run.
+   S21 at 2.4 GHz against supply at 27 C, sign-off run, core and OTA extracted.
 
 .. figure:: plots/s21_mismatch.png
 
@@ -419,19 +532,11 @@ Plots
 
 .. figure:: plots/wakeup.png
 
-   VDD current after PD falls at the three corners, sign-off run.
+   The macro's VDD current after PD falls at the three corners, sign-off run, core and OTA extracted.
 
 .. figure:: plots/supply_rejection.png
 
-   Ratio of RFOUT to a small signal on VDD or on VDDO at typical, extracted core and OTA.
-
-.. figure:: plots/model_gain_r1.png
-
-   Model S21 and NF at 2.4 GHz against R1 at typical and 27 C, R1 alone and with Rf moved with it.
-
-.. figure:: plots/model_gain_temperature.png
-
-   Model S21 and NF at 2.4 GHz against temperature at typical, with the transistors' figures marked.
+   Ratio of RFOUT to a small signal on both board supplies (solid) and in series with the VDD pin with the board quiet (dashed) at the three corners, supply bench, core and OTA extracted.
 
 Every plot names its run, its netlists and its generator in its footnote. The model's two plots are drawn by ``make model-sweeps``, which ``make datasheet`` runs first, and the others by ``rfmeas/datasheet.py``, which also names itself and the run in each PNG's metadata.
 
@@ -465,6 +570,8 @@ The core and the OTA are drawn. The buffer and the start-up block are not drawn 
 Data files
 ----------
 
-The Touchstone file of each corner, at its own supply and temperature, is in ``doc/touchstone/daubeta_CORNER.s2p``. Its comment lines name the sign-off run and the netlists, and the ports are 50 ohm with Lg, Ld and the pad included.
+The Touchstone file of each corner, at its own supply and temperature, is in ``doc/touchstone/daubeta_CORNER.s2p``. Its comment lines name the sign-off run, the netlists and the board parts. The ports are 50 ohm at the board's SMA_IN and SMA_OUT, so Lg, Ld, the bond wires and the pads are included.
 
-``make datasheet`` rewrites the plots, the Touchstone copies and the characteristics table. It reads the last whole sign-off run (``signoff run signoff/daubeta.toml``) and fails if that run is missing or incomplete. It never runs the sign-off itself, but it reruns the design aids in the second table with ``signoff sim`` first (about three minutes).
+The Python commands in this datasheet (``python -m rfmeas...``, ``python3 -m model...``) run in the project's environment, which ``make venv`` builds and ``. .venv/bin/activate`` enters. The ``signoff`` commands need only ``make venv``, because the benches name the project's interpreter themselves.
+
+``make datasheet`` rewrites the plots, the Touchstone copies, the characteristics table and the supply table. It reads the last whole sign-off run (``signoff run signoff/daubeta.toml``) and fails if that run is missing or incomplete. It never runs the sign-off itself. It reruns the gate resistance run first when its record is missing or older than the netlists, and then the design aids in the characteristics' second table and the supply bench with ``signoff sim``.

@@ -1,95 +1,179 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first cut was built, with its cause and its fix. Figures are from the schematic at the typical corner unless a corner is named.
+daubeta is an inverter LNA with cascodes and resistive feedback inside a beta-multiplier reference (BMR), followed by a source follower into 50 ohm. The macro holds the on-chip part alone, and every bench places it on a board netlist with the pads, the bond wires, Lg, Ld and the supply feed. These notes describe each part of the design as it now stands. Under each part, every design failure met on the way is kept as a short note with its cause and its fix.
 
-OTA tail shorted to its own gate
---------------------------------
+Every figure names the run that made it and the netlists it ran on:
 
-The first operating point settled with 27 uA in the core and FBP at 55 mV while FBN sat at 0.6 V. The OTA's tail node was named ``tail`` and its gate port ``TAIL``. SPICE names are not case-sensitive, so the tail source was tied to NB and the pair had no current. The node is now ``common``.
+* Extracted means the sign-off's capacitance-only extraction of the drawn core and OTA, with the buffer and the start-up block as schematics, since those two are not drawn yet.
+* Schematic means every block as its schematic.
+* Proxy means an extracted core netlist of the design before its load shunt, with the shunt added as schematic devices and run with ``--schematic``. It served while the network was chosen, before the shunt was drawn.
+* Model means the model bench.
 
-Output resonance far above 2.4 GHz
-----------------------------------
+A figure of an earlier design names that design, and none of them enters a table of the current design. The designs are these:
 
-With Lg of 2 nH and Ld of 10 nH the gain peaked above 3.4 GHz. OUT carries only about 0.1 pF (the cascode drains, Rf and the buffer's input), not the 0.44 pF the plan allowed, because the cascodes keep M1's and M3's Miller capacitance off it. Ld is 20 nH and Lg 6 nH, which puts S11 at -18 dB. An earlier version of this note said that the gain at 2.4 GHz was then within 1 dB of its peak. That was false. The first cut's gain peaked at 17.0 dB at 4.1 GHz, 2.8 dB above its 14.2 dB at 2.4 GHz (see Gain against frequency).
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
 
-Noise figure of 5.8 to 6.8 dB
------------------------------
+   * - Design
+     - What it was
+   * - first cut
+     - K = 10, R1 and Rf each three units of 380 ohm (1.14 kohm), Lg 6 nH and Ld 20 nH with the 100 fF pad inside the macro's netlist, schematic only
+   * - repaired schematic
+     - K = 5, the drawable resistor unit (R1 two units, 474 ohm, Rf six units, 1.42 kohm), PC from M2c's bias string, the power-down switch, four times the area on the bias copies, Lg 6 nH and Ld 20 nH, before the core was drawn and before the mirror degeneration
+   * - first drawn core
+     - the repaired circuit with the mirror degeneration, the core and OTA drawn, Lg 8 nH and Ld 16 nH with the pad inside the macro's netlist, no bond wires, Ld returned to VDD
+   * - unshunted core on the board
+     - the first drawn core moved onto the board netlist below, with Lg 8 nH and Ld 16 nH and no load shunt
+   * - current design
+     - the macro with RFIN and LDC as pins, the board netlist with Lg 6.8 nH and Ld 13 nH, and the core's load shunt
 
-With R1 of 1.5 kohm and M1 of 120 um, I1 was 590 uA and NF at OUT was 5.8 dB or more. The channel noise of M1 and M3 made two thirds of the output noise. R1 is now three units of 380 ohm (1.14 kohm), M1 and M2 are 200 um wide and M3 is 180 um, so I1 is 830 uA and Gm is 23 mS. NF is 4.6 dB at typical and at most 5.5 dB over the grid, with the core still at 1.7 mW.
+The sign-off run behind the current figures is ``signoff run`` on the three configurations of this tree, which ended with rc 0 and SIGNOFF PASS on each (see Sign-off).
 
-Loop gain with a right-half-plane pole
---------------------------------------
+Macro and board
+---------------
 
-The first loop bench, with Tian's injection at PG, reported a phase that rose from 0 to 90 degrees across the dominant pole and a gain that never fell to 1. The Miller capacitor sat in the OTA block, on the OTA side of the break, where it fed the OTA's output back to its non-inverting input. That local loop is positive and does not pass through the break. Cc now belongs to the core, across M4 from PG to FBP, so the break at PG cuts every loop. The phase margin is 73 to 79 degrees and the unity-gain frequency 1.3 to 2.9 MHz over the three corners.
+The macro ``daubeta`` in ``ip/daubeta.spice`` holds the core, the OTA, the start-up block and the buffer, and nothing else. Its pins are VDD, VDDO, VSS, RFIN, LDC, RFOUT and PD. RFIN is the core's input, and Cin (2 pF of MIM) blocks DC on chip. LDC is the load node behind Cd (2 pF of MIM from OUT).
 
-Start-up at slow_cold held by a false sign of current
------------------------------------------------------
+The board is ``daubeta_board`` in ``benches/board.spice``, and every deck places both:
 
-Start-up at slow_cold took 22.5 us against the 20 us limit. The kick first ended on NB. During the ramp, with NC and PC still at VSS, both cascodes were off, so OUT and NB floated up to 0.9 V through M3's leakage while no current flowed. NB then stopped the kick, and the loop waited for NC to creep up. The kick now ends on NC, which rises only once the PG copies conduct. Start-up at slow_cold is 10.3 us.
+::
 
-A dead macro read as a crash
-----------------------------
+   xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
+   xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
 
-The settling reduction first refused to print a figure for a macro that never started. sign-off counts a missing figure as an error, not as a missed row, so the planted fault that leaves the loop dead was not caught. A dead macro is now given the whole 60 us window, which misses both the wake-up and the start-up limits, and the reason is written to the log.
+The sources ``vsupply`` and ``vsupplyo`` feed the board. The zero-volt sources ``vdd`` and ``vddo`` sit between the board's bond wires and the macro's pins and measure the macro's own pin currents, so the wake-up, start-up and power figures are the macro's and leave out the board's decoupling.
 
-Sheet resistances moved apart
------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
 
-Rf is built from the same unit as R1, so Gm Rf should not care how the two poly sheets move against each other. ``make sheets`` runs the rf bench at each corner with res_high_po at 370 ohm per square and res_generic_po at 42.1, then at 277 and 55.6 (each kit's high and low corner, in opposite directions). S21 at 2.4 GHz, from the schematic:
+   * - Part
+     - Placed
+     - Value
+   * - Lg
+     - from the 50 ohm source to the RFIN bond wire
+     - 6.8 nH, Q of 10 at 2.4 GHz (10.3 ohm in series)
+   * - Ld
+     - from the LDC bond wire to the decoupled VDD node
+     - 13 nH, Q of 10 at 2.4 GHz (19.6 ohm in series)
+   * - pad
+     - RFIN, LDC and RFOUT, each to VSS
+     - 100 fF
+   * - bond wire
+     - Lg to RFIN, LDC to Ld, RFOUT to the 50 ohm load, VDD and VDDO each to its board node
+     - 1 nH and 0.2 ohm (about 1 mm of 25 um gold, 0.2 ohm being its skin loss at 2.4 GHz)
+   * - ground
+     - VSS to the paddle, which is the board's ground
+     - four bond wires in parallel
+   * - supply feed and decoupling
+     - each rail
+     - see Supply path
+
+The values are global parameters in ``benches/parts/nominal.spice``, which every configuration includes through its ``[vars]`` entry ``parts``. ``lg_scale`` and ``ld_scale`` scale the two inductors and ``lg_q`` and ``ld_q`` set their Q, so ``make board`` and the project row s11_parts_db move the parts without an edit to the board. At typical the supply feed leaves 1.789 V at the VDD pin and 1.772 V at the VDDO pin (operating point of the sign-off run's model bench, extracted).
+
+Inductors inside the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Up to the first drawn core the macro's netlist held Lg between RFIN and IN and Ld between LDC and VDD, with the pad ahead of Lg, while the datasheet told the user to build both inductors. IN and LDC were no pins, and an off-chip Lg puts the pad behind Lg, not ahead of it. The macro now holds the on-chip part alone with RFIN and LDC as pins, and the pads, bond wires, Lg, Ld and decoupling are in the board netlist. The netlist's pins are the only check so far, because the macro's LVS comes with the drawn top cell.
+
+Core
+----
+
+The core is a BMR whose two input devices are the LNA. M1 (NMOS, 40 fingers of 5 um) and M3 (PMOS, 40 fingers of 4.5 um) take the input together, M3 through Cinv (1.5 pF), and drive OUT through the cascodes M1c and M3c. Rf (six units, 1.42 kohm) feeds OUT back to G1 and is M1's diode path at DC. M2 equals M1 and sits on R1 (two units, 474 ohm), and M4 (eight of M3's fingers, so K = 5) is the mirror input. The OTA holds FBP, the reference branch's drain, equal to FBN, which is OUT low-passed, so both branches see the same drain voltage. The loop sets I2 from VGS1 = VGS2 + I2 R1, and I1 = K I2, so gm1 follows 1/R1 and the gain, which goes as Gm Rf, holds over process, supply and temperature.
+
+R1, Rf, the mirror degeneration and the load shunt are strings of one unit, a res_high_po of w 8, l 4.25 in series with a res_generic_po of w 4, l 1 (237 ohm at 27 C). Gm Rf therefore depends on the unit's ratio alone, whichever way the two poly sheets move. M3 and M4 are degenerated by Rs3 (five units in parallel, bypassed by Cs3 of 5 pF) and Rs4 (one unit), about 36 mV each at typical, and each PG copy carries its own res_high_po that drops as much. Two PG copies bias the cascodes. NC comes from a diode over poly, and nc2 from a second string whose tap sets PC, the gate of both PMOS cascodes.
+
+The load shunt is two units (474 ohm, xrsha to xrshd) from LDC to VDD. Ld ties LDC to the same board supply, so the shunt carries no bias current, but at 2.4 GHz it lies across the output tank (see Input and output networks).
+
+The operating point below is from ``signoff sim signoff/daubeta.toml operating --corner typical,slow_cold,fast_hot --schematic --samples 0`` (schematic, each corner at its own supply and temperature). The core, OTA and start-up block take 1.827 mW at typical (sign-off run, extracted).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - As the corner sets them
-     - res_high_po high, res_generic_po low
-     - res_high_po low, res_generic_po high
-   * - typical
-     - 14.19 dB
-     - 14.29 dB
-     - 14.05 dB
-   * - slow_cold
-     - 14.86 dB
-     - 14.86 dB
-     - 14.62 dB
-   * - fast_hot
-     - 12.65 dB
-     - 12.92 dB
-     - 12.66 dB
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - I1
+     - 749 uA
+     - 535 uA
+     - 1057 uA
+   * - I2
+     - 150 uA
+     - 107 uA
+     - 212 uA
+   * - gm1
+     - 13.03 mS
+     - 11.72 mS
+     - 14.22 mS
+   * - gm3
+     - 7.98 mS
+     - 7.39 mS
+     - 8.64 mS
+   * - VDD pin current
+     - 1.02 mA
+     - 0.73 mA
+     - 1.43 mA
+   * - least VDS - VDSAT of the core's eight stacked devices
+     - 216 mV (M1)
+     - 152 mV (M4)
+     - 187 mV (M2c)
 
-The largest move is 0.27 dB, against the 3.3 dB that an Rf of res_generic_po alone would allow. Note that ngspice keeps the kit's sheet parameters when they are redefined as plain numbers, because they carry a GAUSS term, so the override files keep that term.
+Noise figure of 5.8 to 6.8 dB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Buffer gain short of the plan
------------------------------
-
-The follower loses 8.1 dB into 50 ohm, not the 6 dB planned. Its input may add only about 50 fF to OUT, which caps its width, and its body sits on VSS. An LVT follower gives about 1 dB more than a standard one at that load. S21 still has 6 dB of margin at the worst grid point.
-
-Power-down leakage at fast_hot
-------------------------------
-
-The stretch row misses, with 2.97 uA at fast_hot. In power-down PC is clamped to VSS, so M3c is on, and OUT reaches NB's clamp through Rf and Rn. M3 is then the only off device between VDD and VSS, and at 180 um it leaks about 2 uA at ff and 85 C. The repair is in Power-down with two off devices in every branch.
-
-Repairs after the review of the first cut
-=========================================
-
-The sections below follow the review of the first cut (see Design review, Review of the first cut). Each figure names the command that made it and the netlist it ran on. Where a section names no netlist, the figures are from the schematic, with the estimated wire loads until the core and OTA were drawn and without them after. ``signoff sim`` runs were made with ``--schematic -j 4``, and ``--samples 0`` unless a number of samples is given.
+An early version of the first cut had R1 of 1.5 kohm and an M1 of 120 um, so I1 was 590 uA and NF at OUT was 5.8 dB or more. The channel noise of M1 and M3 made two thirds of the output noise. The first cut then took R1 to three units of 380 ohm (1.14 kohm), M1 and M2 to 200 um and M3 to 180 um, for I1 of 830 uA, Gm of 23 mS and NF of 4.6 dB at typical (first cut, schematic). The widths stand. R1 has since become two units of 237 ohm (474 ohm), for the reasons in the next two notes.
 
 Mirror ratio K of 5
--------------------
+~~~~~~~~~~~~~~~~~~~
 
-M4 carried 58% of the S21 variance in the first cut, because the M3 to M4 ratio sets I1 and M4 was the smaller device. Three levers were weighed:
+In the first cut M4 carried 58% of the S21 variance, because the M3 to M4 ratio sets I1 and M4 was the smaller device. More area for M4 at K = 10 would have needed M3 to grow by the same factor, which doubles the PMOS capacitance on G3, and source degeneration needs the resistor under M3 bypassed at 2.4 GHz. A smaller K gives M4 twice its first-cut area at the same finger, at the cost of I2, which doubles to a fifth of I1. K = 5 was chosen, and the degeneration was added later (see Mirror degeneration). M3 has 40 fingers of 4.5 um, M4 eight of the same finger, and M4c is w = 20. R1 was retuned for the new ratio to 474 ohm, so I2 R1 is 71 mV. In the current design I1 is 749 uA and I2 150 uA at typical (operating point above).
 
-* More area for M4 at K = 10. M3 must then grow by the same factor, so twice the area for M4 needs M3 twice as wide, which doubles the PMOS input capacitance on G3.
-* Source degeneration of M3 and M4. The resistor under M3 must be bypassed at 2.4 GHz, which takes about 13 pF of MIM.
-* A smaller K. At K = 5 M4 has twice its first-cut area at the same finger, and the cost is I2, which doubles to a fifth of I1.
+Mirror degeneration
+~~~~~~~~~~~~~~~~~~~
 
-K = 5 was chosen, and the second lever was added later (see Mirror degeneration). M3 has 40 fingers of 4.5 um (w = 180) and M4 eight of the same finger (w = 36), and M4c is w = 20. Since the BMR sets I2 from VGS1 = VGS2 + I2 R1 with M1 equal to M2, R1 was retuned for the new ratio to 474 ohm, so I2 R1 is 71 mV. At typical I1 is 751 uA and I2 150 uA (``make operating CORNER=typical``), and the core, OTA and start-up take 1.84 mW (power bench, typical), against the 2 mW limit.
+The sign-off judges the locked mismatch row at typical, but ``signoff sim`` with all three corners also runs the 30 fixed seeds at slow_cold and fast_hot. At slow_cold the first drawn core, before its degeneration, gave 0.438 dB on its schematic and 0.409 dB extracted, against the 0.4 dB limit. K = 5 had not bought what it was meant to. In strong inversion the BMR's I2 moves by about sqrt(K)/(sqrt(K) - 1) times the relative error of the mirror, which is 1.8 at K = 5 against 1.5 at K = 10, so the smaller ratio gave back most of M4's extra area.
+
+M3 and M4 now have source degeneration made of the R1 unit, Rs4 one unit and Rs3 five in parallel, each dropping about 36 mV at typical. Cs3 (5 pF) bypasses Rs3 at 2.4 GHz, and the earlier estimate of 13 pF for the bypass was too high. A first trial with ideal resistors left the PG copies undegenerated, so PG moved by the drop and the copies drew about 50% more, which took the core to 1.98 mW (first drawn core's schematic). Every PG copy now has its own res_high_po that drops what Rs4 drops at that copy's current (935 ohm for mbp1, 1.11 kohm for mbp2 and 740 ohm for the buffer's copy).
+
+The runs below are of the first drawn core's schematic (``python -m rfmeas.mismatch --samples 60 --corner slow_cold`` and the sign-off's 30 seeds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, first drawn core's schematic, slow_cold
+     - sigma(S21)
+     - M3 and M4
+     - M1 and M2
+     - Bias copies
+     - Buffer
+   * - 60 seeds, without degeneration
+     - 0.444 dB
+     - 75.2%
+     - 8.2%
+     - 9.9%
+     - 3.1%
+   * - 60 seeds, with degeneration
+     - 0.333 dB
+     - 66.9%
+     - 15.5%
+     - 10.8%
+     - 3.4%
+   * - the 30 fixed seeds of the locked row, with degeneration
+     - 0.365 dB
+     -
+     -
+     -
+     -
+
+The drop costs M3 and M4 about 36 mV of headroom. The least headroom at the crossings is in Crossings.
 
 Resistor unit that can be drawn
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first-cut unit (res_high_po of w = 1.41, l = 0.35) fails Magic's minimum length of 0.51 um, and 61% of it was head. In the kit's model the two heads of one res_high_po add 345.8/(w + 0.156) ohm, and their mismatch scales with 1/sqrt(w) alone, while the body adds 325 ohm per square over (l + 0.247)/w. The new unit is listed below.
+The first cut's unit (res_high_po of w 1.41, l 0.35) fails Magic's minimum length of 0.51 um, and 61% of it was head, whose mismatch has no length term. In the kit's model the two heads of one res_high_po add 345.8/(w + 0.156) ohm, and the body 325 ohm per square over (l + 0.247)/w. The unit is now the following.
 
 .. list-table::
    :header-rows: 1
@@ -110,11 +194,9 @@ The first-cut unit (res_high_po of w = 1.41, l = 0.35) fails Magic's minimum len
      - 1
      - 12 ohm
 
-R1 is two units (474 ohm) and Rf six units (1.42 kohm), so R1 and Rf differ only in their count. Rf rose from 1.14 kohm. S21 at typical was then 15.2 dB against the first cut's 14.2 dB, with NF unchanged at 4.6 dB (schematic with the estimated wire loads, Lg 6 nH and Ld 20 nH). In runs made before the PC change below, six units gave an NF of 5.48 dB at the worst grid point against 5.72 dB for five, with nearly the same S21 spread (2.71 and 2.67 dB, rf bench, all corners).
+R1 is two units and Rf six, so the two differ only in their count. On the repaired schematic, before its PC change, six units of Rf gave an NF of 5.48 dB at the worst grid point against 5.72 dB for five, with nearly the same spread (2.71 and 2.67 dB).
 
-The heads carry no temperature coefficient, so the new unit has a higher one than the first cut's: about 420 ppm/K for the res_high_po part against about 200. Gm Rf holds either way, because Gm follows 1/R1 and R1 and Rf are the same unit. What is left moves S21 by 0.9 dB from -40 to 85 C at typical and 1.8 V.
-
-The share of res_generic_po was picked again by sweeping its length in every R1 and Rf unit, at w = 4 um, with the mirror degeneration below in place. Each length was written into the R1 and Rf units of ``ip/daubeta_core.spice`` for one run of ``signoff sim signoff/daubeta.toml rf --corner typical --schematic --at temp=-40,27,85`` (Lg 8 nH and Ld 16 nH), and the file was restored afterwards:
+The heads carry no temperature coefficient, so the unit's res_high_po part has about 420 ppm/K against the first cut's 200. Gm Rf holds either way, because Gm follows 1/R1 and both are the same unit. The share of res_generic_po was picked by sweeping its length in every R1 and Rf unit at w = 4 um (first drawn core's schematic with the degeneration, Lg 8 nH and Ld 16 nH, ``signoff sim signoff/daubeta.toml rf --corner typical --schematic --at temp=-40,27,85``, one run a length with the file restored after).
 
 .. list-table::
    :header-rows: 1
@@ -145,60 +227,198 @@ The share of res_generic_po was picked again by sweeping its length in every R1 
      - 12.33 dB
      - 0.93 dB
 
-The tilt part barely acts on the temperature drift, because Gm Rf holds without it and the rest of the drift lies in the MOS devices and the load. It stays at 1 um, the shortest that the rules allow.
+The tilt part barely acts on the drift, because Gm Rf holds without it and the rest of the drift lies in the MOS devices and the load. It stays at 1 um, the shortest that the rules allow. In the current design S21 at typical and 1.8 V falls from 11.22 dB at -40 C to 10.41 dB at 85 C (sign-off run, extracted).
 
-``make sheets`` runs the rf bench with the two poly sheets moved apart. S21 at 2.4 GHz, with the core and OTA extracted (last run of ``make sheets``, final design):
+Sheet resistances moved apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rf is built from R1's unit so that Gm Rf does not care how the two poly sheets move against each other. ``make sheets`` runs the rf bench at each corner with res_high_po at 370 ohm per square and res_generic_po at 42.1, then at 277 and 55.6, which are each kit's high and low corner in opposite directions. S21 moved by at most 0.27 dB from the corner's own figure on the first cut's schematic, and by at most 0.48 dB on the first drawn core, extracted (slow_cold with res_high_po low), against the 3.3 dB that an Rf of res_generic_po alone would allow. ``make sheets`` has not been run on the current design, whose load shunt is made of the same unit. Note that ngspice keeps the kit's sheet parameters when they are redefined as plain numbers, because they carry a GAUSS term, so the override files keep that term.
+
+Bias copies with four times the area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first cut the cascode bias copies mbp1 and mbp2 carried 15% of the S21 variance with 0.26 um2 each. Four times the area at L = 0.15 um means four times the current, so longer and stacked copies were tried first, on the repaired schematic. A copy of L = 0.3 um gave less than a tenth of the current of an L = 0.15 um copy of the same W/L (pfet threshold roll-off), so it cannot follow M4. Two stacked L = 0.15 um devices gave about 0.28 of a single one and missed M4's drain-induced barrier lowering, so S21 fell by 1.9 dB from 1.62 to 1.98 V at fast_hot and -40 C with the buffer's copy stacked, and the loop stayed parked at fast_hot, -40 C and 1.98 V with mbp1 and mbp2 stacked.
+
+mbp1 and mbp2 are now single devices of w = 7, nf = 2, four times the area and the current (mbp1 carries 37.8 uA at typical, operating point above). Their diodes grew to w = 4.6 and 2.3 um, and Rnb1 and Rnb2 shrank to match. The buffer's diode has four times the area (w = 5, l = 1), and its sink went to l = 1 (w = 260) to stay its mirror. The buffer's copy keeps its first-cut size (w = 7, nf = 2), because four times its area would have cost about 140 uA more on VDD and taken the core past 2 mW. This leaves one requirement of the review's case C3 unmet, and the buffer's share of the variance is given in Mismatch contributors.
+
+Cascode headroom at the fs crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With PC taken from the top of R1 (I2 R1, 71 mV), M3c and M4c kept only 10 and 14 mV of VDS - VDSAT at fs with res and cap low, 85 C and 1.62 V (repaired schematic, first ``make crossings`` after the K change), because VSD of M3c is PC + VSG3c - VGS1. PC is now the tap of M2c's bias string (xrnb2a over xrnb2b). It is a copy gated by PG times a poly resistor, so it tracks I2 R1 and falls to zero while the loop is parked, and it sits at 0.222 V at typical (operating point of the sign-off run's model bench, extracted). The tap was chosen so that M3 and M3c share the headroom. Rpc went to 1 kohm, since the tap's own 3 kohm now takes part in PC's filter with Cpc. The least headroom at the crossings is in Crossings.
+
+Reference loop and OTA
+----------------------
+
+The OTA is a five-transistor amplifier with an nfet_01v8_lvt input pair in a cross-quad, a PMOS mirror load of two fingers a side and an NMOS tail whose gate is NB, so its current follows the core. Its output is PG. Cc (4 pF) sits across M4 from PG to FBP, so a break at PG cuts every loop, and the loop bench breaks it there by Tian's method. Loop figures are from the sign-off run (extracted) and the tail current from the operating point above (schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - As the corner sets them
-     - res_high_po high, res_generic_po low
-     - res_high_po low, res_generic_po high
-   * - typical
-     - 14.45 dB
-     - 14.55 dB
-     - 14.22 dB
-   * - slow_cold
-     - 15.23 dB
-     - 15.22 dB
-     - 14.75 dB
-   * - fast_hot
-     - 12.96 dB
-     - 13.12 dB
-     - 12.98 dB
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - phase margin
+     - 78.8 deg
+     - 80.6 deg
+     - 78.7 deg
+   * - unity-gain frequency
+     - 1.75 MHz
+     - 1.20 MHz
+     - 2.20 MHz
+   * - DC loop gain
+     - 61.4 dB
+     - 60.6 dB
+     - 57.0 dB
+   * - OTA tail current
+     - 4.38 uA
+     - 2.53 uA
+     - 6.42 uA
 
-The largest move is 0.48 dB, at slow_cold with res_high_po low. Before the drawing and the mirror degeneration it was 0.23 dB.
+The tail carries far less than the 10 uA that the OTA's netlist once stated, and the loop's unity-gain frequency still lies between 1 and 3 MHz.
+
+OTA tail shorted to its own gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut's first operating point settled with 27 uA in the core and FBP at 55 mV while FBN sat at 0.6 V. The OTA's tail node was named ``tail`` and its gate port ``TAIL``. SPICE names are not case-sensitive, so the tail source was tied to NB and the pair had no current. The node is now ``common``.
+
+Loop gain with a right-half-plane pole
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first loop bench of the first cut, with Tian's injection at PG, reported a phase that rose from 0 to 90 degrees across the dominant pole and a gain that never fell to 1. The Miller capacitor sat in the OTA block, on the OTA side of the break, where it fed the OTA's output back to its non-inverting input. That local loop is positive and does not pass through the break. Cc now belongs to the core, across M4 from PG to FBP, so the break at PG cuts every loop.
+
+Start-up and power-down
+-----------------------
+
+The start-up block makes PDB from PD. With PD asserted it pulls PG to VDD and NB, NC, FBP and BN to VSS, while the core turns PC high behind its own switch, so the loop is parked at its degenerate point with two off devices in every branch. When PD falls, a kick device pulls PG down while NC shows no core current. An NMOS gated by NC overcomes a weak, long pull-up on the kick's gate once the PG copies conduct, so the kick stops on an absolute sign of current. The same kick starts the loop from a supply ramp with PD low.
+
+Wake-up is measured from PD at VDD/2, and start-up from the start of a 10 us supply ramp, until the core's supply current stays within 5% of its value 60 us later. The figures are extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Run
+   * - wake-up, three corners
+     - 0.279 us (fast_hot), 0.498 us (typical), 1.367 us (slow_cold)
+     - sign-off run
+   * - wake-up, 30 mismatch seeds at slow_cold
+     - at most 2.99 us
+     - sign-off run, row wakeup_mismatch_us
+   * - wake-up, fast process at 1.62 V and -40 C
+     - 1.896 us, and 0.789 to 4.581 us over 60 seeds
+     - ``signoff sim signoff/daubeta.toml wakeup --corner fast_hot --at vdd=1.62 --at temp=-40 --samples 60``
+   * - wake-up, 120 seeds at slow_cold (seeds 20001 to 20120)
+     - 0.686 to 4.040 us
+     - ``signoff sim signoff/daubeta.toml wakeup --corner slow_cold --samples 120 --seed 2``
+   * - start-up, three corners
+     - 7.29 us (fast_hot), 7.93 us (typical), 9.07 us (slow_cold)
+     - sign-off run
+   * - supply current in power-down, fast_hot at 1.98 V and 85 C
+     - 0.853 uA, and 0.790 to 0.893 uA over 30 seeds (sigma 0.027 uA)
+     - ``signoff sim signoff/daubeta.toml powerdown --corner fast_hot --at vdd=1.98 --at temp=85 --samples 30``
+
+Over seeds the wake-up reaches 4.58 us at the fast process, 1.62 V and -40 C, further than the 4.04 us of the 120 seeds at slow_cold and the 2.99 us of the 30 seeds that the project row wakeup_mismatch_us holds at slow_cold.
+
+Start-up at slow_cold held by a false sign of current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Start-up at slow_cold took 22.5 us against the 20 us limit (first cut). The kick first ended on NB. During the ramp, with NC and PC still at VSS, both cascodes were off, so OUT and NB floated up to 0.9 V through M3's leakage while no current flowed. NB then stopped the kick, and the loop waited for NC to creep up. The kick now ends on NC, which rises only once the PG copies conduct.
+
+A dead macro read as a crash
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling reduction first refused to print a figure for a macro that never started. The sign-off counts a missing figure as an error, not as a missed row, so the planted fault that leaves the loop dead was not caught. A dead macro is now given the whole 60 us window, which misses both the wake-up and the start-up limits, and the reason is written to the log.
 
 Operating point found at the parked loop
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the repaired core, ``op`` found the parked loop (the kick half on, about 40 uA in the core) at some corners and a latched state of the OTA (2 mA in the core, FBP near VDD) at others. Both solve the DC equations. The wake-up bench from the same netlists started cleanly at every corner, so these states are not reached from power-down. The first cut's plain ``op`` landed on the running loop at the points it was run at.
+On the repaired schematic, ``op`` found the parked loop (the kick half on, about 40 uA in the core) at some corners and a latched state of the OTA (2 mA in the core, FBP near VDD) at others. Both solve the DC equations, and the wake-up bench started cleanly from the same netlists, so neither state is reached from power-down. The rf, loop, operating and supply benches now wake the macro in a 6 us transient first, with PD released at 0.5 us. They set the final voltages of PG, OUT, FBP, NC and nc2 as nodesets, reset, and find the operating point from there. The power bench averages its supplies after a wake-up in the same transient. The core current that every rf run prints shows a dead loop at once, and ``make mismatch`` refuses a sample whose core draws less than 0.3 mA.
 
-The rf, loop and operating benches now wake the macro in a 6 us transient first, with PD released at 0.5 us. They set the final voltages of PG, OUT, FBP, NC and nc2 as nodesets, reset, and find the operating point from there. The power bench averages its supplies after a wake-up from PD in the same transient. The core current that every rf run prints shows a dead loop at once, and ``make mismatch`` refuses a sample whose core draws less than 0.3 mA.
+Wake-up held by an early kick stop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Bias copies with four times the area
-------------------------------------
+With the copies at four times the current, NC charged through Rnc while PG was still high, and the kick's sense (w = 2, l = 0.5) ended the kick with about 3 uA in the core. The OTA then slewed PG down on a tail of a few uA. Wake-up at slow_cold took 4.1 us, and 11.1 us on the worst of the 30 seeds of the project row wakeup_mismatch_us (the repaired circuit before this fix). The sense is now w = 0.5, l = 2, the same area, so the kick holds until NC shows the core's current and not only the copies'.
 
-The cascode bias copies mbp1 and mbp2 carried 15% of the S21 variance with 0.26 um2 each. Four times the area at L = 0.15 um means four times the current, so longer and stacked copies were tried first. Both failed:
+Power-down leakage at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-* A copy of L = 0.3 um gave less than a tenth of the current of an L = 0.15 um copy of the same W/L (pfet threshold roll-off), so it cannot follow M4.
-* Two stacked L = 0.15 um devices gave about 0.28 of a single one in moderate inversion and missed M4's drain-induced barrier lowering. With the buffer's copy stacked, S21 fell by 1.9 dB from 1.62 to 1.98 V at fast_hot and -40 C. With mbp1 and mbp2 stacked, NC and nc2 rose so late that the loop stayed parked at fast_hot, -40 C and 1.98 V (wakeup bench).
+The first cut drew 2.97 uA in power-down at fast_hot. PC was clamped to VSS there, so M3c was on, and OUT reached NB's clamp through Rf and Rn. M3 was then the only off device between VDD and VSS, and at 180 um it leaks about 2 uA at ff and 85 C. The repair follows.
 
-mbp1 and mbp2 are now single devices of w = 7, nf = 2 (four times the area and the current, about 38 and 32 uA at typical). Their diodes grew to w = 4.6 and 2.3 um, and Rnb1 and Rnb2 shrank to drops of about 0.29 and 0.36 V at typical. The buffer's diode has four times the area (w = 5, l = 1), and its sink went to l = 1 (w = 260) to stay its mirror. The buffer's copy keeps its first-cut size (w = 7, nf = 2), because four times its area at L = 0.15 um costs about 140 uA more on VDD, which would take the core to about 2.1 mW. Note that this leaves one requirement of the review unmet. The buffer's share of the variance is given in Mismatch contributors.
+Power-down with two off devices in every branch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Cascode headroom at the fs crossing
------------------------------------
+In power-down an NMOS switch gated by PDB (xmpcs) opens PC's branch and a PMOS (xmpcu) pulls PC to VDD, so M3c and M4c are off as well as M3 and M4. The start-up block no longer clamps PC and has lost its PC port. The current design draws 0.853 uA at fast_hot, and at most 0.893 uA over 30 seeds (table above).
 
-With PC taken from the top of R1 (I2 R1, 71 mV), M3c and M4c kept only 10 and 14 mV of VDS - VDSAT at fs with res and cap low, 85 C and 1.62 V (``make crossings``, first run after the K change), because VSD3c is PC + VSG3c - VGS1. PC is now the tap of M2c's bias string (xrnb2a over xrnb2b), which sits near 0.22 V at typical. It is a copy gated by PG times a poly resistor, so it tracks I2 R1 and falls to zero while the loop is parked. The tap was chosen so that M3 and M3c share the headroom. Before the mirror degeneration the worst figures over all corners and crossings were 97 mV for M4c (fs, passives low, 85 C, 1.62 V) and 102 mV for M3 (sf, passives low, -40 C, 1.62 V). The final figures are in Crossings. Rpc went to 1 kohm, since the tap's own 3 kohm now takes part in PC's filter with Cpc.
+Supply current at wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The OTA's tail carries 4.4 uA at typical and 1.7 to 7.9 uA over the corners and crossings, not the 10 uA its comment stated. The loop's unity-gain frequency still lies between 1.2 and 2.4 MHz at the three corners (loop bench).
+In the first cut the kick drove PG low until NC stopped it and the OTA then slewed PG back, so the total supply current peaked at 11.9 mA against 4.6 mA final at fast_hot. The wakeup and startup benches print the peak VDD, VDDO and total current from the event until the final value, 60 us later, and the final total. The figures below are from the sign-off run (extracted, each corner at its own supply and temperature).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event and corner
+     - Peak VDD
+     - Peak VDDO
+     - Peak total
+     - Final total
+     - Peak over final
+   * - Wake-up, typical
+     - 1.05 mA
+     - 2.58 mA
+     - 3.62 mA
+     - 3.53 mA
+     - 1.03
+   * - Wake-up, slow_cold
+     - 0.75 mA
+     - 1.96 mA
+     - 2.71 mA
+     - 2.64 mA
+     - 1.03
+   * - Wake-up, fast_hot
+     - 1.44 mA
+     - 3.24 mA
+     - 4.68 mA
+     - 4.64 mA
+     - 1.01
+   * - Start-up, typical
+     - 1.12 mA
+     - 3.35 mA
+     - 4.39 mA
+     - 3.53 mA
+     - 1.24
+   * - Start-up, slow_cold
+     - 0.77 mA
+     - 3.06 mA
+     - 3.77 mA
+     - 2.64 mA
+     - 1.43
+   * - Start-up, fast_hot
+     - 1.93 mA
+     - 4.92 mA
+     - 6.84 mA
+     - 4.64 mA
+     - 1.47
+
+Over the 60 seeds at the fast process, 1.62 V and -40 C the largest peak total is 4.44 mA and the largest final total 4.37 mA, and over the 120 seeds at slow_cold 3.06 and 2.99 mA. The total stays within twice its final value at every corner, so no attempt was made on the kick's strength or its stop. The wake-up overshoot went away between the first cut and the first drawn core, but it was not traced to one change. The largest ratio is at start-up, where the buffer's sink follows PG before the loop has settled during the ramp.
+
+Buffer
+------
+
+The buffer is an LVT NMOS source follower whose drain is on its own supply VDDO. Its gate is coupled from OUT by a MIM capacitor and biased through a poly resistor from PDB, so the follower is off in power-down. Its sink mirrors a PMOS copy of the reference current (gate on PG, source on VDD) through the diode BN, which the start-up block clamps in power-down. The sink carries 2.51 mA at typical, 1.89 mA at slow_cold and 3.22 mA at fast_hot (operating point above, schematic). From OUT to the 50 ohm load, through the RFOUT pad and its bond wire, the gain is -7.84 dB at typical (model bench of the sign-off run, extracted).
+
+Buffer gain short of the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut's follower lost 8.1 dB into 50 ohm, not the 6 dB planned. Its input may add only about 50 fF to OUT, which caps its width, and its body sits on VSS. An LVT follower gives about 1 dB more than a standard one at that load, so the follower is LVT.
 
 Buffer copy on VDD
-------------------
+~~~~~~~~~~~~~~~~~~
 
-The buffer's PG copy now sits on VDD, and VDDO feeds the follower alone. The rf bench takes a parameter ``vddo_offset`` for this check only. At typical, with the final schematic (``signoff sim signoff/daubeta.toml rf --corner typical --schematic --at vddo_offset=-0.05,0,0.05 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85``):
+The buffer's PG copy sat on VDDO in the first cut, while PG is referred to VDD, so 50 mV between the supplies moved S21 at typical by -0.62 and +0.31 dB. The copy now sits on VDD, and VDDO feeds the follower alone. The rf bench takes a parameter ``vddo_offset`` for this check only. The runs below are of the first drawn core's schematic (``signoff sim signoff/daubeta.toml rf --corner typical --schematic --at vddo_offset=-0.05,0,0.05 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85``) and have not been repeated on the current design.
 
 .. list-table::
    :header-rows: 1
@@ -216,99 +436,17 @@ The buffer's PG copy now sits on VDD, and VDDO feeds the follower alone. The rf 
      - 13.175 dB
      - +0.021 dB
 
-The first cut moved by -0.62 and +0.31 dB. ``benches/startup_vddo_first.sp`` ramps VDDO over 10 us from 1 us and VDD over 10 us from 20 us, with PD low. It runs through ``signoff sim`` in a configuration that includes ``signoff/daubeta.toml`` and adds it as bench ``vddo_first`` (final schematic, three corners).
+``benches/startup_vddo_first.sp`` ramps VDDO over 10 us from 1 us and VDD over 10 us from 20 us, with PD low, through a configuration that includes ``signoff/daubeta.toml`` and adds it as bench ``vddo_first``. On the first drawn core's schematic, with VDD at 0, VDDO drew 5 to 73 nA at the three corners (the follower's gate PDB sits at 0), start-up from the VDD ramp took 7.0 to 8.8 us, and VDDO peaked at 3.1 to 5.1 mA during the VDD ramp. The first cut was estimated to drive about 1 mA into BN in that state.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - VDDO current with VDD at 0
-     - Start-up from the VDD ramp
-     - Peak VDDO current during the VDD ramp
-   * - typical
-     - 6 nA
-     - 7.7 us
-     - 3.4 mA
-   * - slow_cold
-     - 5 nA
-     - 8.8 us
-     - 3.1 mA
-   * - fast_hot
-     - 73 nA
-     - 7.0 us
-     - 5.1 mA
-
-With VDD at 0 the copy is unpowered and the follower's gate (PDB) sits at 0, so VDDO draws only leakage. The first cut was estimated to drive about 1 mA into BN in that state.
-
-Power-down with two off devices in every branch
------------------------------------------------
-
-In power-down an NMOS switch gated by PDB (xmpcs) opens PC's branch and a PMOS (xmpcu) pulls PC to VDD, so M3c and M4c are off as well as M3 and M4. The start-up block no longer clamps PC and has lost its PC port. The supply current in power-down at fast_hot is 0.85 uA (powerdown bench, fast_hot) against the stretch limit of 1 uA. The first cut drew 2.97 uA.
-
-Wake-up held by an early kick stop
-----------------------------------
-
-With the copies at four times the current, NC charged through Rnc while PG was still high, and the kick's sense (w = 2, l = 0.5) ended the kick with about 3 uA in the core. The OTA then slewed PG down on a tail of a few uA. Wake-up at slow_cold took 4.1 us, and 11.1 us on the worst of 30 mismatch seeds (``signoff sim signoff/daubeta.toml wakeup --corner slow_cold``), which missed the project's row wakeup_mismatch_us.
-
-The sense is now w = 0.5, l = 2, the same area, so the kick holds until NC shows the core's current and not only the copies'. Wake-up is 1.22 us at slow_cold, 0.27 us at fast_hot and at most 3.0 us over the 30 seeds at slow_cold. The kick's own current peaks near 100 uA, 50 to 120 ns after PD falls.
-
-Supply current at wake-up
+Input and output networks
 -------------------------
 
-The first cut's supply current overshot after PD fell, because the kick drove PG low until NC stopped it and the OTA then slewed PG back. The total peaked at 11.9 mA against 4.6 mA final at fast_hot. The wakeup and startup benches now write the VDDO current beside the core's and print the peak VDD, VDDO and total current from the event until the final value, 60 us later, with the final total. With the repaired design (``signoff sim signoff/daubeta.toml wakeup --corner typical,slow_cold,fast_hot --samples 0 -j 2`` and the same for startup, core and OTA extracted):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Event and corner
-     - Peak VDD
-     - Peak VDDO
-     - Peak total
-     - Final total
-     - Peak over final
-   * - Wake-up, typical
-     - 1.05 mA
-     - 2.58 mA
-     - 3.63 mA
-     - 3.53 mA
-     - 1.03
-   * - Wake-up, slow_cold
-     - 0.75 mA
-     - 1.96 mA
-     - 2.71 mA
-     - 2.64 mA
-     - 1.03
-   * - Wake-up, fast_hot
-     - 1.44 mA
-     - 3.25 mA
-     - 4.69 mA
-     - 4.64 mA
-     - 1.01
-   * - Start-up, typical
-     - 1.12 mA
-     - 3.35 mA
-     - 4.39 mA
-     - 3.54 mA
-     - 1.24
-   * - Start-up, slow_cold
-     - 0.77 mA
-     - 3.07 mA
-     - 3.75 mA
-     - 2.64 mA
-     - 1.42
-   * - Start-up, fast_hot
-     - 1.93 mA
-     - 4.93 mA
-     - 6.85 mA
-     - 4.64 mA
-     - 1.48
-
-Over the 30 mismatch seeds of wakeup_mismatch_us at slow_cold (``signoff run signoff/daubeta.toml``) the wake-up peak is at most 1.08 times the final total (2.81 mA). The total already stays within twice its final value at every corner, so no attempt was made on the kick's strength or its stop, and the start-up block is unchanged. The wake-up overshoot has gone since the first cut, but it was not traced to one change. The largest ratio is at start-up, where the buffer's sink follows PG before the loop has settled during the ramp (the peak lies at 7.5 us at fast_hot, with VDD near 1.3 V).
+The input is matched by Lg (6.8 nH) and the RFIN bond wire against the core's shunt-feedback input, whose resistance is about (Rf + ZL)/(1 + Gm ZL), in parallel with G1's capacitance through Cin and the pad. The output tank is Ld (13 nH) and the LDC bond wire in series with Cd, against OUT's capacitance (about 0.21 pF, model bench of the sign-off run). On the first drawn core, Rf alone loaded OUT to about 0.4 kohm, a tank Q near 1.6, while the input match needs a Q near 3 and sets most of the curvature of S21 near 2.4 GHz. The load shunt (474 ohm from LDC to VDD, which the board decouples) brings the output tank's Q near 1. That centres the response near the band, keeps Lg and Ld at 5% off from moving S21 much, and keeps the loop of the core with the board's bond wires stable.
 
 Gain against frequency
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
-S21 against frequency comes from the Touchstone file ``daubeta.s2p`` that the rf post writes into each run's folder. The final figures are from the sign-off run (``signoff run signoff/daubeta.toml``, core and OTA extracted, each corner at its own supply and temperature, Lg 8 nH and Ld 16 nH):
+S21 against frequency comes from the Touchstone file ``daubeta.s2p`` that the rf post writes into each run's folder, read by ``python -m rfmeas.response``, which fits the slope through the five points nearest 2.4 GHz. The figures are from the sign-off run's folders (extracted, each corner at its own supply and temperature).
 
 .. list-table::
    :header-rows: 1
@@ -316,178 +454,391 @@ S21 against frequency comes from the Touchstone file ``daubeta.s2p`` that the rf
    * - Corner
      - Peak
      - S21 at 2.4 GHz
+     - Peak over S21
      - Slope at 2.4 GHz
      - S21 at 5 GHz
      - S21 at 5.5 GHz
      - S11 at 2.4 GHz
    * - typical
-     - 18.3 dB at 3.02 GHz
-     - 14.45 dB
-     - 6.8 dB/GHz
-     - -6.8 dB
-     - -10.6 dB
-     - -11.8 dB
+     - 11.09 dB at 2.57 GHz
+     - 10.77 dB
+     - 0.32 dB
+     - 3.7 dB/GHz
+     - -15.6 dB
+     - -21.5 dB
+     - -15.2 dB
    * - slow_cold
-     - 19.9 dB at 2.89 GHz
-     - 15.23 dB
-     - 9.4 dB/GHz
-     - -8.6 dB
+     - 11.78 dB at 2.51 GHz
+     - 11.58 dB
+     - 0.20 dB
+     - 3.4 dB/GHz
+     - -17.7 dB
+     - -24.1 dB
+     - -12.0 dB
+   * - fast_hot
+     - 9.30 dB at 2.57 GHz
+     - 9.03 dB
+     - 0.27 dB
+     - 2.9 dB/GHz
+     - -14.3 dB
+     - -19.8 dB
+     - -18.0 dB
+
+The 5 GHz band gets 23 to 29 dB less gain than the 2.4 GHz band. The least mu lies at 0.1 GHz, the low edge of the rf bench's band, at typical (1.097), and it is at least 1.062 over the 27 points (sign-off run).
+
+How the network was chosen
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The candidates were compared on these targets, in order: NF at most 5.0 dB at typical and 6.2 dB at worst with the drawn gates included, the spread with Lg and Ld at 0.95 to 1.05 at most 3.2 dB, S11 at most -10 dB at every point and part value, no frequency more than 1 dB above the band, and the slope at 2.4 GHz. Every candidate ran on the board above. Candidate 0 is the unshunted core on the board (extracted, rf bench at typical), and the others ran on the proxy core over the 27 points of the three corners. NF leaves out the gates here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 15 12 12 16
+
+   * - #
+     - Network
+     - S21 at typical
+     - NF, typical and worst
+     - Worst S11 over the 27 points
+     - Spread over the 27 points
+     - Other
+   * - 0
+     - no shunt, Lg 8 nH, Ld 16 nH
+     - 18.87 dB
+     - 5.25 dB
+     - -7.8 dB at typical
+     - 6.2 dB, estimated from a three-port run
+     - S11 about -3.4 dB at slow_cold, estimated
+   * - 1
+     - no shunt, Lg 6.8 nH, Ld 12 nH
+     - 15.78 dB
+     - 4.84 and 5.82 dB (slow_cold, 85 C, 1.62 V)
+     - -9.4 dB
+     - 4.00 dB
+     - least mu 0.217, unstable
+   * - 2
+     - shunt of two units, Lg 7.5 nH, Ld 13 nH
+     - 10.61 dB
+     - 5.49 and 6.54 dB
      - -12.4 dB
+     - 3.26 dB
+     -
+   * - 3
+     - shunt of three units (711 ohm), Lg 7.0 nH, Ld 13 nH
+     - 12.37 dB
+     - 5.15 and 6.17 dB
      - -11.6 dB
-   * - fast_hot
-     - 15.2 dB at 3.02 GHz
-     - 12.96 dB
-     - 4.4 dB/GHz
-     - -5.8 dB
-     - -9.5 dB
-     - -13.0 dB
+     - 3.65 dB
+     -
+   * - 4
+     - shunt of three units, Lg 7.5 nH, Ld 14 nH
+     - 12.70 dB
+     - 5.31 and 6.35 dB
+     - -11.3 dB
+     - 3.80 dB
+     -
+   * - 5
+     - shunt of two units, Lg 6.2 nH, Ld 13 nH
+     - 10.65 dB
+     - 5.14 and 6.16 dB
+     - -9.3 dB
+     - 3.21 dB
+     - S11 above -10 dB with the parts at their values
+   * - 6
+     - shunt of two units, Lg 7.5 nH, Ld 12 nH
+     - 10.20 dB
+     - 5.52 and 6.57 dB
+     - -13.5 dB
+     - 3.14 dB
+     -
+   * - 7, chosen
+     - shunt of two units, Lg 6.8 nH, Ld 13 nH
+     - 10.69 dB
+     - 5.26 and 6.29 dB
+     - -11.2 dB
+     - 3.24 dB
+     -
 
-``python -m rfmeas.response`` reads the figures from each run folder's Touchstone file. The slope is taken from a straight line through the five points nearest 2.4 GHz. The 5 GHz band gets about 21 dB less gain than the 2.4 GHz band.
+Candidate 1 shows why the shunt stays. Without it the least mu fell to 0.217, so the core with the board's bond wires is unstable and fails the locked mu row. A three-unit shunt (candidates 3 and 4) gives more gain and, at Lg 7.0 nH, less NF, but its spread over the 27 points rises to 3.65 dB and above. Among the two-unit shunts a smaller Lg lowers NF and thins the S11 margin. Candidate 5 falls short of -10 dB with the parts at their values, and candidate 7 has the least NF of the two-unit shunts whose S11 stays at -10 dB or better over the 27 points.
 
-The table below is from the schematic with the estimated wire loads, Lg 6 nH and Ld 20 nH, before the core was drawn (``signoff sim signoff/daubeta.toml rf --samples 0``):
+The review's probe of a six-unit shunt (1.42 kohm) with Lg 8.1 nH and Ld 15.4 nH, on the first drawn core, centred the peak at typical but let it wander from 2.32 to 2.49 GHz over the corners, with a spread of 3.8 dB and NF of 6.4 dB at 85 C. Lg, Ld and the shunt were screened first with a three-port AC run of the extracted macro at its RFIN, LDC and RFOUT pins, with the board's parts added in numpy (fixed shunts of 474 ohm to 4 kohm and an extra capacitance at RFIN). That screen is not kept in the project. It predicted a spread of 2.2 dB for a fixed 474 ohm, but the shunt made of R1 units gives about 3.2 dB, because S21 then rises with the poly sheet, so slow_cold with res high gives the highest gain.
+
+Where the noise comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The contributions below are from ``.noise`` of candidate 2 at typical (proxy), in the noise factor less one (F - 1 = 2.53, NF 5.49 dB).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Peak
-     - S21 at 2.4 GHz
+   * - Source
+     - Contribution to F - 1
+     - Share
+   * - MOS devices of the core
+     - 1.39
+     - 55%
+   * - resistors of the core, mostly Rf
+     - 0.46
+     - 18%
+   * - buffer
+     - 0.26
+     - 10%
+   * - loss of Lg
+     - 0.23
+     - 9%
+   * - load shunt
+     - 0.15
+     - 6%
+   * - loss of Ld
+     - 0.03
+     - 1%
+
+Lg's loss (11.3 ohm at 7.5 nH and Q = 10) in series with the 50 ohm source would give 0.9 dB of NF on its own, which is why a smaller Lg lowers NF. With the two-unit shunt and Ld of 13 nH, Lg of 6.2, 6.8, 7.5 and 8.2 nH gave 5.14, 5.26, 5.49 and 5.80 dB at typical (proxy), while the S11 margin thinned with the smaller values. For the chosen network at typical the model bench of the sign-off run puts Lg's contribution at 0.21, the shunt's at 0.15 and the buffer's at 0.21 (model).
+
+Targets not met
+~~~~~~~~~~~~~~~
+
+No candidate that meets every locked row reaches the NF or spread targets. The best figures are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Target
+     - Value
+     - Best figure
+   * - NF at typical, gates included
+     - at most 5.0 dB
+     - 5.40 dB in the current design (5.256 dB from the sign-off run, extracted, plus the gate run's 0.146 dB). The lowest candidate without gates was 5.14 dB (candidate 5, which fails S11).
+   * - worst NF over the 27 points, gates included
+     - at most 6.2 dB
+     - 6.44 dB in the current design at slow_cold, 85 C, 1.62 V (6.287 dB from the sign-off run plus at most 0.154 dB for the gates). The lowest candidate without gates was 6.16 dB (candidate 5).
+   * - S21 spread over the 27 points
+     - no higher than the first drawn core's 2.74 dB
+     - 3.26 dB in the current design (sign-off run, extracted). The lowest candidate was 3.14 dB (candidate 6, proxy).
+   * - S21 spread with Lg and Ld at 0.95 to 1.05
+     - at most 3.2 dB
+     - 3.67 dB in the current design (``make board``, extracted, table below)
+
+These stand in ``signoff/pending`` with their figures. The rise above the band holds, at most 0.32 dB at the corners and 0.65 dB with the parts moved (``make board``). S11 at typical with Lg and Ld at 0.95 and 1.05 holds too. The project row s11_parts_db holds it at -10 dB, and it reads -17.64 to -12.72 dB (sign-off run, worst with Ld at 1.05 and Lg at 0.95). Over all three corners with the parts moved, S11 reaches -9.29 dB (``make board``, Lg at 0.95 and Ld at 1.05), and -9.23 dB at a crossing (see Crossings), so the -10 dB target at every point and part value is not met.
+
+The board's parts
+~~~~~~~~~~~~~~~~~
+
+``make board`` (``rfmeas/board.py``) runs the rf bench at the 27 points of the three corners with Lg and Ld each at 0.95, 1 and 1.05 of their values, then with both Q at 8 and 15. It prints for each case the least and greatest S21, the worst S11, NF at typical and at worst, the range of the slope, the largest rise above the band and the least rejection of 5 GHz.
+
+The table is from the final run of ``make board`` on this tree (core and OTA extracted, NF without the gates). It ended with these two lines:
+
+::
+
+   board: Lg and Ld at 0.95 to 1.05: S21 from 8.49 to 12.15 dB (spread 3.67 dB), worst S11 -9.29 dB
+   board: Q of 8 and 15: S21 from 8.28 to 12.71 dB (spread 4.43 dB), worst S11 -9.43 dB
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 10 9 9 12 10 10
+
+   * - Case
+     - S21 low
+     - S21 high
+     - Worst S11
+     - NF at typical
+     - Worst NF
      - Slope at 2.4 GHz
-     - S21 at 5 GHz
-     - S21 at 5.5 GHz
-     - S11 at 2.4 GHz
-   * - typical
-     - 18.7 dB at 3.72 GHz
-     - 15.22 dB
-     - 4.7 dB/GHz
-     - 6.6 dB
-     - 2.1 dB
-     - -14.8 dB
-   * - slow_cold
-     - 20.0 dB at 3.55 GHz
-     - 15.81 dB
-     - 5.7 dB/GHz
-     - 4.5 dB
-     - 0.2 dB
-     - -13.2 dB
-   * - fast_hot
-     - 15.8 dB at 3.89 GHz
-     - 13.72 dB
-     - 3.9 dB/GHz
-     - 7.6 dB
-     - 3.2 dB
-     - -14.4 dB
-   * - typical, first cut
-     - 17.0 dB at 4.08 GHz
-     - 14.19 dB
-     - 3.2 dB/GHz
-     - 9.6 dB
-     - 4.8 dB
-     - -18.2 dB
+     - Peak over S21
+     - S21 less S21 at 5 GHz
+   * - Lg at 0.95, Ld at 0.95
+     - 8.53 dB
+     - 11.71 dB
+     - -10.49 dB
+     - 5.19 dB
+     - 6.21 dB
+     - 3.48 to 5.05 dB/GHz
+     - 0.65 dB
+     - 21.9 dB
+   * - Lg at 0.95, Ld at 1
+     - 8.70 dB
+     - 11.95 dB
+     - -9.85 dB
+     - 5.18 dB
+     - 6.20 dB
+     - 3.12 to 4.39 dB/GHz
+     - 0.52 dB
+     - 22.2 dB
+   * - Lg at 0.95, Ld at 1.05
+     - 8.85 dB
+     - 12.13 dB
+     - -9.29 dB
+     - 5.16 dB
+     - 6.19 dB
+     - 2.28 to 3.95 dB/GHz
+     - 0.45 dB
+     - 22.4 dB
+   * - Lg at 1, Ld at 0.95
+     - 8.52 dB
+     - 11.72 dB
+     - -11.59 dB
+     - 5.27 dB
+     - 6.30 dB
+     - 3.09 to 4.61 dB/GHz
+     - 0.52 dB
+     - 22.3 dB
+   * - Lg at 1, Ld at 1
+     - 8.70 dB
+     - 11.97 dB
+     - -10.86 dB
+     - 5.26 dB
+     - 6.29 dB
+     - 2.64 to 4.03 dB/GHz
+     - 0.42 dB
+     - 22.6 dB
+   * - Lg at 1, Ld at 1.05
+     - 8.85 dB
+     - 12.15 dB
+     - -10.23 dB
+     - 5.24 dB
+     - 6.28 dB
+     - 1.66 to 3.58 dB/GHz
+     - 0.34 dB
+     - 22.8 dB
+   * - Lg at 1.05, Ld at 0.95
+     - 8.49 dB
+     - 11.69 dB
+     - -12.44 dB
+     - 5.37 dB
+     - 6.41 dB
+     - 2.67 to 4.10 dB/GHz
+     - 0.43 dB
+     - 22.7 dB
+   * - Lg at 1.05, Ld at 1
+     - 8.67 dB
+     - 11.95 dB
+     - -11.68 dB
+     - 5.36 dB
+     - 6.40 dB
+     - 2.00 to 3.62 dB/GHz
+     - 0.32 dB
+     - 23.0 dB
+   * - Lg at 1.05, Ld at 1.05
+     - 8.83 dB
+     - 12.14 dB
+     - -11.00 dB
+     - 5.35 dB
+     - 6.39 dB
+     - 0.97 to 3.15 dB/GHz
+     - 0.26 dB
+     - 23.2 dB
+   * - Lg and Ld at 1, Q of 8
+     - 8.28 dB
+     - 11.43 dB
+     - -12.02 dB
+     - 5.52 dB
+     - 6.58 dB
+     - 2.30 to 3.77 dB/GHz
+     - 0.39 dB
+     - 22.2 dB
+   * - Lg and Ld at 1, Q of 15
+     - 9.29 dB
+     - 12.71 dB
+     - -9.43 dB
+     - 4.89 dB
+     - 5.88 dB
+     - 2.92 to 4.40 dB/GHz
+     - 0.47 dB
+     - 23.1 dB
 
-The gain still rose steeply through 2.4 GHz, so S21 there moved with every capacitance at OUT and G1, as the extraction then showed (see Extracted S11 and the retune of Lg and Ld).
+Over the nine cases of Lg and Ld the least S21 moves by 0.36 dB and the greatest by 0.46 dB, so the spread with the parts is mostly the spread over the corners. S11 rises above -10 dB with Lg at 0.95 and Ld at 1 or 1.05, and with a Q of 15. A Q of 15 raises S21 by 0.59 to 0.74 dB and lowers NF at typical by 0.37 dB, and a Q of 8 lowers S21 by 0.42 to 0.54 dB and raises NF by 0.26 dB.
 
-On the schematic, one attempt was made to centre the input and output networks together, by sweeping Lg (4 to 15 nH) and Ld (20 to 40 nH) at typical. No pair met both targets (a slope under 1 dB/GHz with S11 at most -10 dB). Every pair with a slope under 1 dB/GHz had S11 of -6.8 dB or worse (Lg 4 nH with Ld 30 nH gave 0.3 dB/GHz and -6.8 dB). The best pair that kept S11 at -10.5 dB at typical (Lg 5.5 nH, Ld 24 nH) still had 2.8 dB/GHz, and over all corners it widened the spread to 3.12 dB and took S11 to -7.9 dB at slow_cold and 85 C. The attempt was not kept, so Lg stayed 6 nH and Ld 20 nH until the extraction.
+Output resonance far above 2.4 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Mirror degeneration
--------------------
+With Lg of 2 nH and Ld of 10 nH the first cut's gain peaked above 3.4 GHz. OUT carries only about 0.1 pF of devices (the cascode drains, Rf and the buffer's input), not the 0.44 pF that the plan allowed, because the cascodes keep M1's and M3's Miller capacitance off it. Ld went to 20 nH and Lg to 6 nH. An earlier version of this note said that the gain at 2.4 GHz was then within 1 dB of its peak. That was false. The first cut peaked at 17.0 dB at 4.1 GHz, 2.8 dB above its 14.2 dB at 2.4 GHz.
 
-The sign-off run judges the locked mismatch row at typical, but ``signoff sim`` with all three corners also runs its 30 fixed seeds at slow_cold and fast_hot. At slow_cold the first repaired core gave sigma(S21) = 0.438 dB on the schematic, and 0.409 dB with the core and OTA extracted, against the 0.4 dB limit. Over 60 seeds at slow_cold (``python -m rfmeas.mismatch --samples 60 --corner slow_cold``) it was 0.444 dB (95% interval 0.376 to 0.541 dB), with M3 and M4 at 75% of the variance, the bias copies at 10% and M1 and M2 at 8%. At typical over 60 seeds it was 0.319 dB, with M3 and M4 at 71%, above the plan's budget of 0.3 dB.
+One attempt to centre the two networks together
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-K = 5 had not bought what it was meant to. In strong inversion the BMR's I2 moves by about sqrt(K)/(sqrt(K) - 1) times the relative error of the mirror, which is 1.8 at K = 5 against 1.5 at K = 10, so the smaller ratio gave back most of M4's extra area.
-
-M3 and M4 now have source degeneration made of the R1 unit. Rs4 is one unit (237 ohm) and Rs3 five units in parallel, so each drops about 36 mV at typical, and Cs3 (5 pF of MIM) bypasses Rs3 at 2.4 GHz. The earlier estimate of 13 pF for the bypass was too high. With 5 pF S21 at typical is 13.16 dB against 13.13 dB without degeneration, and NF 4.53 dB against 4.45 dB (rf bench, typical, schematic, Lg and Ld as retuned below).
-
-A first trial with ideal resistors (60 and 300 ohm) left the PG copies undegenerated. Because PG then moves by the drop, the bias copies and the buffer's copy drew about 50% more, which took the core to 1.98 mW and the buffer's sink to 3.8 mA at typical. Every PG copy now has its own res_high_po (w = 1) that drops what Rs4 drops at that copy's current: 935 ohm for mbp1, 1.11 kohm for mbp2 and 740 ohm for the buffer's copy. Power is back to 1.84 mW at typical.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run (schematic)
-     - sigma(S21)
-     - M3 and M4
-     - M1 and M2
-     - Bias copies
-     - Buffer
-   * - slow_cold, 60 seeds, without degeneration
-     - 0.444 dB
-     - 75.2%
-     - 8.2%
-     - 9.9%
-     - 3.1%
-   * - slow_cold, 60 seeds, with degeneration
-     - 0.333 dB
-     - 66.9%
-     - 15.5%
-     - 10.8%
-     - 3.4%
-   * - slow_cold, the 30 fixed seeds of the locked row, with degeneration
-     - 0.365 dB
-     -
-     -
-     -
-     -
-
-The drop costs M3 and M4 about 36 mV of headroom, and the worst margin of M3 over the crossings is now 81 mV, against the rule of 50 mV (see Crossings).
+On the repaired schematic, Lg (4 to 15 nH) and Ld (20 to 40 nH) were swept at typical for a slope under 1 dB/GHz with S11 at -10 dB or better. No pair met both. Every pair with a slope under 1 dB/GHz had S11 of -6.8 dB or worse, because a resonance at 2.4 GHz is what lowers the shunt-feedback input resistance. The best pair that kept S11 at -10.5 dB (Lg 5.5 nH, Ld 24 nH) still had 2.8 dB/GHz and widened the spread to 3.12 dB, so it was not kept.
 
 Extracted S11 and the retune of Lg and Ld
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the core drawn and extracted, S11 at 2.4 GHz fell from -14.8 dB on the schematic to -6.2 dB at typical and -4.75 dB at slow_cold, which breaks the -6 dB row. The extracted netlist has about 64 fF from G1 to VSS (mostly Cin's bottom plate), 20 fF more on OUT and coupling from OUT to G3. The extra load on OUT pulled the output resonance from 3.7 GHz down to about 2.8 GHz. The shunt-feedback input resistance is about (Rf + ZL)/(1 + Gm ZL), so the higher load impedance at 2.4 GHz lowered it well below 50 ohm.
+With the core first drawn and extracted, S11 at 2.4 GHz fell from -14.8 dB on the schematic to -6.2 dB at typical and -4.75 dB at slow_cold (Lg 6 nH, Ld 20 nH). The extracted netlist has about 64 fF from G1 to VSS (mostly Cin's bottom plate), 20 fF more on OUT and coupling from OUT to G3. The extra load on OUT pulled the output resonance down to about 2.8 GHz, and the higher load impedance at 2.4 GHz lowered the input resistance well below 50 ohm. A sweep of Lg (6 to 12 nH) and Ld (12 to 24 nH) against the extracted core, with a copy of the rf bench that is not kept, chose Lg 8 nH and Ld 16 nH for the first drawn core, with a spread of 2.82 dB and a worst S11 of -11.1 dB before the degeneration. Its output resonance sat at 3.0 GHz, so S21 lay on a slope of 6.8 dB/GHz at typical and peaked 3.9 dB above the band (18.3 dB at 3.02 GHz, sign-off run of the first drawn core). That is the starting point of the next note.
 
-Lg and Ld were swept against the extracted core (Lg 6 to 12 nH, Ld 12 to 24 nH, three corners, then the 27 points of supply and temperature for the best pairs). The sweep ran ``signoff sim`` on ``signoff/daubeta_core.toml`` with a copy of the rf bench in build/ whose inductors took their values from parameters (``--at lg_nh=... --at ld_nh=...``). That copy is not kept in the project.
+Gain that rested on exact parts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the first drawn core, Ld at 0.95 moved S21 by -0.51 dB, Ld at 0.9 by -1.09 dB and a Q of 15 by +0.62 dB, and S11 at typical reached -10.5 dB with Ld at 1.05. Over the three corners with Ld at 0.9 to 1.1 and Q of 8 to 15, S21 ran from 11.47 to 17.18 dB (the review, case D1). Moving the parts to the board put the bond wires and pads where the board has them, and on the unshunted core on the board S11 fell to -7.8 dB at typical. The networks were then designed together with the load shunt, as above.
+
+Supply path
+-----------
+
+Each rail is fed on the board through rfeed (10 ohm), then a GHz-band 0402 ferrite bead, to its decoupled node. The bead is modelled as 0.7 ohm DC in series with 376 nH, 600 ohm and 0.05 pF in parallel, which fits a bead rated 220 ohm at 100 MHz and 600 ohm at 1 GHz. The VDD node carries an 0402 10 pF C0G at the VDD bond and another at Ld's return (0.5 nH of mounted ESL, 0.2 ohm) and one 100 nF (0.7 nH, 0.05 ohm). VDDO has one 10 pF and one 100 nF of the same parts. VDDO is fed like VDD. The two are tied on the board and kept apart in the benches to measure the currents. The decoupled node resonates near 1.15 GHz, the 100 nF part's inductance against the 10 pF parts, and the bead held the rails' figure there to -22 dB (supply bench on the unshunted core on the board).
+
+The supply bench drives the board supplies with a small-signal source and prints the transfer to RFOUT at 1 MHz and 2.4 GHz. The rows are both rails together (rails), SUPPLY alone, SUPPLYO alone, and a source in series at the macro's VDD pin with the board quiet (pin), which is the macro's own rejection. The figures below are from ``signoff sim signoff/daubeta.toml supply --corner typical,slow_cold,fast_hot --samples 0`` (extracted, each corner at its own supply and temperature).
 
 .. list-table::
    :header-rows: 1
 
-   * - Lg, Ld
-     - Lowest S21
-     - Highest S21
-     - Spread
-     - Worst S11
-     - Worst NF
-   * - 6 nH, 20 nH (before)
-     - 13.75 dB
-     - 17.56 dB
-     - 3.81 dB
-     - -4.11 dB
-     - 5.86 dB
-   * - 7 nH, 15 nH
-     - 12.32 dB
-     - 14.80 dB
-     - 2.48 dB
-     - -13.07 dB
-     - 5.70 dB
-   * - 7 nH, 16 nH
-     - 12.79 dB
-     - 15.61 dB
-     - 2.82 dB
-     - -10.68 dB
-     - 5.67 dB
-   * - 8 nH, 16 nH (kept)
-     - 12.67 dB
-     - 15.49 dB
-     - 2.82 dB
-     - -11.11 dB
-     - 5.57 dB
-   * - 7 nH, 17 nH
-     - 13.16 dB
-     - 16.30 dB
-     - 3.14 dB
-     - -8.66 dB
-     - 5.64 dB
+   * - To RFOUT from
+     - typical
+     - slow_cold
+     - fast_hot
+   * - both rails, 1 MHz
+     - -69.9 dB
+     - -68.9 dB
+     - -71.0 dB
+   * - both rails, 2.4 GHz
+     - -62.8 dB
+     - -62.2 dB
+     - -63.7 dB
+   * - SUPPLY alone, 2.4 GHz
+     - -63.0 dB
+     - -62.2 dB
+     - -64.2 dB
+   * - SUPPLYO alone, 2.4 GHz
+     - -83.5 dB
+     - -84.8 dB
+     - -81.3 dB
+   * - the VDD pin, 1 MHz
+     - -53.9 dB
+     - -52.8 dB
+     - -55.2 dB
+   * - the VDD pin, 2.4 GHz
+     - -6.5 dB
+     - -6.6 dB
+     - -6.8 dB
 
-The runs used the core of the drawing before the mirror degeneration, with the OTA as a schematic. Lg is now 8 nH and Ld 16 nH. The output resonance sits near 3 GHz, so the gain at 2.4 GHz is about 15 dB and the spread falls by 1 dB. This was also the attempt to centre both networks that the review asked for. No pair gave a slope under 1 dB/GHz at 2.4 GHz with S11 at -10 dB or better, because a resonance at 2.4 GHz is exactly what lowers the input resistance. The slope at 2.4 GHz is 5 to 9 dB/GHz over the three corners (see Gain against frequency, extracted).
+The pin figure is the macro's own, about -6.5 dB at 2.4 GHz because M3's source is VDD. The board's feed and decoupling keep ripple off the pin, as the rails' figure shows.
+
+Supply ripple amplified to RFOUT
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the first drawn core, VDD to RFOUT was +1.9 dB at 2.4 GHz (+2.0 dB with VDDO driven too), against 11.8 dB of rejection in the first cut, because Ld returned to VDD and M3's source is VDD. Ld now returns to the board's decoupled supply, and the supply bench drives the board's supplies through the feed, the bond wires and the decoupling.
+
+Rejection that rested on the capacitors' resonance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first feed was the 10 ohm resistor without a bead, with the same capacitors. On the unshunted core on the board, the rails' figure at 2.4 GHz was -22.5, -20.8 and -25.2 dB at typical, slow_cold and fast_hot, but it rested on where the 10 pF parts self-resonate. A mounted ESL of 0.3, 0.4, 0.5, 0.6, 0.7 and 0.8 nH gave -14.5, -25.4, -22.5, -14.7, -11.0 and -8.8 dB at typical, and the figure rose above -10 dB at slow_cold from 0.7 nH. With the bead, an ESL of 0.3, 0.7 and 0.9 nH gave -47.8, -44.5 and -40.4 dB at slow_cold, and the bead 40% low at 1 GHz (360 ohm) with 0.9 nH gave -36.4 dB (same core).
+
+On-chip decoupling
+~~~~~~~~~~~~~~~~~~
+
+MIM decoupling of 5, 20 and 50 pF between VDD and VSS was tried on the unshunted core on the board and not kept. It made new resonances with the bond wires, with peaks of the pin figure of +4.9 to +13.6 dB between 0.49 and 1.95 GHz. It also cannot improve the pin figure, since a source at the pin moves the whole chip against the board's ground.
+
+Mismatch
+--------
+
+The locked row holds sigma(S21) over 30 fixed seeds at typical. The sign-off run gives 0.308 dB (extracted). The same 30 seeds on the schematic give 0.251 dB, with S21 from 9.73 to 10.62 dB (``signoff sim signoff/daubeta.toml rf --corner typical --at vdd=1.8 --at temp=27 --samples 30 --schematic``).
 
 Mismatch contributors
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
-``make mismatch`` runs the rf bench over 300 seeds at typical on the schematic, first with every device's draw and then with each group alone. The other groups are held by renamed copies of the kit's devices whose mismatch is multiplied by zero, so every group sees the same draws as in the full run. A sample whose core draws less than 0.3 mA did not wake and stops the run. The last run (``make mismatch``, final schematic) gave sigma(S21) = 0.250 dB over 300 samples, with a 95% interval of 0.231 to 0.272 dB. The plan's budget is 0.3 dB.
+``make mismatch`` runs the rf bench over 300 seeds at typical on the schematic, first with every device's draw and then with each group alone. The other groups are held by renamed copies of the kit's devices whose mismatch is multiplied by zero, so every group sees the same draws as in the full run. A sample whose core draws less than 0.3 mA did not wake and stops the run. Its last run is of the first drawn core's schematic and has not been repeated on the current design. It gave sigma(S21) = 0.250 dB over 300 samples, with a 95% interval of 0.231 to 0.272 dB.
 
 .. list-table::
    :header-rows: 1
 
-   * - Group
+   * - Group, first drawn core's schematic
      - sigma(S21) alone
      - Share of the variance
    * - M3/M4
@@ -521,188 +872,10 @@ Mismatch contributors
      - 0.000 dB
      - 0.0%
    * - Sum of the groups
-     - 
+     -
      - 96.1%
 
-The groups sum to 96% of the variance, so what is left is the interaction between groups. The group of other core devices holds the degeneration resistors Rs3 and Rs4, the copies' resistors and the rest of the core's poly and MIM. M3 and M4 still lead, with the degeneration in place. The buffer's copy kept its first-cut area, and its degeneration brings the buffer's share to 1.7%.
-
-
-Crossings
----------
-
-``make crossings`` runs the rf, loop, wakeup, startup and operating benches on the schematic at seven crossings of the process, resistor and MIM corners (ss with res and cap low, ff with res and cap high, ff with res and cap low, which is fast_hot at 1.62 V, and sf and fs with both passive corners), each at 1.62 and 1.98 V and at -40 and 85 C. Each figure is held to its locked limit where the limit holds at every corner, and each stacked device to the 50 mV headroom rule. It stays out of CI. The last run (final schematic, ``make crossings``) found no figure missed:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Worst
-     - At
-     - Limit
-     - Verdict
-   * - rf.core_ma
-     - 0.7392 to 1.427
-     - range over the crossings
-     - 
-     - no limit
-   * - rf.mu_min
-     - 1.062
-     - ff_passives_low temp=-40 vdd=1.98
-     - at least 1
-     - met
-   * - rf.nf_db
-     - 5.356
-     - ff_passives_high temp=85 vdd=1.62
-     - at most 7
-     - met
-   * - rf.s11_db
-     - -17.55
-     - fs_passives_high temp=85 vdd=1.62
-     - at most -6
-     - met
-   * - rf.s12_db
-     - -45.16 to -43.39
-     - range over the crossings
-     - 
-     - no limit
-   * - rf.s21_db
-     - 11.94
-     - ff_passives_low temp=85 vdd=1.62
-     - at least 6
-     - met
-   * - rf.s22_db
-     - -17.11 to -13.36
-     - range over the crossings
-     - 
-     - no limit
-   * - loop.dc_gain_db
-     - 55.02 to 65.73
-     - range over the crossings
-     - 
-     - no limit
-   * - loop.phase_margin_deg
-     - 76.22
-     - sf_passives_low temp=85 vdd=1.62
-     - at least 45
-     - met
-   * - loop.unity_gain_mhz
-     - 0.8222 to 3.05
-     - range over the crossings
-     - 
-     - no limit
-   * - wakeup.wakeup_us
-     - 2.377
-     - fs_passives_high temp=-40 vdd=1.62
-     - at most 10
-     - met
-   * - startup.startup_us
-     - 9.357
-     - sf_passives_low temp=-40 vdd=1.62
-     - at most 20
-     - met
-   * - operating.copy_ua
-     - 28.54 to 50.02
-     - range over the crossings
-     - 
-     - no limit
-   * - operating.core_ma
-     - 0.7392 to 1.427
-     - range over the crossings
-     - 
-     - no limit
-   * - operating.gm1_ms
-     - 10.77 to 15.5
-     - range over the crossings
-     - 
-     - no limit
-   * - operating.gm3_ms
-     - 6.708 to 9.833
-     - range over the crossings
-     - 
-     - no limit
-   * - operating.i1_ua
-     - 534.2 to 1057
-     - range over the crossings
-     - 
-     - no limit
-   * - operating.i2_ua
-     - 107 to 211.6
-     - range over the crossings
-     - 
-     - no limit
-   * - operating.margin_m1
-     - 0.1868
-     - ss_passives_low temp=-40 vdd=1.62
-     - at least 0.05
-     - met
-   * - operating.margin_m1c
-     - 0.2459
-     - sf_passives_high temp=85 vdd=1.98
-     - at least 0.05
-     - met
-   * - operating.margin_m2
-     - 0.2012
-     - fs_passives_high temp=-40 vdd=1.62
-     - at least 0.05
-     - met
-   * - operating.margin_m2c
-     - 0.1537
-     - sf_passives_low temp=85 vdd=1.98
-     - at least 0.05
-     - met
-   * - operating.margin_m3
-     - 0.08057
-     - sf_passives_low temp=-40 vdd=1.62
-     - at least 0.05
-     - met
-   * - operating.margin_m3c
-     - 0.1091
-     - fs_passives_low temp=85 vdd=1.62
-     - at least 0.05
-     - met
-   * - operating.margin_m4
-     - 0.08048
-     - sf_passives_low temp=-40 vdd=1.62
-     - at least 0.05
-     - met
-   * - operating.margin_m4c
-     - 0.1054
-     - fs_passives_low temp=85 vdd=1.62
-     - at least 0.05
-     - met
-   * - operating.margin_pair
-     - 0.1429
-     - sf_passives_low temp=-40 vdd=1.62
-     - at least 0.05
-     - met
-   * - operating.margin_sink
-     - 0.4069
-     - ss_passives_low temp=85 vdd=1.62
-     - at least 0.05
-     - met
-   * - operating.margin_tail
-     - 0.1316
-     - sf_passives_low temp=85 vdd=1.62
-     - at least 0.05
-     - met
-   * - operating.sink_ma
-     - 1.973 to 3.229
-     - range over the crossings
-     - 
-     - no limit
-   * - operating.tail_ua
-     - 1.818 to 7.853
-     - range over the crossings
-     - 
-     - no limit
-   * - S21 spread over the crossings
-     - 2.02 dB
-     - 
-     - at most 4
-     - met
-
-The spread row here covers the crossings alone. The locked spread row covers the three corners, in the sign-off run.
-
+The rest of the variance is the interaction between groups. The group of other core devices holds Rs3, Rs4, the copies' resistors and the rest of the core's poly and MIM. M3 and M4 still lead with the degeneration in place.
 
 Gate resistance of the input devices
 ------------------------------------
@@ -731,40 +904,268 @@ The kit's MOS models have rgatemod = 0 and the extraction is capacitance only, s
      - 4.5 ohm
      - 5.8 ohm
 
-``python -m rfmeas.gate --rg1 5.6 --rg3 5.8`` runs the rf bench on the schematic at the 27 points of the three corners with a resistor in series with each gate, a design aid that never enters the product netlist. NF rises from 4.53 to 4.71 dB at typical, and from 5.34 to 5.53 dB at the worst point (fast_hot, 85 C, 1.62 V). Over the 27 points NF rises by at most 0.18 dB and S21 falls by at most 0.15 dB. The NF figures that the sign-off gives leave this out, so add 0.2 dB to them.
-
-Benches, tests and the planted fault after the repairs
------------------------------------------------------
-
-The wake-up run that now opens the rf and loop benches broke two of the pytest cases. The rf case replaces the macro with a resistive pad, which has none of the nodes that the nodesets name, and the loop case compared the whole control section with the bench's. The pad now carries those nodes, and the loop case compares the analyses after the wake-up run. The planted fault on the kick's sense no longer applied once the sense was resized, so the sign-off reported an error in place of a caught fault. The patch was made again against the new line, and the sign-off run catches it through wakeup_us. Note that ``signoff sim`` ends with a non-zero code when a row misses, so the design aids (``rfmeas/signoff_sim.py``) fail a run only when it did not reach its summary line.
+``python -m rfmeas.gate --rg1 5.6 --rg3 5.8`` runs the rf bench on the schematic at the 27 points, without and then with a resistor in series with each gate. The resistors are a design aid and never enter the product netlist. It writes its record to ``build/gate/gate.json``, from which the datasheet takes the gate's NF cost. In the current design NF rises from 4.553 to 4.698 dB at typical (0.146 dB), and by at most 0.154 dB over the 27 points (typical, 85 C, 1.62 V). At the worst point (fast_hot, 85 C, 1.62 V) NF goes from 5.482 to 5.635 dB, and S21 falls by at most 0.114 dB (schematic). The sign-off's NF leaves this out. The model bench carries Rg1 and Rg3 as thermal noise, which adds 0.088 dB at typical (model NF 5.322 dB against 5.234 dB without them).
 
 Drawn core and OTA
 ------------------
 
-The core is 186.3 by 155.9 um (29,030 um2) and the OTA 16.77 by 25.48 um (427 um2), about 0.029 mm2 together against the plan's 0.07 mm2 (``signoff run signoff/daubeta_core.toml`` and ``signoff/daubeta_ota.toml``, Magic and KLayout DRC and netgen LVS clean). The degeneration row holds five Rs3 units and one Rs4 unit, so no order of it is mirror-symmetric. Rs4 sits at the centre with three Rs3 units on one side and two on the other, and a dummy at each end, which leaves the two centroids 0.6 of a unit (8 um) apart. The VDD bus over the row drops 1.2 mV under both at 1.2 mA. The s3 rail took the top track beside the upper g3 bar, which adds 14.6 fF from g3 to s3 (an AC ground), about 0.5% of the Cinv divider.
+The core is 186.3 by 155.9 um (29,030 um2) and the OTA 16.77 by 25.48 um (427 um2). Both are DRC clean in Magic and KLayout and match their schematics in netgen (``signoff run signoff/daubeta_core.toml`` and ``signoff run signoff/daubeta_ota.toml``, SIGNOFF PASS, the OTA's run catching its planted layout fault). The load shunt's two units sit in a free area right of Cd and below Cs3, stood upright, and are wired to Cd's bottom plate (LDC, met3) and to Cs3's VDD strap (met4), so the outline did not change. The R1 and Rf centroids still coincide (0.000 um apart, read from the device positions in Magic's flat.ext). The degeneration row holds five Rs3 units and one Rs4 unit, so no order of it is mirror-symmetric, and the two centroids are 0.6 of a unit (8 um) apart.
 
-Sign-off of the drawn core and OTA
-----------------------------------
+The review found the drawing not yet ready for a top level (cases D4 to D6). These items belong to the redrawing of the core with the buffer, the start-up block and the top cell:
 
-``signoff run signoff/daubeta.toml`` now simulates the core and OTA extracted (capacitance only) and the buffer and start-up block as schematics. Every locked row that has a bench is met. The model's row stays open, since the model is not built. The spread is 2.74 dB (12.70 to 15.44 dB), and the worst NF is 5.62 dB at slow_cold, 85 C and 1.62 V, or about 5.8 dB with the gate resistance above. The README gives the results beside the schematic's.
+* Wire resistance. Magic's RC extraction of the first drawn core added 1.03 dB of NF at typical and took 0.49 dB of S21, through M1's source rail, OUT's li strips and M3's source strap.
+* Placement. No pin sits on the cell's edge, there are no guard rings, the Rs3 and Rs4 centroids are 8 um apart, and G1's track runs over M2's NB gates.
+* The layout code. The core script routes pins through a channel of met3 tracks and the finger rows come from a general generator, where each cell's wires should be drawn per net by coordinates.
+
+Model
+-----
+
+``model/daubeta_model.py`` computes S21 and NF at 2.4 GHz from the small-signal equations of the input network, the shunt-feedback core, the load branch and the buffer, with the board's pads, bond wires, Lg and Ld. The command bench ``model`` takes every parameter from AC and ``.noise`` runs of each block and each board part alone at its ports, at the same corner as the transistors, and compares the result with the macro's rf run. It takes VDD as a port of the core and VDD and VDDO as ports of the buffer, the supply and ground bonds as impedances, the board supply behind the bonds as AC ground, and a noise term for LDC's conductance, which is the shunt's noise. The figures below are from the sign-off run (core and OTA extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model S21
+     - Transistor S21
+     - s21_error_db
+   * - typical
+     - 10.704 dB
+     - 10.766 dB
+     - 0.061 dB
+   * - slow_cold
+     - 11.525 dB
+     - 11.585 dB
+     - 0.059 dB
+   * - fast_hot
+     - 8.971 dB
+     - 9.030 dB
+     - 0.059 dB
+
+The model's NF without the gate resistance is 5.234 dB at typical, against the transistors' 5.256 dB. The planted fault ``tests/faults/ld_named_lg.patch`` places the Lg subcircuit where Ld belongs in ``benches/board.spice``. It leaves the model at 10.70 dB and takes the transistors to 5.54 dB at typical, so s21_error_db reads 5.17 dB.
 
 Model against the transistors
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first model bench held every bias port of the block decks (PG, FBP, FBN, NB, NC, PC, PDB and BN) at AC ground, and its S21 read 0.26 dB above the transistors at typical. NC and BN carry their own bypass capacitors, which are far from a short at 2.4 GHz, so holding them grounded hid part of the cascode's and the buffer's loss. The ports are now held at their operating voltage through a noiseless 1 Gohm, so they are open at AC as in the macro, and the model reads 0.078 to 0.093 dB high at the three corners (``signoff run signoff/daubeta.toml``, core and OTA extracted). The rest is probably the OTA's and the start-up block's loads on the bias nets, which the block runs leave out, but it was not isolated.
+The first model bench held every bias port of the block decks at AC ground and read 0.26 dB above the transistors at typical. NC and BN carry their own bypass capacitors, which are far from a short at 2.4 GHz, so grounding them hid part of the cascode's and the buffer's loss. The ports are now held at their operating voltage through a noiseless 1 Gohm, so they are open at AC as in the macro.
 
-The core's noise was first fitted as two uncorrelated noise currents at G1 and OUT, and one of them came out negative. The fit now takes a correlated pair from five ``.noise`` runs, and the model's NF without the gate resistance agrees with the transistors within 0.003 dB.
+The core's noise was first fitted as two uncorrelated noise currents at G1 and OUT, and one of them came out negative. The fit now takes a correlated pair from five ``.noise`` runs.
 
 The sweep over temperature first held every parameter but Gm at its typical value. Its S21 then rose with temperature while the transistors' fell, because the buffer's gain alone drops by 0.84 dB from -40 to 85 C. Only Gm follows the reference equation now, and the other parameters are interpolated between model bench runs at -40, 27 and 85 C.
 
-The planted fault ``tests/faults/ld_named_lg.patch`` names the Lg subcircuit in Ld's place in the top level. The block runs cannot see it, so the model stays at 14.53 dB while the transistors fall to 5.65 dB at typical, and s21_error_db reads 8.9 dB. Two other slips were tried on the rf bench first. The pad tied after Lg moved S21 by only 0.22 dB, too little for the row to catch, and the Ld subcircuit in Lg's place took S11 to -2.9 dB.
+PDB left open in the block decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block decks left PDB open. That left the buffer's 21 kohm gate bias unloaded, and the model read 0.22 dB high. PDB is now held by a source in the block decks.
+
+A model row that could not fail on its equations
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core and the buffer enter the model as their port matrices at 2.4 GHz, which the equations reproduce exactly, so the row checks the blocks' loading and the wiring, not the equations (the review, case D8). On the first drawn core, doubling the pad capacitance moved s21_error_db only from 0.084 to 0.089 dB, and no test caught a doubled parallel combination. ``tests/test_model.py`` (50 cases) now checks six closed forms to 1e-9, and planted factors of 2 in the ground bonds' parallel combination, the feedback admittance, the transconductances and the pad are each caught, with moves of 19 to 129%. The bench's extraction runs in ngspice on hand-written stand-ins (``tests/cases/model_standin_*.spice``) and must return every parameter within 0.1%. It returns them within 1e-5.
+
+Two other slips were tried for the planted fault on the first drawn core. The pad tied after Lg moved S21 by only 0.22 dB, too little for the row to catch, and the Ld subcircuit in Lg's place took S11 to -2.9 dB.
 
 Linearity from the model
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The core's deck first held LDC at VDD alone, so Cd would have loaded OUT with about 80 ohm at the 1 GHz test frequency, and OUT would swing far less than in the macro. LDC is now fed through the resistor that gives the core its 2.4 GHz gain at 1 GHz (1.21 kohm at typical), chosen by the bench from a sweep of loads. The cubic fitted to the buffer's transfer places its 1 dB point 2.4 dB higher than the buffer's own amplitude sweep, because the follower's sink limits the swing abruptly. The model's P1dB at typical is therefore 0.87 dB above the two-tone transistor run's -22.7 dBm, and its IIP3 0.94 dB below the run's -11.3 dBm (``make linearity``, recorded in the datasheet, Linearity). The buffer compresses first at typical and slow_cold, and the core at fast_hot.
+The core's deck first held LDC at VDD alone, so Cd would have loaded OUT with about 80 ohm at the 1 GHz test frequency, and OUT would have swung far less than in the macro. LDC is now fed through the resistor that gives the core its 2.4 GHz gain at 1 GHz, chosen by the bench from a sweep of loads. The cubic fitted to the buffer's transfer places its 1 dB point 2.4 dB too high, because the follower's sink limits the swing abruptly. ``make linearity`` was last run on the first drawn core (Lg 8 nH, Ld 16 nH), where the model's P1dB at typical was 0.87 dB above the two-tone transistor run's -22.7 dBm and its IIP3 0.94 dB below the run's -11.3 dBm (recorded in the datasheet, Linearity). It has not been run on the current design.
 
-Sign-off with the model
------------------------
+Sign-off
+--------
 
-``signoff run signoff/daubeta.toml`` ended with SIGNOFF PASS. The model's row is met at every corner, and both planted circuit faults are caught, ``kick_sense_on_pdb`` through wakeup_us and ``ld_named_lg`` through model_s21_error_db. The buffer and the start-up block are still simulated as schematics with their estimated wire loads, and their drawing stays in ``signoff/pending``.
+``signoff run`` on ``signoff/daubeta.toml`` simulates the core and OTA extracted and the buffer and start-up block as schematics, so it words each row as met on the schematic. The last run on this tree ended with SIGNOFF PASS (spec 14 of 14, goals 1 of 1, faults 2 of 2, lock). Its results table is in ``build/signoff/daubeta/spec/table.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Figure
+     - Typical
+     - Range over the 27 points or the corners
+   * - S21 at 2.4 GHz
+     - 10.766 dB
+     - 8.704 dB (fast_hot, 85 C, 1.62 V) to 11.965 dB (slow_cold, -40 C, 1.98 V), spread 3.26 dB
+   * - sigma(S21), 30 seeds
+     - 0.308 dB
+     -
+   * - NF at 2.4 GHz, without the gates
+     - 5.256 dB
+     - 4.300 to 6.287 dB (slow_cold, 85 C, 1.62 V)
+   * - S11 at 2.4 GHz
+     - -15.24 dB
+     - -20.83 to -10.86 dB (slow_cold, 85 C, 1.62 V)
+   * - S11 with Lg and Ld at 0.95 and 1.05 (row s11_parts_db)
+     -
+     - -17.64 to -12.72 dB (Ld at 1.05, Lg at 0.95)
+   * - least mu, 0.1 to 10 GHz
+     - 1.097
+     - 1.062 (fast_hot, -40 C, 1.98 V) to 1.142
+   * - core, OTA and start-up power
+     - 1.827 mW
+     -
+   * - total power
+     - 6.275 mW
+     -
+   * - wake-up
+     - 0.498 us
+     - 0.279 to 1.367 us (slow_cold), at most 2.99 us over 30 seeds at slow_cold
+   * - start-up
+     - 7.93 us
+     - 7.29 to 9.07 us (slow_cold)
+   * - power-down current at fast_hot
+     -
+     - 0.853 uA
+   * - phase margin
+     - 78.8 deg
+     - 78.7 to 80.6 deg
+   * - model S21 less the transistors'
+     - 0.061 dB
+     - 0.059 to 0.061 dB
+
+Both planted circuit faults are caught, ``kick_sense_on_pdb`` through wakeup_us and ``ld_named_lg`` through model_s21_error_db. The buffer and the start-up block are still simulated as schematics with their estimated wire loads, and their drawing stays in ``signoff/pending``.
+
+Benches, tests and the planted fault after the repairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake-up run that opens the rf and loop benches broke two pytest cases. The rf case replaced the macro with a resistive pad, which had none of the nodes that the nodesets name, and the loop case compared the whole control section with the bench's. The pad now carries those nodes, and the loop case compares the analyses after the wake-up run. The planted fault on the kick's sense no longer applied once the sense was resized, so the sign-off reported an error in place of a caught fault. The patch was made again against the new line. Note that ``signoff sim`` ends with a non-zero code when a row misses, so the design aids (``rfmeas/signoff_sim.py``) fail a run only when it did not reach its summary line.
+
+Commands from a plain shell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/daubeta.toml model --corner typical`` first failed from a plain shell with "No module named 'skrf'", since only make put ``.venv`` on PATH. Every bench's post and command in ``signoff/*.toml`` now names the project's interpreter (``.venv/bin/python3``), so ``signoff sim`` works from a plain shell once ``make venv`` has run.
+
+Reductions without tests
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rfmeas/response.py`` and ``rfmeas/gate.py`` had no tests, and the datasheet's gate figure was a typed constant. ``tests/test_response.py`` now covers the peak, the slope, the 5 GHz figure, a missing file and a trace without a 2.4 GHz point. ``tests/test_gate.py`` covers the netlist edit, the parsing and the worst point picked in both orders, and ``tests/test_board.py`` covers ``make board``'s reduction. ``rfmeas/gate.py`` writes ``build/gate/gate.json``, and ``rfmeas/datasheet.py`` reads the gate's NF cost from it.
+
+Crossings
+---------
+
+``make crossings`` runs ``signoff sim`` on ``benches/crossings.toml``, a design aid outside ``signoff/`` so that CI does not run it. The configuration includes ``signoff/daubeta.toml`` and adds the seven crossings of the process, resistor and MIM corners as corners of its own: ss with res and cap low, ff with res and cap high, ff with res and cap low, and sf and fs each with res and cap high and low. Each runs at 1.62 and 1.98 V and at -40 and 85 C, 28 points in all. It also adds the headroom of eleven stacked devices as rows of at least 0.05 V. The rf, loop, wakeup and startup benches run extracted, and the operating bench with ``--schematic``, because it probes devices by name. ``signoff sim`` replaces every row's corners with the crossings, so the rows that the sign-off holds at typical alone are judged at every crossing here. It does not compute the spread goal, and with ``--samples 0`` it runs no mismatch seeds. The power, power-down and model benches are not part of the run.
+
+The table gives the row lines of the last run on this tree (``build/crossings.log``), with the verdict that ``signoff sim`` printed. The run is complete, and ``make crossings`` ended with a non-zero status because one row missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 12 36 14
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - Verdict
+   * - s21_typical_db, s21_db
+     - at least 6 dB
+     - 8.704 dB
+     - ff, res and cap low, 85 C, 1.62 V
+     - met
+   * - s21_highest_db
+     - at most 40 dB
+     - 12.032 dB
+     - sf, res and cap high, -40 C, 1.98 V
+     - met
+   * - nf_db
+     - at most 7 dB
+     - 6.408 dB
+     - ff, res and cap high, 85 C, 1.62 V
+     - met
+   * - s11_db
+     - at most -6 dB
+     - -10.594 dB
+     - fs, res and cap high, 85 C, 1.62 V
+     - met
+   * - s11_typical_db
+     - at most -10 dB
+     - -10.594 dB
+     - fs, res and cap high, 85 C, 1.62 V
+     - met
+   * - s11_parts_db
+     - at most -10 dB
+     - -9.227 dB
+     - fs, res and cap high, Ld at 1.05, Lg at 0.95, 85 C, 1.62 V
+     - missed, 2 of 112 values outside
+   * - mu_min
+     - at least 1
+     - 1.062
+     - ff, res and cap low, -40 C, 1.98 V
+     - met
+   * - loop_phase_margin_deg
+     - at least 45 deg
+     - 75.89 deg
+     - sf, res and cap low, 85 C, 1.62 V
+     - met
+   * - wakeup_us
+     - at most 10 us
+     - 2.343 us
+     - ff, res and cap high, -40 C, 1.62 V
+     - met
+   * - startup_us
+     - at most 20 us
+     - 9.728 us
+     - sf, res and cap low, -40 C, 1.62 V
+     - met
+   * - headroom_m1
+     - at least 0.05 V
+     - 0.187 V
+     - ss, res and cap low, -40 C, 1.62 V
+     - met
+   * - headroom_m1c
+     - at least 0.05 V
+     - 0.246 V
+     - sf, res and cap high, 85 C, 1.98 V
+     - met
+   * - headroom_m2
+     - at least 0.05 V
+     - 0.201 V
+     - fs, res and cap high, -40 C, 1.62 V
+     - met
+   * - headroom_m2c
+     - at least 0.05 V
+     - 0.154 V
+     - sf, res and cap low, 85 C, 1.98 V
+     - met
+   * - headroom_m3
+     - at least 0.05 V
+     - 0.070 V
+     - sf, res and cap low, -40 C, 1.62 V
+     - met
+   * - headroom_m3c
+     - at least 0.05 V
+     - 0.107 V
+     - fs, res and cap low, 85 C, 1.62 V
+     - met
+   * - headroom_m4
+     - at least 0.05 V
+     - 0.069 V
+     - sf, res and cap low, -40 C, 1.62 V
+     - met
+   * - headroom_m4c
+     - at least 0.05 V
+     - 0.103 V
+     - fs, res and cap low, 85 C, 1.62 V
+     - met
+   * - headroom_tail
+     - at least 0.05 V
+     - 0.131 V
+     - sf, res and cap low, 85 C, 1.62 V
+     - met
+   * - headroom_pair
+     - at least 0.05 V
+     - 0.131 V
+     - sf, res and cap low, -40 C, 1.62 V
+     - met
+   * - headroom_sink
+     - at least 0.05 V
+     - 0.393 V
+     - ss, res and cap low, 85 C, 1.62 V
+     - met
+
+The miss is the project row s11_parts_db, which the sign-off holds at typical alone. At fs with res and cap high, 85 C and 1.62 V, with Ld at 1.05 and Lg at 0.95, S11 reaches -9.23 dB, so the match does not hold at -10 dB with 5% parts at every crossing. It belongs with the S11 target of Targets not met.
+
+S21 runs from 8.70 to 12.03 dB over the 28 points, 3.33 dB, which no row judges here. NF reaches 6.41 dB without the gates, above the sign-off's 6.29 dB. The least headroom is M4's 69 mV (M3 70 mV) at sf with res and cap low, -40 C and 1.62 V. The loop's unity-gain frequency runs from 0.75 MHz (ff with res and cap high, -40 C) to 2.69 MHz, so it falls below the 1 MHz that the loop was sized for at four points (ff and fs with res and cap high, -40 C, both supplies), where the phase margin is 82 to 84 deg. No row holds the unity-gain frequency. The OTA's tail carries 1.8 to 7.9 uA.
+
+Crossings judged by project code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rfmeas/crossings.py`` once read the locked limits and printed met or missed for S21, NF, S11, mu and wake-up at the crossings, and a test tested that judge, while ``signoff sim`` already judges any row at an added corner. The script and its test are gone, and the crossings are corners of ``benches/crossings.toml``, where the sign-off tool judges every row.

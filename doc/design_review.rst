@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification and the plan. They worked concrete cases through it and reported each fault with its failing case. A second reading of the plan and the specification added cases S1 and S2, found without simulation. The table gives each case, its severity, the fix and the test or run that covers it. Every finding is now covered by the test or run named beside it.
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification and the plan. They worked concrete cases through it and reported each fault with its failing case. A second reading of the plan and the specification added cases S1 and S2, found without simulation. The table gives each case, its severity, the fix and the test or run that covers it. Every finding of this first table is now covered by the test or run named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R8
      - The follower's body effect and its coupling divider cost 6 dB, and Ld leaves little capacitance for OUT.
      - minor
-     - The chain is simulated whole. OUT carries only about 0.1 pF of devices and the buffer, so Ld is large (first 20 nH, now 16 nH against the extracted core).
+     - The chain is simulated whole. OUT carries only about 0.1 pF of devices and the buffer, so Ld is large (first 20 nH, then 16 nH against the first extracted core, now 13 nH with the load shunt and the board's bond wire, see D1).
      - rf bench
    * - R9
      - The M3 to M4 ratio dominates the S21 mismatch.
@@ -100,8 +100,8 @@ The first cut was reviewed after it landed. Its netlists were read device by dev
    * - C4
      - VSD of M3c is PC + VSG3c - VGS1, nearly independent of VDD, so a fast PMOS against a slow NMOS squeezed M3c and M4c at 85 C.
      - risks S21, NF and the loop at the range's limits
-     - PC is the tap of M2c's bias string, so that every stacked device keeps at least 50 mV of VDS - VDSAT. The worst is M3 with 81 mV.
-     - ``make operating`` at each corner, ``make crossings`` (last run in the design notes, no figure missed)
+     - PC is the tap of M2c's bias string, so that every stacked device keeps at least 50 mV of VDS - VDSAT. The worst is M4 with 69 mV (sf with res and cap low, -40 C, 1.62 V, last ``make crossings``).
+     - ``make operating`` at each corner, ``make crossings`` (last run in the design notes, Crossings, every headroom row met)
    * - C5
      - The buffer's PG copy sat on VDDO while PG is referred to VDD, so 50 mV between the two supplies moved S21 by +0.31 and -0.62 dB.
      - a check that every bench hides by tying the pins
@@ -116,12 +116,12 @@ The first cut was reviewed after it landed. Its netlists were read device by dev
      - The weak-inversion BMR formula reads 20 mS where M1 gives about 13 mS, M2's source sits above its body, and OUT carries about 0.25 pF. Extracted devices are renamed, so probes fail.
      - fails model_s21_error_db
      - The model takes its parameters from AC runs of the block netlists at their ports and from the operating point, and uses the BMR equation with M2's body term for its sweeps.
-     - the model bench at every corner, row model_s21_error_db (0.078 to 0.093 dB, core and OTA extracted), the planted fault ``ld_named_lg`` caught through that row, ``tests/test_model.py`` (the weak-inversion limit K ln K / R1 and the moderate-inversion figure below it) and ``make model-sweeps``
+     - the model bench at every corner, row model_s21_error_db (0.059 to 0.061 dB, core and OTA extracted), the planted fault ``ld_named_lg`` caught through that row, ``tests/test_model.py`` (the weak-inversion limit K ln K / R1 and the moderate-inversion figure below it) and ``make model-sweeps``
    * - C8
      - The kit's MOS models have rgatemod = 0 and the extraction is capacitance only, so the gate poly of M1 and M3 is invisible to nf_db.
      - a false pass of nf_db by up to 0.4 dB
      - M1's and M3's gates are contacted at both ends and strapped in metal. The drawn gate resistance and its cost in NF and S21 are recorded.
-     - ``python -m rfmeas.gate`` with the drawn gate resistances, recorded in the design notes, and the model bench's NF, which carries Rg1 and Rg3 as noise (0.08 dB at typical, against 0.18 dB from the run with the resistors, which the datasheet uses)
+     - ``python -m rfmeas.gate`` with the drawn gate resistances, recorded in the design notes, and the model bench's NF, which carries Rg1 and Rg3 as noise (0.088 dB at typical, against 0.146 dB at typical and at most 0.154 dB over the 27 points from the run with the resistors, whose record the datasheet reads)
    * - C9
      - The gain rises through 2.4 GHz at 3.2 dB/GHz to a peak near 4.1 GHz, so S21 at 2.4 GHz moves with every capacitance at OUT.
      - risks the spread on extraction, and the 5 GHz band is amplified
@@ -132,3 +132,68 @@ The first cut was reviewed after it landed. Its netlists were read device by dev
      - no row, but a coin-cell supply sees it
      - The wakeup and startup benches print the peak VDD, VDDO and total current after the event and the final total. The repaired design already holds the total within 1.5 times its final value at every corner, so the kick was left as it is.
      - wakeup and startup benches at every corner (``vdd_peak_ma``, ``vddo_peak_ma``, ``total_peak_ma``, ``total_final_ma``), with the 30 seeds of wakeup_mismatch_us at slow_cold (design notes, Supply current at wake-up)
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core and OTA, the model and the datasheet were reviewed after they landed. The sign-off was rerun from a clean clone, the layout was read against its GDS and extracted with wire resistance as well, the rf bench was run with the off-chip parts moved, the supply bench was run with VDD and VDDO driven together, the model bench was run at two corners it had never run, new mismatch and wake-up seeds were run, and the tests and documents were read as a new user would. Figures of the failing cases are from the first drawn core, extracted, unless said. Cases D4 to D6 concern the drawing of the core and stay open until it is redrawn with the buffer, the start-up block and the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The board's parts. The output resonance sat at 3.0 GHz, so S21 at 2.4 GHz lay on a slope of 6.8 dB/GHz at typical and peaked 3.9 dB above the band. Ld at 0.95 moved S21 by -0.51 dB, and over the three corners with Ld at 0.9 to 1.1 and Q of 8 to 15, S21 ran from 11.47 to 17.18 dB.
+     - the spread row held only for exact parts, and blockers near 3 GHz got more gain than the band
+     - The input and output networks designed together on the board netlist and chosen among eight recorded candidates: a load shunt of two R1 units from LDC to VDD, Lg 6.8 nH and Ld 13 nH. The gain now peaks 0.2 to 0.3 dB above its 2.4 GHz figure, near 2.5 GHz. The NF targets (5.0 and 6.2 dB with the gates, now 5.40 and 6.44 dB), the spread target (2.74 dB, now 3.26 dB) and the spread with the parts at 0.95 to 1.05 (3.2 dB, now 3.67 dB) are not met, because no candidate that meets every locked row reaches them. S11 with the parts moved reaches -9.29 dB over the three corners and -9.23 dB at one crossing, so the -10 dB target at every part value is not met either. They stand in ``signoff/pending`` with their figures (design notes, Input and output networks).
+     - the rf bench's Touchstone files at the three corners (``python -m rfmeas.response``), ``make board``, and the project row s11_parts_db (S11 at typical with Lg and Ld each at 0.95 and 1.05, at worst -12.72 dB in the sign-off run)
+   * - D2
+     - Supply ripple. VDD to RFOUT was +1.9 dB at 2.4 GHz, against 11.8 dB of rejection in the first cut, because Ld returned to VDD and M3's source is VDD.
+     - a radio's supply noise at 2.4 GHz reached the output amplified
+     - Ld returns to the board's decoupled supply. Each rail is fed through 10 ohm and a ferrite bead and decoupled by 0402 parts, so the figure no longer rests on the capacitors' self-resonance. On-chip MIM decoupling was tried and not kept. Both rails to RFOUT are now -62.2 to -63.7 dB at 2.4 GHz.
+     - the supply bench at the three corners (design notes, Supply path)
+   * - D3
+     - Integrating the macro. Lg and Ld sat inside the macro's netlist between RFIN and IN and between LDC and VDD, IN and LDC were no pins, and the pad sat ahead of Lg, where an off-chip Lg puts it behind.
+     - the macro could not be placed as documented
+     - The macro's netlist holds the on-chip part alone with RFIN (the core's input) and LDC as pins. The pads, bond wires, Lg, Ld and decoupling are in the benches' board netlist, with their values in one parts file.
+     - the macro netlist's pins and the board netlist that every deck instantiates. The macro's LVS comes with the drawn top cell.
+   * - D4
+     - Wire resistance. Magic's RC extraction of the core adds 1.03 dB of NF at typical and takes 0.49 dB of S21. M1's sources see 4.6 ohm to VSS, OUT 15.3 ohm to M3c's drains and M3's sources 3.2 ohm to Cs3.
+     - a datasheet NF about 0.5 dB better than the drawn wiring
+     - Open. M1's source return and OUT under 1 ohm to their pins, full-metal strips on the cascodes and s3 strapped wide belong to the core's redrawing in the next stage's layout.
+     - not run yet. A recorded rf run with wire resistance at the three corners comes with the redrawn core.
+   * - D5
+     - Placing the core. No pin sits on a cell edge, there are no guard rings, the Rs3 and Rs4 centroids are 8 um apart, G1 carries 87 fF and G3 81 fF, and G1's track runs over M2's NB gates.
+     - blocks a top level, and adds substrate noise and offset that no row sees
+     - Open. Edge pins, the p+ and n-well rings, half-width degeneration units in one common-centroid row, the coupling MIMs' bottom plates on the driven side and NB off G1's track belong to the core's redrawing in the next stage's layout.
+     - not run yet. The macro's DRC and LVS with the drawn top cell, its pins at the edges and the centroids read from the extracted device positions.
+   * - D6
+     - The layout code. The core script takes every pin to a met3 channel of 24 tracks, which is a channel router, and the finger rows come from a general generator of about 280 lines.
+     - against the project's rule of short cell scripts
+     - Open. Each cell's wires are to be drawn per net by coordinates when the core is redrawn in the next stage, and the shapes module is to keep only what the cells use.
+     - reading the layout scripts after the redrawing
+   * - D7
+     - ``rfmeas/crossings.py`` read the locked limits and printed met or missed at the crossings, and a test tested that judge, while ``signoff sim`` already judges any row at an added corner.
+     - the project re-judged what the sign-off judges
+     - The script and its test are gone. ``benches/crossings.toml`` includes ``signoff/daubeta.toml`` and adds the seven crossings as corners and the headroom of eleven stacked devices as rows of at least 0.05 V.
+     - ``make crossings`` through ``signoff sim`` (design notes, Crossings). In its last run every row is met but s11_parts_db, at -9.23 dB at fs with res and cap high, 85 C and 1.62 V.
+   * - D8
+     - The model row. The core and buffer enter as their port matrices at 2.4 GHz, so the agreement is nearly automatic. Doubling the pad capacitance moved s21_error_db from 0.084 to 0.089 dB, and no test caught a doubled parallel combination. No test ran the extraction on a known circuit.
+     - a model row that could not fail on the equations
+     - Known-answer tests of six closed forms to 1e-9, and of the bench's extraction in ngspice on hand-written stand-ins, every parameter within 0.1%. The model now takes the board's pads and bond wires, and the block decks hold PDB.
+     - ``tests/test_model.py`` (50 cases), with planted factors of 2 in the ground bonds' parallel combination, the feedback admittance, the transconductances and the pad, each caught
+   * - D9
+     - A new user's first command, ``signoff sim signoff/daubeta.toml model --corner typical``, failed from a plain shell with "No module named 'skrf'", since only make put ``.venv`` on PATH.
+     - the documented commands failed
+     - Every bench's post and command names the project's interpreter.
+     - the configurations in ``signoff/``, which name ``.venv/bin/python3``
+   * - D10
+     - The documents. The design notes gave R1 as three units of 380 ohm and later 474 ohm, Ld 20 and Lg 6 nH, and the model row as open. The datasheet's gate figure was a typed constant, ``rfmeas/response.py`` and ``rfmeas/gate.py`` had no tests, and the wake-up and power-down figures left out their worst seeds and the fast process at 1.62 V and -40 C.
+     - stale and partial figures in the documents
+     - The design notes rewritten as the current design, each figure with its run and each earlier design named. The datasheet reads the gate's NF cost from the gate record. Tests for the peak, slope and gate reductions. Wake-up and power-down recorded over the largest sets run.
+     - the design notes, ``tests/test_response.py``, ``tests/test_gate.py``, the gate record ``build/gate/gate.json`` (0.146 dB at typical, at most 0.154 dB over the 27 points), the wake-up records (the fast process at 1.62 V and -40 C over 60 seeds, at most 4.58 us, and slow_cold over 120 seeds, at most 4.04 us) and the power-down record (30 seeds at fast_hot, 0.790 to 0.893 uA)

@@ -97,7 +97,7 @@ xmbp2 nd2 PG sp2 VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd
 xrp2 VDD sp2 VSS sky130_fd_pr__res_high_po w=1 l=2.25 $ 1.11 kohm, the drop of Rs4 at mbp2's 32 uA
 xmnd2 nd2 nd2 sd2 VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ 14 uA/um, near M2c's 12.5, so nc2 follows M2c's VGS
 xrnb2a sd2 pct VSS sky130_fd_pr__res_high_po w=0.35 l=3.42 $ with xrnb2b 10.6 kohm, 0.36 V, the VDS of M2 plus I2 R1
-xrnb2b pct VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6 $ 6.5 kohm, PC near 0.22 V, so M3 keeps 81 mV and M3c 109 mV at the worst crossings
+xrnb2b pct VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6 $ 6.5 kohm, PC near 0.22 V, so M3 keeps 70 mV and M3c 107 mV at the worst crossings
 xrnc2 nd2 nc2 VSS sky130_fd_pr__res_high_po w=0.69 l=6 $ 3.3 kohm, pole near 45 MHz
 xcnc2 nc2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 

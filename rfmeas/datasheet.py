@@ -40,6 +40,15 @@ NOISE_BAND_HZ = (0.4e9, 4.4e9)
 SAMPLES = 300
 SUPPLY_POINTS_HZ = {"1 MHz": 1e6, "2.4 GHz": 2.4e9}
 
+# Supply bench cases: file, column and what drives RFOUT
+SUPPLY_CASES = {
+    "rails": ("supply_rails.txt", "rails_db", "SUPPLY and SUPPLYO together"),
+    "supply": ("supply_supply.txt", "supply_db", "SUPPLY alone"),
+    "supplyo": ("supply_supplyo.txt", "supplyo_db", "SUPPLYO alone"),
+    "pin": ("supply_pin.txt", "pin_db", "a source at the macro's VDD pin, board supply quiet"),
+}
+PARTS = re.compile(r"\b(lg|ld|lg_q|ld_q)=([\d.eE+-]+)(n?)\b")
+
 # Drawn gate resistance of M1 and M3 in ohm, and the run that gives its NF cost
 GATE_OHMS = {"rg1_ohm": 5.6, "rg3_ohm": 5.8}
 GATE_COMMAND = "python -m rfmeas.gate --rg1 5.6 --rg3 5.8"
@@ -50,13 +59,15 @@ AID_ROOT = Path("build/datasheet")
 AIDS = {
     "noise": ("rf", ["rf", "--corner", "typical,slow_cold,fast_hot", "--samples", "0", "-j", "2"]),
     "mismatch": ("mismatch", ["rf", "--corner", "typical", "--schematic", "--samples", str(SAMPLES), "-j", "2"]),
-    "supply": ("supply", ["supply", "--corner", "typical", "-j", "2"]),
+    "supply": ("supply", ["supply", "--corner", "typical,slow_cold,fast_hot", "-j", "2"]),
 }
 
 SIZE_INCHES = (6.4, 4.2)
 DPI = 100
 LARGEST_PNG_BYTES = 80_000
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+
+PARTS_POINTS = [f"typical ld_scale={ld:g} lg_scale={lg:g}" for ld in (0.95, 1.05) for lg in (0.95, 1.05)]
 
 WHERE = re.compile(r"^(\w+) temp=(-?[\d.]+) vdd=([\d.]+)$")
 CELL_HEADER = re.compile(r"^\* (daubeta_\w+)(, extracted by Magic)?\s*$", re.M)
@@ -236,6 +247,7 @@ def load_signoff(folder):
             "core_power": by_corner(values, "core_power_mw", ["typical"])["typical"],
             "total_power": by_corner(values, "total_power_mw", ["typical"])["typical"],
             "powerdown": by_corner(values, "powerdown_current_ua", ["fast_hot"])["fast_hot"],
+            "s11_parts": by_corner(values, "s11_parts_db", PARTS_POINTS),
         }
     except DatasheetError as error:
         raise DatasheetError(f"{folder / 'spec' / 'values.csv'}: {error}; {advice}") from None
@@ -293,13 +305,35 @@ def s_db_at(network, hertz=rf.MEASURE_HZ):
     return result
 
 
+def board_parts(folder):
+    """Lg, Ld and their Q from the parts file that a run folder's deck includes."""
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise DatasheetError(f"{deck} is missing, so the run's board parts are not known")
+    includes = re.findall(r'(?m)^\.include\s+"?([^"\s]*/parts/[^"\s]+)"?', deck.read_text())
+    if len(includes) != 1:
+        raise DatasheetError(f"{deck} does not include exactly one parts file")
+    path = Path(includes[0])
+    if not path.is_file():
+        raise DatasheetError(f"{path}, the parts file of {deck}, is missing")
+    found = {}
+    for name, value, nano in PARTS.findall(path.read_text()):
+        found.setdefault(name, float(value) * (1e-9 if nano else 1))
+    if missing := [name for name in ("lg", "ld", "lg_q", "ld_q") if name not in found]:
+        raise DatasheetError(f"{path} does not set {', '.join(missing)}")
+    return {**found, "path": path}
+
+
 def copy_touchstone(source, target, corner, conditions, words):
-    """The Touchstone file of a corner with comment lines that name its run and this generator."""
-    text = Path(source).read_text()
+    """The Touchstone file of a corner with comment lines that name its run, its board and this generator."""
+    source = Path(source)
+    parts = board_parts(source.parent)
+    text = source.read_text()
     header = [
-        f"! daubeta S-parameters, {corner_label(corner, conditions)}, 50 ohm ports",
+        f"! daubeta S-parameters, {corner_label(corner, conditions)}, 50 ohm ports at the board's SMA_IN and SMA_OUT",
         f"! From {SIGNOFF_COMMAND} ({source}), {words}",
-        "! Lg 8 nH and Ld 16 nH (Q = 10) and the 100 fF pad included",
+        f"! Board of benches/board.spice with Lg {parts['lg'] * 1e9:g} nH and Ld {parts['ld'] * 1e9:g} nH "
+        f"(Q {parts['lg_q']:g} and {parts['ld_q']:g} at 2.4 GHz), bond wires and pads included",
         f"! Copied by {GENERATOR}",
     ]
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -369,21 +403,49 @@ def mismatch_samples(aids=AID_ROOT, count=SAMPLES):
 
 # Supply rejection
 
-def supply_response(aids=AID_ROOT):
-    """Frequency and the VDD and VDDO to RFOUT ratios in dB at typical."""
-    folder = aid_folder("supply", aids) / "spec" / "supply" / "typical"
-    curves = {}
-    try:
-        for supply in ("vdd", "vddo"):
-            path = folder / f"supply_{supply}.txt"
-            columns = read_table(path, "frequency")
-            frequency, ratio = need(columns, ["frequency", f"{supply}_to_rfout_db"], path)
-            if np.iscomplexobj(ratio) and np.any(ratio.imag != 0):
-                raise DatasheetError(f"{path}: {supply}_to_rfout_db is not real")
-            curves[supply] = (frequency.real, ratio.real)
-    except ReductionError as error:
-        raise DatasheetError(f"{error}; run {aid_command('supply', aids)}") from None
-    return curves, netlists(folder)
+def supply_response(aids=AID_ROOT, corners=CORNERS):
+    """Each supply case's ratio to RFOUT in dB against frequency at each corner, and the run's netlists."""
+    spec = aid_folder("supply", aids) / "spec" / "supply"
+    advice = f"run {aid_command('supply', aids)}"
+    curves, kinds = {}, None
+    for corner in corners:
+        folder = spec / corner
+        curves[corner] = {}
+        try:
+            for case, (name, column, _) in SUPPLY_CASES.items():
+                path = folder / name
+                columns = read_table(path, "frequency")
+                frequency, ratio = need(columns, ["frequency", column], path)
+                if np.iscomplexobj(ratio):
+                    raise DatasheetError(f"{path}: {column} is not real; {advice}")
+                curves[corner][case] = (frequency, ratio)
+        except ReductionError as error:
+            raise DatasheetError(f"{error}; {advice}") from None
+        corner_kinds = netlists(folder)
+        if kinds is not None and corner_kinds != kinds:
+            raise DatasheetError(f"the corners of {spec} were simulated on different netlists")
+        kinds = corner_kinds
+    return curves, kinds
+
+
+def supply_points(curves):
+    """Each case's ratio at 1 MHz and 2.4 GHz: {corner: {(case, where): dB}}."""
+    return {corner: {(case, where): at_log_frequency(*cases[case], hertz) for case in SUPPLY_CASES
+                     for where, hertz in SUPPLY_POINTS_HZ.items()} for corner, cases in curves.items()}
+
+
+def supply_table(points, command, words):
+    """The supply table of the datasheet, one row a case and frequency, one column a corner."""
+    corners = list(points)
+    lines = [f".. Generated by {GENERATOR} from ``{command}``.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 46 14" + " 13" * len(corners), "",
+             "   * - Source, RFOUT into 50 ohm", "     - Frequency", *[f"     - {corner}" for corner in corners]]
+    for case, (_, _, about) in SUPPLY_CASES.items():
+        for where in SUPPLY_POINTS_HZ:
+            lines += [f"   * - {about[0].upper() + about[1:]}", f"     - {where}",
+                      *[f"     - {points[corner][(case, where)]:.1f} dB" for corner in corners]]
+    lines += ["", f"Run: ``{command}``, {words}, each corner at its own supply and temperature."]
+    return "\n".join(lines) + "\n"
 
 
 def at_log_frequency(frequency, values, hertz):
@@ -529,25 +591,29 @@ def plot_wakeup(traces, conditions, words, path):
     axes.set_xlim(-0.5, 5)
     axes.set_xlabel("Time after PD falls (us)")
     axes.set_ylabel("VDD current (mA)")
-    axes.set_title("Core supply current at wake-up", fontsize=10)
+    axes.set_title("The macro's VDD current at wake-up", fontsize=10)
     axes.legend(fontsize=7)
     source = f"{SIGNOFF_COMMAND}, {words}"
     footnote(figure, f"Data: {source}, wakeup bench. Plot: {GENERATOR}.")
     save(figure, path, "daubeta wake-up current", source)
 
 
-def plot_supply(curves, command, words, path):
-    figure, axes = new_figure()
-    labels = {"vdd": "VDD to RFOUT", "vddo": "VDDO to RFOUT"}
-    for supply, (frequency, ratio) in curves.items():
-        axes.semilogx(frequency, ratio, linewidth=1.4, label=labels[supply])
+def plot_supply(curves, command, words, conditions, path):
+    figure, axes = new_figure(bottom=0.27)
+    styles = {"rails": ("-", "SUPPLY and SUPPLYO"), "pin": ("--", "VDD pin")}
+    for corner, cases in curves.items():
+        for case, (style, label) in styles.items():
+            frequency, ratio = cases[case]
+            axes.semilogx(frequency, ratio, style, color=COLOURS[corner], linewidth=1.2, label=f"{label}, {corner}")
     mark_band(axes, scale=1)
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("v(rfout) / v(supply) (dB)")
-    axes.set_title("Supply to output ratio at typical, RFIN and RFOUT in 50 ohm", fontsize=10)
-    axes.legend(fontsize=7, loc="upper left")
+    axes.set_ylabel("v(rfout) / v(source) (dB)")
+    axes.set_title("Supply to RFOUT, board supplies and the macro's VDD pin", fontsize=10)
+    axes.legend(fontsize=6.5, ncol=2, loc="lower right")
     source = f"{command}, {words}"
-    footnote(figure, f"Data: {source}. Plot: {GENERATOR}.")
+    footnote(figure, f"Data: {source}. Solid: both board supplies driven. Dashed: a source in series at the VDD pin, "
+                     f"board quiet. Corners: " + "; ".join(corner_label(corner, conditions) for corner in curves) +
+             f". Plot: {GENERATOR}.")
     save(figure, path, "daubeta supply rejection", source)
 
 
@@ -571,7 +637,7 @@ def table(rows, runs):
     return "\n".join(lines) + "\n"
 
 
-def characteristics(run, networks_grid, responses, sigma300, supply_points, gate):
+def characteristics(run, networks_grid, responses, sigma300, gate):
     every = "every corner, 1.62 to 1.98 V, -40 to 85 C"
     corners = "three corners"
     s22 = {point: values["s22"] for point, values in networks_grid.items()}
@@ -594,6 +660,8 @@ def characteristics(run, networks_grid, responses, sigma300, supply_points, gate
         ("NF at 2.4 GHz, with the drawn gate resistance", every, None, nf_typical + gate["typical"],
          nf_high + gate["largest"], "dB", 2, "sign-off, gate"),
         ("S11 at 2.4 GHz", every, *spread(run["s11"]), "dB", 1, "sign-off"),
+        ("S11 at 2.4 GHz, Lg and Ld each at 0.95 and 1.05", "typical", min(run["s11_parts"].values()), None,
+         max(run["s11_parts"].values()), "dB", 1, "sign-off"),
         ("S22 at 2.4 GHz", every, *spread(s22), "dB", 1, "sign-off"),
         ("S12 at 2.4 GHz", every, *spread(s12), "dB", 1, "sign-off"),
         ("Least mu, 0.1 to 10 GHz", every, *spread(run["mu"])[:2], None, "", 3, "sign-off"),
@@ -609,8 +677,6 @@ def characteristics(run, networks_grid, responses, sigma300, supply_points, gate
         ("Start-up from a 10 us supply ramp", corners, *over_corners(run["startup"]), "us", 2, "sign-off"),
         ("Reference loop phase margin", corners, *over_corners(run["margin"]), "deg", 1, "sign-off"),
     ]
-    for (supply, where), value in supply_points.items():
-        rows.append((f"{supply.upper()} to RFOUT at {where}", "typical", None, value, None, "dB", 1, "supply"))
     return rows
 
 
@@ -696,19 +762,20 @@ def main(argv=None):
                              arguments.plots / "s21_mismatch.png")
     supply_curves, supply_kinds = supply_response(arguments.aids)
     supply_command = aid_command("supply", arguments.aids)
-    plot_supply(supply_curves, supply_command, netlist_words(supply_kinds), arguments.plots / "supply_rejection.png")
-    supply_points = {(supply, where): at_log_frequency(*supply_curves[supply], hertz)
-                     for supply in ("vdd", "vddo") for where, hertz in SUPPLY_POINTS_HZ.items()}
+    supply_words = netlist_words(supply_kinds)
+    plot_supply(supply_curves, supply_command, supply_words, conditions, arguments.plots / "supply_rejection.png")
+    path = arguments.plots / "supply.rst"
+    path.write_text(supply_table(supply_points(supply_curves), supply_command, supply_words))
+    print(f"datasheet: wrote {path}", flush=True)
 
     # Write the characteristics table
     runs = {"sign-off": (SIGNOFF_COMMAND, words)}
     if noise_key != "sign-off":
         runs[noise_key] = (noise_command, netlist_words(next(iter(curves.values()))[2]))
     runs["mismatch"] = (mismatch_command, netlist_words(mismatch_kinds))
-    runs["supply"] = (supply_command, netlist_words(supply_kinds))
     runs["gate"] = (gate["command"], f"schematic, NF rise {gate['typical']:.2f} dB at typical and at most "
                                      f"{gate['largest']:.2f} dB over the 27 points")
-    rows = characteristics(run, networks_grid, responses, sigma300, supply_points, gate)
+    rows = characteristics(run, networks_grid, responses, sigma300, gate)
     path = arguments.plots / "characteristics.rst"
     path.write_text(table(rows, runs))
     print(f"datasheet: wrote {path}", flush=True)

@@ -21,6 +21,10 @@ POINTS = [(corner, float(temp), float(vdd)) for corner in datasheet.CORNERS for 
           for vdd in datasheet.SUPPLIES]
 FREQUENCIES_HZ = np.array([0.1, 0.5, 1.0, 2.2, 2.3, 2.4, 2.5, 2.6, 3.0, 5.0, 5.5, 10.0]) * 1e9
 S11, S12, S22 = 0.25, 0.01, 0.15
+PARTS_ROWS = ["s11_parts_db,typical ld_scale=0.95 lg_scale=0.95,-14.1,dB,schematic",
+              "s11_parts_db,typical ld_scale=0.95 lg_scale=1.05,-17.6,dB,schematic",
+              "s11_parts_db,typical ld_scale=1.05 lg_scale=0.95,-12.7,dB,schematic",
+              "s11_parts_db,typical ld_scale=1.05 lg_scale=1.05,-16.1,dB,schematic"]
 
 
 def say(text):
@@ -89,18 +93,41 @@ def write_wakeup(folder, final_a, columns=("time", "core_current", "buffer_curre
     (folder / "wakeup.txt").write_text(" " + "  ".join(columns) + "\n" + "\n".join(rows) + "\n")
 
 
-def write_supply(folder):
+SUPPLY_OFFSETS_DB = {"rails": 0.0, "supply": -3.0, "supplyo": -20.0, "pin": 40.0}
+CORNER_OFFSETS_DB = {"typical": 0.0, "slow_cold": 5.0, "fast_hot": -5.0}
+
+
+def supply_ratio_db(corner, case, hertz):
+    """A ratio that rises 20 dB a decade, distinct for every case and corner."""
+    return 20 * np.log10(hertz / 1e10) + SUPPLY_OFFSETS_DB[case] + CORNER_OFFSETS_DB[corner]
+
+
+def write_supply(folder, corner="typical"):
     folder.mkdir(parents=True, exist_ok=True)
-    frequency = np.logspace(4, 10, 121)
-    for supply, offset in (("vdd", 0.0), ("vddo", -20.0)):
-        ratio = 20 * np.log10(frequency / 1e10) + offset
-        rows = [f" {hertz:.10e}  {value:.10e}" for hertz, value in zip(frequency, ratio)]
-        (folder / f"supply_{supply}.txt").write_text(f" frequency  {supply}_to_rfout_db\n" + "\n".join(rows) + "\n")
+    frequency = np.logspace(5, 10, 501)
+    for case, (name, column, _) in datasheet.SUPPLY_CASES.items():
+        rows = [f" {hertz:.10e}  {supply_ratio_db(corner, case, hertz):.10e}" for hertz in frequency]
+        (folder / name).write_text(f" frequency  {column}\n" + "\n".join(rows) + "\n")
+
+
+def write_parts(root, lg="6.8n", ld="13n"):
+    path = root / "parts.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* Board parts\n.param lg={lg} ld={ld} lg_scale=1 ld_scale=1 lg_q=10 ld_q=12 rfeed=10\n"
+                    ".param decap_esl=0.5n bulk_c=100n\n")
+    return path
+
+
+def write_deck(folder, parts):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(f'* rf\n.include "/work/sheets/nominal.spice"\n.include "{parts}"\n'
+                                   ".include cells.spice\n.end\n")
 
 
 def signoff_run(root, s21=s21_at, noise_count=5):
     """A sign-off run folder with every file that the generator reads."""
-    values_csv(root / "spec" / "values.csv", s21)
+    values_csv(root / "spec" / "values.csv", s21, PARTS_ROWS)
+    parts = write_parts(root / "parts")
     figures = {"spec.s21_sigma_db": 0.22, "s21_spread_db": 2.74, "spec.wakeup_mismatch_us": 2.55}
     (root / "report.json").write_text(json.dumps({"verdict": "OPEN", "not_run": [], "figures": figures}))
     for point in POINTS:
@@ -108,6 +135,7 @@ def signoff_run(root, s21=s21_at, noise_count=5):
         folder = root / "spec" / "rf" / f"{corner}_temp_{temp:g}_vdd_{vdd:g}"
         write_touchstone(folder, s21(point))
         write_cells(folder)
+        write_deck(folder, parts)
         if (vdd, temp) == CONDITIONS[corner][1:]:
             write_noise(folder, 2.0, 2.38e9, 2.42e9, noise_count) if noise_count == 5 else write_noise(folder, 2.0)
     for corner, final in (("typical", 1.0e-3), ("slow_cold", 0.7e-3), ("fast_hot", 1.4e-3)):
@@ -134,8 +162,9 @@ def design_aids(root, samples=datasheet.SAMPLES):
         folder = root / "mismatch" / "spec" / "rf" / f"typical_sample_{number}"
         write_touchstone(folder, 13.0 + (0.2 if number % 2 else -0.2))
         write_cells(folder, extracted=())
-    write_supply(root / "supply" / "spec" / "supply" / "typical")
-    write_cells(root / "supply" / "spec" / "supply" / "typical")
+    for corner in datasheet.CORNERS:
+        write_supply(root / "supply" / "spec" / "supply" / corner, corner)
+        write_cells(root / "supply" / "spec" / "supply" / corner)
 
 
 def test_netlists_known(tmp_path):
@@ -256,16 +285,85 @@ def test_mismatch_samples(tmp_path):
         datasheet.mismatch_samples(tmp_path, count=5)
 
 
-def test_supply_known_and_missing(tmp_path):
+def test_supply_known(tmp_path):
     design_aids(tmp_path, samples=0)
-    curves, _ = datasheet.supply_response(tmp_path)
-    at = datasheet.at_log_frequency(*curves["vddo"], 1e6)
-    say(f"VDDO to RFOUT at 1 MHz: {at:.3f} dB")
-    assert at == pytest.approx(-100.0, abs=1e-6)
-    assert datasheet.at_log_frequency(*curves["vdd"], 2.4e9) == pytest.approx(20 * math.log10(0.24), abs=0.05)
-    (tmp_path / "supply" / "spec" / "supply" / "typical" / "supply_vddo.txt").unlink()
-    with pytest.raises(DatasheetError, match="supply_vddo.txt is missing"):
+    curves, kinds = datasheet.supply_response(tmp_path)
+    points = datasheet.supply_points(curves)
+    say(f"supply at 2.4 GHz, typical: {[round(points['typical'][(case, '2.4 GHz')], 3) for case in datasheet.SUPPLY_CASES]}")
+    assert datasheet.netlist_words(kinds) == "core and OTA extracted (capacitance only), buffer and start-up as schematics"
+    for corner in datasheet.CORNERS:
+        for case in datasheet.SUPPLY_CASES:
+            assert points[corner][(case, "1 MHz")] == pytest.approx(supply_ratio_db(corner, case, 1e6), abs=1e-6)
+            assert points[corner][(case, "2.4 GHz")] == pytest.approx(supply_ratio_db(corner, case, 2.4e9), abs=1e-6)
+    assert points["slow_cold"][("pin", "2.4 GHz")] == pytest.approx(20 * math.log10(0.24) + 45, abs=1e-6)
+
+
+def test_supply_table_known(tmp_path):
+    design_aids(tmp_path, samples=0)
+    points = datasheet.supply_points(datasheet.supply_response(tmp_path)[0])
+    text = datasheet.supply_table(points, "signoff sim X supply", "schematic")
+    lines = text.splitlines()
+    start = lines.index("   * - SUPPLYO alone")
+    say(f"supply table, SUPPLYO alone: {lines[start:start + 5]}")
+    assert lines[start + 1:start + 5] == ["     - 1 MHz", "     - -100.0 dB", "     - -95.0 dB", "     - -105.0 dB"]
+    assert lines.index("     - typical") < lines.index("     - slow_cold") < lines.index("     - fast_hot")
+    assert "``signoff sim X supply``, schematic" in text
+
+
+@pytest.mark.parametrize("corner,name", [("typical", "supply_rails.txt"), ("slow_cold", "supply_pin.txt"),
+                                         ("fast_hot", "supply_supplyo.txt")])
+def test_supply_missing_file_fails(tmp_path, corner, name):
+    design_aids(tmp_path, samples=0)
+    (tmp_path / "supply" / "spec" / "supply" / corner / name).unlink()
+    say(f"supply run without {corner}/{name}")
+    with pytest.raises(DatasheetError, match=f"{corner}/{name} is missing; run signoff sim"):
         datasheet.supply_response(tmp_path)
+
+
+def test_supply_old_or_garbled_fails(tmp_path):
+    design_aids(tmp_path, samples=0)
+    folder = tmp_path / "supply" / "spec" / "supply" / "fast_hot"
+    path = folder / "supply_rails.txt"
+    path.write_text(path.read_text().replace("rails_db", "vdd_to_rfout_db", 1))
+    with pytest.raises(DatasheetError, match="lacks the columns rails_db"):
+        datasheet.supply_response(tmp_path)
+    write_supply(folder, "fast_hot")
+    path = folder / "supply_pin.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = " 1.0e8 nan?"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError, match="not a row of numbers"):
+        datasheet.supply_response(tmp_path)
+    write_supply(folder, "fast_hot")
+    (folder / "cells.spice").unlink()
+    with pytest.raises(DatasheetError, match="cells.spice is missing"):
+        datasheet.supply_response(tmp_path)
+
+
+def test_supply_point_outside_sweep_fails(tmp_path):
+    design_aids(tmp_path, samples=0)
+    curves = datasheet.supply_response(tmp_path)[0]
+    frequency, ratio = curves["typical"]["pin"]
+    curves["typical"]["pin"] = (frequency[frequency > 2e6], ratio[frequency > 2e6])
+    with pytest.raises(DatasheetError, match="misses 1e\\+06 Hz"):
+        datasheet.supply_points(curves)
+
+
+def test_board_parts_known_and_missing(tmp_path):
+    parts = write_parts(tmp_path / "parts", lg="7.5n", ld="14n")
+    write_deck(tmp_path / "run", parts)
+    found = datasheet.board_parts(tmp_path / "run")
+    say(f"board parts: {found}")
+    assert found["lg"] == pytest.approx(7.5e-9) and found["ld"] == pytest.approx(14e-9)
+    assert (found["lg_q"], found["ld_q"]) == (10, 12)
+    parts.write_text(".param lg=7.5n lg_q=10 ld_q=10\n")
+    with pytest.raises(DatasheetError, match="does not set ld$"):
+        datasheet.board_parts(tmp_path / "run")
+    parts.unlink()
+    with pytest.raises(DatasheetError, match="parts file of .* is missing"):
+        datasheet.board_parts(tmp_path / "run")
+    with pytest.raises(DatasheetError, match="run.sp is missing"):
+        datasheet.board_parts(tmp_path / "absent")
 
 
 @pytest.mark.parametrize("columns", [("time", "core_current", "v(pd)", "v(vdd)"),
@@ -374,10 +472,20 @@ def test_whole_datasheet(tmp_path, monkeypatch):
     assert row(f"S21 sigma, {datasheet.SAMPLES} mismatch seeds")[2] == f"{0.2 * math.sqrt(300 / 299):.3f}"
     assert "``signoff run signoff/daubeta.toml``" in text
     assert "``python -m rfmeas.gate --rg1 5.6 --rg3 5.8``" in text
+    assert row("S11 at 2.4 GHz, Lg and Ld each at 0.95 and 1.05")[1:4] == ["-17.6", "", "-12.7"]
+    assert "to RFOUT" not in text
+
+    # Check the supply table
+    supply = (plots / "supply.rst").read_text().splitlines()
+    start = supply.index("   * - SUPPLY and SUPPLYO together")
+    assert supply[start + 1:start + 5] == ["     - 1 MHz", f"     - {supply_ratio_db('typical', 'rails', 1e6):.1f} dB",
+                                           f"     - {supply_ratio_db('slow_cold', 'rails', 1e6):.1f} dB",
+                                           f"     - {supply_ratio_db('fast_hot', 'rails', 1e6):.1f} dB"]
 
     # Check the Touchstone copies
     copy = (touchstone / "daubeta_slow_cold.s2p").read_text().splitlines()
     assert copy[0].startswith("! daubeta S-parameters, slow_cold (ss, 1.62 V, -40 C)")
-    assert any(datasheet.GENERATOR in line for line in copy[:4])
+    assert any(datasheet.GENERATOR in line for line in copy[:5])
+    assert any("Lg 6.8 nH and Ld 13 nH (Q 10 and 12 at 2.4 GHz)" in line for line in copy[:5])
     network = skrf.Network(str(touchstone / "daubeta_slow_cold.s2p"))
     assert network.s_db[5, 1, 0] == pytest.approx(s21_at(("slow_cold", -40.0, 1.62)), abs=1e-6)
