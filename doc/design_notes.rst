@@ -1039,6 +1039,11 @@ Reductions without tests
 
 ``rfmeas/response.py`` and ``rfmeas/gate.py`` had no tests, and the datasheet's gate figure was a typed constant. ``tests/test_response.py`` now covers the peak, the slope, the 5 GHz figure, a missing file and a trace without a 2.4 GHz point. ``tests/test_gate.py`` covers the netlist edit, the parsing and the worst point picked in both orders, and ``tests/test_board.py`` covers ``make board``'s reduction. ``rfmeas/gate.py`` writes ``build/gate/gate.json``, and ``rfmeas/datasheet.py`` reads the gate's NF cost from it.
 
+Board sweep stopped by another row's runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``make board`` stopped at its first case, because the rf bench also ran the project's row at the parts' tolerance, whose run folders carry lg_scale and ld_scale in their names and set those values over the parts file. ``rfmeas/board.py`` now skips runs that set parameters of their own, and a test holds that. Those runs still cost about 40% more time on each case.
+
 Crossings
 ---------
 
