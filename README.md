@@ -82,14 +82,15 @@ Each row is held to the specification's locked limit by `signoff run signoff/dau
 | Total power at typical | at most 10 mW | 6.28 mW | 9.07 mW (fast_hot) | 6.28 mW | | met in both |
 | Wake-up from PD release | at most 10 us | 0.50 us | 1.51 us (slow_cold) | 0.50 us | 1.37 us (slow_cold) | met in both |
 | Wake-up over 30 mismatch seeds at slow_cold | at most 10 us | | not run | | 2.99 us | met |
+| Wake-up over 120 more seeds at slow_cold and 60 seeds with the fast process at 1.62 V and -40 C (records, not rows) | at most 10 us | | not run | | 4.04 us (slow_cold), 4.58 us (fast process) | within the limit, above the 4 us budget |
 | Start-up from a 10 us supply ramp | at most 20 us | 7.90 us | 9.02 us (slow_cold) | 7.93 us | 9.07 us (slow_cold) | met in both |
 | Reference loop phase margin | at least 45 deg | 79.8 deg | 79.3 deg (fast_hot) | 78.8 deg | 78.7 deg (fast_hot) | met in both |
 | Supply current in power-down | 1 uA stretch | | 0.84 uA (fast_hot) | | 0.85 uA (fast_hot) | met in both |
 | Model S21 less the transistors' S21 | at most 0.5 dB | | not run | 0.061 dB | 0.061 dB (typical) | met |
 
-The schematic sigma is the locked 30 seeds at typical from `signoff sim signoff/daubeta.toml rf --corner typical --at vdd=1.8 --at temp=27 --samples 30 --schematic`. The extracted power figures equal the schematic ones because the extraction adds capacitance only.
+The schematic sigma is the locked 30 seeds at typical from `signoff sim signoff/daubeta.toml rf --corner typical --at vdd=1.8 --at temp=27 --samples 30 --schematic`. The extracted power figures equal the schematic ones because the extraction adds capacitance only. The wake-up records are `signoff sim signoff/daubeta.toml wakeup --corner slow_cold --samples 120 --seed 2` and `signoff sim signoff/daubeta.toml wakeup --corner fast_hot --at vdd=1.62 --at temp=-40 --samples 60`, core and OTA extracted.
 
-The whole sign-off ended SIGNOFF PASS on all three configurations. `signoff/daubeta.toml` met its 14 locked rows, its spread goal and its project rows, and both planted circuit faults are caught (`kick_sense_on_pdb` through wakeup_us and `ld_named_lg` through model_s21_error_db). `signoff/pending` still lists four rows, and CI prints them: the buffer and start-up block are not drawn yet (`layout_buffer_startup`), NF with the drawn gates is 5.40 dB at typical and 6.44 dB at worst against the network's targets of 5.0 and 6.2 dB (`network_nf_target`), the S21 spread is 3.26 dB against the network's target of 2.74 dB and 3.67 dB with the parts at 0.95 to 1.05 against 3.2 dB (`network_spread_target`), and S11 with the parts at 0.95 to 1.05 reaches -9.29 dB at one corner point against the network's target of -10 dB at every point (`network_s11_parts_target`). These targets are the design's own and are tighter than the specification's locked limits, which every row meets.
+The whole sign-off ended SIGNOFF PASS on all three configurations. `signoff/daubeta.toml` met its 14 locked rows, its spread goal and its project rows, and both planted circuit faults are caught (`kick_sense_on_pdb` through wakeup_us and `ld_named_lg` through model_s21_error_db). `signoff/pending` still lists six rows, and CI prints them: the buffer and start-up block are not drawn yet (`layout_buffer_startup`), NF with the drawn gates is 5.40 dB at typical and 6.44 dB at worst against the network's targets of 5.0 and 6.2 dB (`network_nf_target`), the S21 spread is 3.26 dB against the network's target of 2.74 dB and 3.67 dB with the parts at 0.95 to 1.05 against 3.2 dB (`network_spread_target`), and S11 with the parts at 0.95 to 1.05 reaches -9.29 dB at one corner point against the network's target of -10 dB at every point (`network_s11_parts_target`). Two more come from `make crossings`, outside CI: the S11 row at the parts' tolerance, written for typical, reads -9.23 dB at one crossing (`crossings_s11_parts`), and the reference loop's unity-gain frequency falls to 0.75 MHz at four crossing points, where no row holds it (`crossings_loop_unity_gain`). The network targets are the design's own and are tighter than the specification's locked limits, which every row meets.
 
 The drawn blocks have their own configurations of kind analog, each with one row on that block alone and the other blocks as schematics. Both ended SIGNOFF PASS in the same run.
 
