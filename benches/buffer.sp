@@ -21,7 +21,7 @@ xbnclamp bn pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 
 * buffer, source and load
 vin in 0 dc 0.7 ac 1
-xbuffer vddr vddo 0 in pg pdb bn out daubeta_buffer
+xbuffer vddr vddo 0 0 in pg pdb bn out daubeta_buffer
 rload out port 50
 vport port 0 dc 0 ac 0
 

@@ -6,6 +6,7 @@ daubeta reference loop gain, broken at PG
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
 .include ip/daubeta_buffer.spice
+.include ip/daubeta_supply.spice
 .option num_threads=1
 
 * Supplies
@@ -26,11 +27,12 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * Macro as in its top level, with the OTA output on its own node
-xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
-xcore vdd vss pin_rfin out ldc pg fbp fbn nb nc pc pdb daubeta_core
-xota vdd vss fbp fbn pg_ota nb daubeta_ota
-xstartup vdd vss pd pdb pg nb nc fbp bn daubeta_startup
-xbuffer vdd vddo vss out pg pdb bn pin_rfout daubeta_buffer
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss vsso pin_rfin ldc pin_rfout daubeta_board
+xsupply vdd vddc vss daubeta_supply
+xcore vddc vss pin_rfin out ldc pg fbp fbn nb nc pc pdb daubeta_core
+xota vddc vss fbp fbn pg_ota nb daubeta_ota
+xstartup vddc vss pd pdb pg nb nc fbp bn daubeta_startup
+xbuffer vddc vddo vss vsso out pg pdb bn pin_rfout daubeta_buffer
 
 * Tian injection between the OTA output and PG
 vtian pg pg_ota dc 0 ac 1

@@ -6,6 +6,7 @@ daubeta S-parameters and noise figure at 2.4 GHz
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
 .include ip/daubeta_buffer.spice
+.include ip/daubeta_supply.spice
 .option num_threads=1
 
 * Supplies, VDDO offset only by a design-aid run
@@ -28,8 +29,8 @@ rp1 emf1 rfin 50 noisy=0
 vp2 emf2 0 dc 0 ac 0
 rp2 emf2 rfout 50 noisy=0
 
-xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
-xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss vsso pin_rfin ldc pin_rfout daubeta_board
+xdut vdd vddo vss vsso pin_rfin ldc pin_rfout pd daubeta
 
 * Nodesets, taken from the wake-up run in the control section
 .param guess_pg=0 guess_out=0 guess_fbp=0 guess_nc=0 guess_nc2=0
@@ -65,13 +66,13 @@ print core_ma
 
 * Port 1 driven
 * The sweep runs 2.01 decades at 100 points a decade, with its ends placed so that 2.4 GHz is a point.
-ac dec 100 97.7712666673meg 10.0048652033g
+ac dec 100 1.00048652033meg 30.2142098831g
 wrdata rf_port1.txt v(emf1) v(emf2) v(rfin) v(rfout)
 
 * Port 2 driven
 alter vp1 ac = 0
 alter vp2 ac = 1
-ac dec 100 97.7712666673meg 10.0048652033g
+ac dec 100 1.00048652033meg 30.2142098831g
 wrdata rf_port2.txt v(emf1) v(emf2) v(rfin) v(rfout)
 
 * Noise referred to port 1

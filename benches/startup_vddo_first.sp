@@ -7,6 +7,7 @@ daubeta start-up with VDDO up before VDD
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
 .include ip/daubeta_buffer.spice
+.include ip/daubeta_supply.spice
 
 * VDDO ramps over 10 us from 1 us, VDD over 10 us from 20 us
 vsupply supply 0 pwl(0 0 20u 0 30u {vdd})
@@ -24,8 +25,8 @@ rpd pd_low pd 1k
 rsource rfin 0 50
 rload rfout 0 50
 
-xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
-xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss vsso pin_rfin ldc pin_rfout daubeta_board
+xdut vdd vddo vss vsso pin_rfin ldc pin_rfout pd daubeta
 
 .control
 save vdd#branch vddo#branch

@@ -6,6 +6,7 @@ daubeta supply rejection from the board supply to RFOUT
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
 .include ip/daubeta_buffer.spice
+.include ip/daubeta_supply.spice
 .option num_threads=1
 
 * Board supplies, each with a small-signal source
@@ -25,8 +26,8 @@ rpd pd_drive pd 1k
 rsource rfin 0 50
 rload rfout 0 50
 
-xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
-xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss vsso pin_rfin ldc pin_rfout daubeta_board
+xdut vdd vddo vss vsso pin_rfin ldc pin_rfout pd daubeta
 
 * Nodesets, taken from the wake-up run in the control section
 .param guess_pg=0 guess_out=0 guess_fbp=0 guess_nc=0 guess_nc2=0

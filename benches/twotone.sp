@@ -6,6 +6,7 @@ daubeta two-tone intermodulation and single-tone compression at 2.4 GHz
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
 .include ip/daubeta_buffer.spice
+.include ip/daubeta_supply.spice
 .option num_threads=1
 * Tighter than the default, since the weakest products lie about 60 dB under the tones
 .option reltol=1e-4
@@ -30,8 +31,8 @@ vtone_high emf_mid 0 dc 0 sin(0 {emf_high} {tone_high})
 rp1 emf1 rfin 50 noisy=0
 rp2 rfout 0 50 noisy=0
 
-xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
-xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss vsso pin_rfin ldc pin_rfout daubeta_board
+xdut vdd vddo vss vsso pin_rfin ldc pin_rfout pd daubeta
 
 * Nodesets, taken from the wake-up run in the control section
 .param guess_pg=0 guess_out=0 guess_fbp=0 guess_nc=0 guess_nc2=0

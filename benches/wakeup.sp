@@ -6,6 +6,7 @@ daubeta wake-up from power-down
 .include ip/daubeta_ota.spice
 .include ip/daubeta_startup.spice
 .include ip/daubeta_buffer.spice
+.include ip/daubeta_supply.spice
 .option num_threads=1
 
 * Supplies
@@ -24,8 +25,8 @@ rpd pd_drive pd 1k
 rsource rfin 0 50
 rload rfout 0 50
 
-xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
-xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
+xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss vsso pin_rfin ldc pin_rfout daubeta_board
+xdut vdd vddo vss vsso pin_rfin ldc pin_rfout pd daubeta
 
 .control
 set wr_singlescale

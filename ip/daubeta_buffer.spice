@@ -1,6 +1,6 @@
 * daubeta output buffer
 
-.subckt daubeta_buffer VDD VDDO VSS IN PG PDB BN OUT
+.subckt daubeta_buffer VDD VDDO VSS VSSO IN PG PDB BN OUT
 
 * input coupling and gate bias
 xcouple IN gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times the gate load, so the divider costs under 1 dB
@@ -12,8 +12,8 @@ xfollower VDDO gate source VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6
 * current sink mirrored from the reference
 xcopy BN PG sc VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16 $ on VDD, since PG is referred to VDD, about 48 uA
 xrcopy VDD sc VSS sky130_fd_pr__res_high_po w=1 l=1.11 $ 740 ohm, the drop of the core's Rs4 at 48 uA, so the copy follows M4
-xdiode BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror unit, 1 um long for matching
-xsink source BN VSS VSS sky130_fd_pr__nfet_01v8 w=260 l=1 nf=52 ad=37.7 as=39.15 pd=15.08 ps=25.66 $ 52 units for 2.5 mA, 0.44 V or more of headroom at 1.62 V
+xdiode BN BN VSSO VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror unit, 1 um long for matching
+xsink source BN VSSO VSS sky130_fd_pr__nfet_01v8 w=260 l=1 nf=52 ad=37.7 as=39.15 pd=15.08 ps=25.66 $ 52 units for 2.5 mA, 0.44 V or more of headroom at 1.62 V
 
 * output DC block
 xblock1 OUT source sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ largest unit the kit draws, 1.8 pF

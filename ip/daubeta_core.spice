@@ -56,12 +56,6 @@ xrfj rfi rfj sky130_fd_pr__res_generic_po w=4 l=1
 xrfk rfj rfk VSS sky130_fd_pr__res_high_po w=8 l=4.25
 xrfl rfk g1 sky130_fd_pr__res_generic_po w=4 l=1
 
-* Load shunt, two units as R1 from LDC to VDD: it sets the tank's Q near 1, so Lg and Ld at 5% off move S21 little, and keeps the loop stable with the board's bond wires
-xrsha LDC rsha VSS sky130_fd_pr__res_high_po w=8 l=4.25
-xrshb rsha rshb sky130_fd_pr__res_generic_po w=4 l=1
-xrshc rshb rshc VSS sky130_fd_pr__res_high_po w=8 l=4.25
-xrshd rshc VDD sky130_fd_pr__res_generic_po w=4 l=1
-
 * DC blocks: input, PMOS gate, load
 xcin IN g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 33 ohm at 2.4 GHz
 xcinv g1 g3 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pF, nine times Cgg3, so M3 keeps 90% of the input

@@ -66,12 +66,7 @@ RESISTORS = {
 
 # R1 and Rf strings of identical units, from their first to their last net
 STRINGS = [("s2", "VSS"), ("OUT", "g1")]
-UNIT = {"high_w": 8.0, "high_l": 4.25, "generic_w": 4.0, "generic_l": 1.0, "r1_units": 2, "rf_units": 6,
-        "shunt_units": 2}
-
-# Load shunt string, drawn without dummies since it matches no other
-SHUNT = ("LDC", "VDD")
-SHUNT_GAP = 1.0
+UNIT = {"high_w": 8.0, "high_l": 4.25, "generic_w": 4.0, "generic_l": 1.0, "r1_units": 2, "rf_units": 6}
 
 # Mirror degeneration: the far end of each unit from VDD, left to right. Five units cannot
 # sit symmetrically about a sixth, so Rs4 has three Rs3 units on one side and two on the
@@ -587,10 +582,7 @@ def mirrored_cap(core, name, base):
 
 
 def place_load_cap(core, ceiling):
-    """Cd right of the channel under Cs3, its top plate strapped across to OUT near its top.
-
-    Returns the met3 of its bottom plate beyond capm.
-    """
+    """Cd right of the channel under Cs3, its top plate strapped across to OUT near its top."""
     top_net, bottom_net, side = CAPACITORS["cd"]
     cell, cap_pins = passives.mim_capacitor(side, side, plates=(top_net, bottom_net), name="cd")
     (cx0, _), (_, cy1) = cell.bounding_box()
@@ -600,33 +592,6 @@ def place_load_cap(core, ceiling):
     core.strap("OUT", plate[0], plate[3] - 1.0 - STRAP, plate[3] - 1.0)
     strip = only(cd["LDC"], "met4")
     label(core.cell, "met4", "LDC", (strip[0] + strip[2]) / 2, (strip[1] + strip[3]) / 2)
-    return only(cd["LDC"], "met3")
-
-
-def place_shunt(core, plate, strap_level):
-    """The load shunt turned upright right of Cd, its LDC end at the bottom joined to Cd's
-    bottom plate on met3, and its VDD end at the top lifted on met4 into Cs3's VDD strap."""
-    print("drawing shunt")
-    cell, shunt_pins = passives.resistor_array([SHUNT], UNIT, counts=(UNIT["shunt_units"], 0), dummies=False,
-                                               name="shunt")
-    (x0, y0), (_, y1) = cell.bounding_box()
-    origin = (plate[2] + SHUNT_GAP + y1, plate[1] - x0)
-    core.cell.add(gdstk.Reference(cell, origin, rotation=math.pi / 2))
-    core.cells.append(cell)
-    pins = {net: [(layer, (origin[0] - d, origin[1] + a, origin[0] - b, origin[1] + c))
-                  for layer, (a, b, c, d) in entries] for net, entries in shunt_pins.items()}
-
-    # Run Cd's bottom plate across to the LDC end
-    pad = only(pins["LDC"], "met2")
-    via_stack(core.cell, "met2", "met3", pad[0] + 0.1, pad[1] + 0.1, pad[2] - 0.1, pad[3] - 0.1)
-    rect(core.cell, "met3", plate[0], pad[1], pad[2], pad[3])
-
-    # Raise the VDD end into the strap
-    pad = only(pins["VDD"], "met2")
-    if pad[3] > strap_level - 1.0:
-        raise ValueError(f"the shunt's VDD end at y = {pad[3]:.2f} reaches Cs3's strap")
-    via_stack(core.cell, "met2", "met4", pad[0] + 0.1, pad[1] + 0.1, pad[2] - 0.1, pad[3] - 0.1)
-    rect(core.cell, "met4", pad[0], pad[1], pad[2], strap_level + STRAP)
 
 
 def place_bias_caps(core, right, floor):
@@ -700,9 +665,8 @@ def draw(path):
     input_top = place_input_caps(core, rows, feedback, array_top)
 
     # Stack Cd, Cs3 and Cc right of the channel, then place the bias MIMs and resistors
-    cs3_base, cs3_top, vdd_strap = place_source_cap(core, strap)
-    plate = place_load_cap(core, cs3_base)
-    place_shunt(core, plate, vdd_strap)
+    cs3_base, cs3_top, _ = place_source_cap(core, strap)
+    place_load_cap(core, cs3_base)
     mirrored_cap(core, "cc", cs3_top + MIM_GAP)
     mim_left = place_bias_caps(core, right, max(input_top, floor))
     place_bias_resistors(core, mim_left - 2.0, stack_top)
