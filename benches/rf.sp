@@ -64,14 +64,15 @@ let core_ma = -1000 * vdd#branch
 print core_ma
 
 * Port 1 driven
-* The sweep runs 2.01 decades at 100 points a decade, with its ends placed so that 2.4 GHz is a point.
-ac dec 100 97.7712666673meg 10.0048652033g
+* The sweep runs 4.49 decades at 100 points a decade, from just below 1 MHz to just above 30 GHz, with
+* its ends placed so that 2.4 GHz is a point. The bond wires and on-chip rails resonate above 10 GHz.
+ac dec 100 977.712666673k 30.2142098831g
 wrdata rf_port1.txt v(emf1) v(emf2) v(rfin) v(rfout)
 
 * Port 2 driven
 alter vp1 ac = 0
 alter vp2 ac = 1
-ac dec 100 97.7712666673meg 10.0048652033g
+ac dec 100 977.712666673k 30.2142098831g
 wrdata rf_port2.txt v(emf1) v(emf2) v(rfin) v(rfout)
 
 * Noise referred to port 1

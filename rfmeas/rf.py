@@ -15,11 +15,15 @@ T0 = 290.0
 
 MEASURE_HZ = 2.4e9
 BAND_HZ = (0.1e9, 10e9)
+WIDE_HZ = (1e6, 30e9)
+LOW_BAND_HZ = (0.1e9, 1e9)
 GAIN_TOLERANCE = 0.01
 
 PORT_FILES = {1: "rf_port1.txt", 2: "rf_port2.txt"}
 NOISE_FILE = "rf_noise.txt"
 TOUCHSTONE = "daubeta"
+FIGURES = ("s21_db", "s11_db", "s22_db", "s12_db", "nf_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz",
+           "low_band_db", "low_band_ghz")
 
 EMF = {1: "v(emf1)", 2: "v(emf2)"}
 TERMINAL = {1: "v(rfin)", 2: "v(rfout)"}
@@ -39,8 +43,8 @@ def read_port(path, port):
     return frequency.real, driven, first, second
 
 
-def check_band(frequency, path):
-    low, high = BAND_HZ
+def check_band(frequency, path, band=WIDE_HZ):
+    low, high = band
     if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
         raise ReductionError(f"{path} runs from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, short of {low:.4g} to {high:.4g} Hz")
 
@@ -70,15 +74,28 @@ def mu(s):
     return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
 
 
-def mu_min(frequency, s, band=BAND_HZ):
-    """Least mu inside the band and the frequency where it falls."""
+def within(frequency, band):
     low, high = band
     inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
     if not np.any(inside):
         raise ReductionError(f"no frequency between {low:.4g} and {high:.4g} Hz")
+    return inside
+
+
+def mu_min(frequency, s, band=BAND_HZ):
+    """Least mu inside the band and the frequency where it falls."""
+    inside = within(frequency, band)
     values = mu(s[inside])
     least = int(np.argmin(values))
     return float(values[least]), float(frequency[inside][least])
+
+
+def s21_peak(frequency, s, band=LOW_BAND_HZ):
+    """Highest |S21| inside the band and the frequency where it falls."""
+    inside = within(frequency, band)
+    values = np.abs(s[inside, 1, 0])
+    highest = int(np.argmax(values))
+    return float(values[highest]), float(frequency[inside][highest])
 
 
 def at(frequency, values, hertz, what):
@@ -138,13 +155,20 @@ def reduce(folder):
     figures["nf_db"] = 10 * math.log10(noise_factor(referred))
     figures["mu_min"], hertz = mu_min(network.f, network.s)
     figures["mu_min_ghz"] = hertz / 1e9
+    figures["mu_wide_min"], hertz = mu_min(network.f, network.s, WIDE_HZ)
+    figures["mu_wide_ghz"] = hertz / 1e9
+
+    # Gain below the band, relative to the gain at 2.4 GHz
+    peak, hertz = s21_peak(network.f, network.s)
+    figures["low_band_db"] = db(peak) - figures["s21_db"]
+    figures["low_band_ghz"] = hertz / 1e9
     return figures
 
 
 def main(argv=None):
     def ordered(folder, arguments):
         figures = reduce(folder)
-        return {name: figures[name] for name in ("s21_db", "s11_db", "s22_db", "s12_db", "nf_db", "mu_min", "mu_min_ghz")}
+        return {name: figures[name] for name in FIGURES}
 
     return command("rf", ordered, argv)
 

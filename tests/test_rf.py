@@ -149,7 +149,8 @@ def test_pad(runs, name):
     say(f"{name}: reduction printed {done.stdout.split()}")
     assert done.returncode == 0, done.stderr
     figures = figures_of(done.stdout)
-    assert set(figures) == {"s21_db", "s11_db", "s22_db", "s12_db", "nf_db", "mu_min", "mu_min_ghz"}
+    assert set(figures) == {"s21_db", "s11_db", "s22_db", "s12_db", "nf_db", "mu_min", "mu_min_ghz", "mu_wide_min",
+                            "mu_wide_ghz", "low_band_db", "low_band_ghz"}
 
     # Check the printed figures
     for key, (row, column) in {"s11_db": (0, 0), "s21_db": (1, 0), "s12_db": (0, 1), "s22_db": (1, 1)}.items():
@@ -159,6 +160,8 @@ def test_pad(runs, name):
             assert figures[key] < -100, key
     assert figures["nf_db"] == pytest.approx(expected_nf_db(s, celsius), abs=5e-3)
     assert figures["mu_min"] == pytest.approx(expected_mu(s), rel=1e-4)
+    assert figures["mu_wide_min"] == pytest.approx(expected_mu(s), rel=1e-4)
+    assert figures["low_band_db"] == pytest.approx(0, abs=1e-3)
 
     # Check the complex S-matrix in the Touchstone file
     network = skrf.Network(str(folder / "daubeta.s2p"))
@@ -215,6 +218,21 @@ def cut_band(folder):
         path.write_text("\n".join(lines[:-20]) + "\n")
 
 
+# Two points less at either end leave the sweep at 28.8 GHz or from 1.02 MHz
+def cut_top(folder):
+    for port in (1, 2):
+        path = folder / rf.PORT_FILES[port]
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:-2]) + "\n")
+
+
+def cut_bottom(folder):
+    for port in (1, 2):
+        path = folder / rf.PORT_FILES[port]
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join([lines[0], *lines[3:]]) + "\n")
+
+
 def scale_inoise(folder):
     path = folder / rf.NOISE_FILE
     lines = path.read_text().splitlines()
@@ -229,6 +247,8 @@ FAULTS = {
     empty_port1: "no data",
     nan_in_port1: "NaN",
     cut_band: "short of",
+    cut_top: "short of",
+    cut_bottom: "short of",
     scale_inoise: "gain",
 }
 
@@ -272,3 +292,123 @@ def test_mu_min_band():
     value, hertz = rf.mu_min(frequency, s)
     assert value == pytest.approx(expected_mu(s[1]), rel=1e-9)
     assert hertz == 1e9
+
+
+# Synthetic runs on the bench's own sweep, 100 points a decade with 2.4 GHz on a point
+SWEEP_HZ = 977712.666673 * 10 ** (np.arange(450) / 100)
+OLD_SWEEP_HZ = 97.7712666673e6 * 10 ** (np.arange(202) / 100)
+
+
+def nearest(frequency, hertz):
+    return int(np.argmin(abs(frequency - hertz)))
+
+
+def unilateral(frequency, s21=2.0, s22=0.5):
+    """S11 = S12 = 0, so mu is exactly 1/|S22| at every point."""
+    s = np.zeros((len(frequency), 2, 2), complex)
+    s[:, 1, 0] = s21
+    s[:, 1, 1] = s22
+    return s
+
+
+def write_run(folder, frequency, s, referred=1e-9):
+    """Port and noise files as the deck writes them, from a given S-matrix and a given input-referred noise."""
+    folder.mkdir(parents=True)
+    header = " frequency " + " ".join(f"{name} {name}" for name in ("v(emf1)", "v(emf2)", "v(rfin)", "v(rfout)"))
+    for port in (1, 2):
+        emf = np.zeros((len(frequency), 2), complex)
+        emf[:, port - 1] = 1
+        terminal = s[:, :, port - 1] / 2
+        terminal[:, port - 1] += 0.5
+        rows = []
+        for index, hertz in enumerate(frequency):
+            values = [*emf[index], *terminal[index]]
+            rows.append(f"{hertz:.10e} " + " ".join(f"{value.real:.10e} {value.imag:.10e}" for value in values))
+        (folder / rf.PORT_FILES[port]).write_text("\n".join([header, *rows]) + "\n")
+
+    gain = abs(s[nearest(frequency, rf.MEASURE_HZ), 1, 0]) / 2
+    noise = [f"{hertz:.10e} {gain * referred:.10e} {referred:.10e}" for hertz in np.linspace(0.4e9, 4.4e9, 41)]
+    (folder / rf.NOISE_FILE).write_text("\n".join([" frequency onoise_spectrum inoise_spectrum", *noise]) + "\n")
+
+
+def test_mu_wide_known(tmp_path):
+    s = unilateral(SWEEP_HZ)
+    dip, inside = nearest(SWEEP_HZ, 18.9e9), nearest(SWEEP_HZ, 3e9)
+    s[dip, 1, 1] = 1.25
+    s[inside, 1, 1] = 1 / 1.5
+    write_run(tmp_path / "run", SWEEP_HZ, s)
+    figures = rf.reduce(tmp_path / "run")
+    say(f"mu_min = {figures['mu_min']:.5f} at {figures['mu_min_ghz']:.4g} GHz, "
+        f"mu_wide_min = {figures['mu_wide_min']:.5f} at {figures['mu_wide_ghz']:.4g} GHz")
+    assert figures["mu_min"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["mu_min_ghz"] == pytest.approx(SWEEP_HZ[inside] / 1e9, rel=1e-9)
+    assert figures["mu_wide_min"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["mu_wide_ghz"] == pytest.approx(SWEEP_HZ[dip] / 1e9, rel=1e-9)
+    assert figures["mu_wide_ghz"] == pytest.approx(18.9, rel=0.02)
+
+
+@pytest.mark.parametrize("order", ["low_first", "low_last"])
+def test_mu_wide_takes_least(tmp_path, order):
+    s = unilateral(SWEEP_HZ)
+    first, second = nearest(SWEEP_HZ, 12e9), nearest(SWEEP_HZ, 25e9)
+    least = first if order == "low_first" else second
+    s[first, 1, 1], s[second, 1, 1] = (1.25, 1 / 0.9) if order == "low_first" else (1 / 0.9, 1.25)
+    write_run(tmp_path / "run", SWEEP_HZ, s)
+    figures = rf.reduce(tmp_path / "run")
+    say(f"mu_wide_min {order}: {figures['mu_wide_min']:.5f} at {figures['mu_wide_ghz']:.4g} GHz")
+    assert figures["mu_wide_min"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["mu_wide_ghz"] == pytest.approx(SWEEP_HZ[least] / 1e9, rel=1e-9)
+    assert figures["mu_min"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_mu_wide_reads_lower_edge(tmp_path):
+    s = unilateral(SWEEP_HZ)
+    edge = nearest(SWEEP_HZ, 1e6)
+    s[edge, 1, 1] = 1 / 0.95
+    write_run(tmp_path / "run", SWEEP_HZ, s)
+    figures = rf.reduce(tmp_path / "run")
+    say(f"mu_wide_min at the lower edge: {figures['mu_wide_min']:.5f} at {figures['mu_wide_ghz'] * 1e3:.4g} MHz")
+    assert SWEEP_HZ[edge] == pytest.approx(1.0005e6, rel=1e-4)
+    assert figures["mu_wide_min"] == pytest.approx(0.95, rel=1e-6)
+
+
+def test_low_band_known(tmp_path):
+    s = unilateral(SWEEP_HZ)
+    peak = nearest(SWEEP_HZ, 0.22e9)
+    s[(SWEEP_HZ >= 0.1e9 * 0.999) & (SWEEP_HZ <= 1e9 * 1.001), 1, 0] = 0.5
+    s[peak, 1, 0] = 1.0
+
+    # Gain outside 0.1 to 1 GHz, higher than the band's, must be left out
+    s[nearest(SWEEP_HZ, 50e6), 1, 0] = 4.0
+    s[nearest(SWEEP_HZ, 1.5e9), 1, 0] = 4.0
+    write_run(tmp_path / "run", SWEEP_HZ, s)
+    figures = rf.reduce(tmp_path / "run")
+    say(f"low_band_db = {figures['low_band_db']:.4f} at {figures['low_band_ghz']:.4g} GHz")
+    assert figures["s21_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert figures["low_band_db"] == pytest.approx(-20 * math.log10(2), abs=1e-6)
+    assert figures["low_band_ghz"] == pytest.approx(SWEEP_HZ[peak] / 1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["high_first", "high_last"])
+def test_low_band_takes_highest(tmp_path, order):
+    s = unilateral(SWEEP_HZ, s21=4.0)
+    first, second = nearest(SWEEP_HZ, 0.2e9), nearest(SWEEP_HZ, 0.8e9)
+    highest = first if order == "high_first" else second
+    s[(SWEEP_HZ >= 0.1e9 * 0.999) & (SWEEP_HZ <= 1e9 * 1.001), 1, 0] = 0.1
+    s[first, 1, 0], s[second, 1, 0] = (2.0, 1.0) if order == "high_first" else (1.0, 2.0)
+    write_run(tmp_path / "run", SWEEP_HZ, s)
+    figures = rf.reduce(tmp_path / "run")
+    say(f"low_band_db {order}: {figures['low_band_db']:.4f} at {figures['low_band_ghz']:.4g} GHz")
+    assert figures["low_band_db"] == pytest.approx(-20 * math.log10(2), abs=1e-6)
+    assert figures["low_band_ghz"] == pytest.approx(SWEEP_HZ[highest] / 1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("sweep", ["old_band", "to_28ghz", "from_1p5mhz"])
+def test_short_sweep_fails(tmp_path, sweep):
+    frequency = {"old_band": OLD_SWEEP_HZ, "to_28ghz": SWEEP_HZ[SWEEP_HZ < 28e9], "from_1p5mhz": SWEEP_HZ[SWEEP_HZ > 1.5e6]}[sweep]
+    write_run(tmp_path / "run", frequency, unilateral(frequency))
+    done = reduction(tmp_path / "run")
+    say(f"{sweep}: {frequency[0] / 1e6:.4g} MHz to {frequency[-1] / 1e9:.4g} GHz, exit {done.returncode}, {done.stderr.strip()}")
+    assert done.returncode != 0
+    assert "short of" in done.stderr
+    assert not figures_of(done.stdout)
