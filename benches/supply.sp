@@ -51,7 +51,7 @@ reset
 
 set wr_singlescale
 set wr_vecnames
-save vdd#branch v(supply) v(supplyo) v(vdd) v(vdd_board) v(rfout)
+save vdd#branch v(supply) v(supplyo) v(vdd) v(vdd_board) v(xboard.vdd_board) v(rfout)
 
 * Core supply current, a dead loop shows here
 op
@@ -72,6 +72,23 @@ let rails_2g4_db = -1e30
 meas ac rails_2g4_db find rails_db at=2.4g
 if rails_2g4_db < -1e29
   echo "error: both rails to RFOUT at 2.4 GHz was not measured"
+  quit 1
+end
+
+* Macro alone, from the decoupled board node to RFOUT, with both rails driven
+* The board's bead and decoupling set the figure from SUPPLY, so this one is taken after them.
+let macro_db = db(v(rfout) / v(xboard.vdd_board))
+wrdata supply_macro.txt macro_db
+let macro_1mhz_db = -1e30
+meas ac macro_1mhz_db find macro_db at=1meg
+if macro_1mhz_db < -1e29
+  echo "error: the decoupled VDD node to RFOUT at 1 MHz was not measured"
+  quit 1
+end
+let macro_2g4_db = -1e30
+meas ac macro_2g4_db find macro_db at=2.4g
+if macro_2g4_db < -1e29
+  echo "error: the decoupled VDD node to RFOUT at 2.4 GHz was not measured"
   quit 1
 end
 
