@@ -11,7 +11,7 @@ export MPLCONFIGDIR ?= $(abspath build/matplotlib)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf loop wakeup startup power powerdown
 
-.PHONY: all venv sim test pytest signoff layout png operating buffer sheets board gmid mismatch crossings model-sweeps linearity datasheet clean
+.PHONY: all venv sim test pytest signoff layout png operating buffer sheets board spread gmid mismatch crossings model-sweeps linearity datasheet clean
 
 all: test
 
@@ -74,6 +74,11 @@ sheets: venv
 BOARD_JOBS ?= 4
 board: layout
 	$(BIN)/python -m rfmeas.board -j $(BOARD_JOBS)
+
+# S21 with each ingredient of the corners moved alone at 27 C and 1.8 V, against the spread over the 27 points
+SPREAD_JOBS ?= 2
+spread: layout
+	$(BIN)/python -m rfmeas.spread -j $(SPREAD_JOBS)
 
 # Print the gm/ID tables that the devices were sized from
 gmid: venv

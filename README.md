@@ -132,6 +132,7 @@ Run every command below from the project's root in that environment. The benches
 | `make operating CORNER=slow_cold` | prints VDS less VDSAT of every stacked device and the branch currents |
 | `make sheets` | runs the rf bench at each corner with the two poly sheet resistances moved in opposite directions |
 | `make board` | runs the rf bench at the 27 points with Lg and Ld each at 0.95, 1 and 1.05 and both at Q 8 and 15, and prints the S21 range, the worst S11 and NF of each case |
+| `make spread` | runs the rf bench at 27 C and 1.8 V with each ingredient of the corners moved alone (MOS ss and ff, resistor sheet high and low, MIM high and low, -40 and 85 C, 1.62 and 1.98 V) and at the 27 points, and prints each ingredient's move of S21, the sum of their swings against the spread, NF, the worst S11 and the gain below 1 GHz (about 2.5 minutes at `SPREAD_JOBS=2`) |
 | `make gmid` | prints the gm/ID tables that the devices were sized from |
 | `make buffer` | prints the buffer's own figures at typical |
 | `make layout` | draws the core and the OTA into `build/gds/` |
