@@ -55,6 +55,10 @@ op
 let core_ma = -1000 * vdd#branch
 print core_ma
 
+* Print the drop across the on-chip supply feed, which comes out of every stacked device's headroom
+let supply_drop_mv = 1000 * (v(vdd) - v(xdut.vddc))
+print supply_drop_mv
+
 * Print VDS less VDSAT of each stacked device
 let margin_m1 = abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_m1c = abs(@m.xdut.xcore.xm1c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm1c.msky130_fd_pr__nfet_01v8[vdsat])

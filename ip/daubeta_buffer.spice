@@ -17,14 +17,12 @@ xsink source BN VSSO VSS sky130_fd_pr__nfet_01v8 w=260 l=1 nf=52 ad=37.7 as=39.1
 
 * output DC block
 xblock1 OUT source sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ largest unit the kit draws, 1.8 pF
-xblock2 OUT source sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units give 7.2 pF, 9 ohm at 2.4 GHz
-xblock3 OUT source sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ costs 0.1 dB of gain
-xblock4 OUT source sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ and holds S22 below -14 dB
+xblock2 OUT source sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in all, 18 ohm at 2.4 GHz; four units left the 220 MHz peak within 1.3 dB of the band, two hold it 5.8 dB under
 
 * estimated wire loads
 cwire_in IN VSS 4f
 cwire_gate gate VSS 9f $ mostly the bottom plate of the coupling capacitor
-cwire_source source VSS 130f $ mostly the bottom plates of the DC block
+cwire_source source VSS 70f $ mostly the bottom plates of the DC block
 cwire_bn BN VSS 5f
 cwire_out OUT VSS 10f
 

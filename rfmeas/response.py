@@ -20,7 +20,7 @@ class ResponseError(Exception):
 
 
 def response(folder):
-    """Peak, S21 and its slope at 2.4 GHz, S21 in the 5 GHz band and S11 at 2.4 GHz of one run."""
+    """Peak, S21 and its slope at 2.4 GHz, S21 in the 5 GHz band and S11 and S12 at 2.4 GHz of one run."""
     path = Path(folder) / f"{TOUCHSTONE}.s2p"
     if not path.is_file():
         raise ResponseError(f"{path} is missing")
@@ -40,6 +40,7 @@ def response(folder):
         "slope_db_per_ghz": np.polyfit(hertz[near] / 1e9, s21[near], 1)[0],
         **{f"s21_{band / 1e9:g}ghz_db": np.interp(band, hertz, s21) for band in BANDS_HZ},
         "s11_db": s11[index],
+        "s12_db": network.s_db[index, 0, 1],
     }
 
 
