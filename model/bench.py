@@ -31,7 +31,7 @@ RG3 = 5.8
 
 # Block ports by role; every other port but VSS is a bias port
 GROUND_PORT = "vss"
-SUPPLY_PORTS = {"vdd", "vddo"}
+SUPPLY_PORTS = {"vdd", "vddo", "vsso"}
 # PDB comes from the start-up block's inverter, 1 to 2 kohm to VDD, so it is held by a source as the supplies are.
 # Held open, it left the buffer's 21 kohm gate bias resistor unloaded and read S21 0.22 dB high at typical.
 LOGIC_PORTS = {"pdb"}
@@ -44,15 +44,18 @@ CORE_TERMINATION = {"in": 10.0, "out": 100.0, "ldc": 10.0}
 CORE_NOISE_INPUTS = [(10.0, 0.0), (1000.0, 0.0), (10.0, 8e-9), (300.0, 16e-9), (50.0, 4e-9)]
 NO_INDUCTANCE = 1e-15
 BUFFER_TERMINATION = {"in": 10.0, "out": rf.Z0}
+SUPPLY_TERMINATION = {"vdd": 10.0, "vddc": 10.0}
 
-# Board parts where the model's equations place them, (subcircuit, net, net), each exactly once
-BOARD_PLACES = [
-    ("daubeta_bond", "rfin_board", "rfin"), ("daubeta_pad", "rfin", "vss"),
-    ("daubeta_pad", "ldc", "vss"), ("daubeta_bond", "ldc", "ldc_board"),
-    ("daubeta_pad", "rfout", "vss"), ("daubeta_bond", "rfout", "sma_out"),
-    ("daubeta_bond", "vdd_board", "vdd"), ("daubeta_bond", "vddo_board", "vddo"),
-]
-GROUND_BOND = ("daubeta_bond", "vss", "gnd")
+# Pads where the model's equations place them, (subcircuit, net, net), each exactly once
+BOARD_PLACES = [("daubeta_pad", "rfin", "vss"), ("daubeta_pad", "ldc", "vss"), ("daubeta_pad", "rfout", "vsso")]
+SHUNT = ("ldc_board", "gnd")
+
+# Board nets at the package's ports as model nodes; the decoupled supplies are AC ground
+BOARD_NODES = {
+    "gnd": dm.GROUND, "vdd_board": dm.GROUND, "vddo_board": dm.GROUND, "rfin_board": dm.RFIN_BOARD, "ldc_board": dm.LDC_BOARD,
+    "sma_out": dm.SMA_OUT, "vss": dm.VSS, "vsso": dm.VSSO, "rfin": dm.RFIN, "ldc": dm.LDC, "rfout": dm.RFOUT, "vdd": dm.VDD,
+    "vddo": dm.VDDO,
+}
 
 SWEEP = "lin 3 2.39g 2.41g"
 LOW_SWEEP = "lin 3 0.9k 1.1k"
@@ -184,24 +187,73 @@ def check_ports(ports, block, wanted):
         raise BenchError(f"{block} has no port {', '.join(missing)}")
 
 
-def ground_bonds(text):
-    """Number of bond wires from VSS to GND, after checking that the board places its pads and bonds as the model does."""
+def is_instance_of(words, cell):
+    return words[0].startswith("x") and [word for word in words if "=" not in word][-1] == cell
+
+
+def wire_ends(cell, element):
+    """The two ports of the package that one wire element reaches through its series chain."""
+    ports, body = cell
+    links = [words for words in body if words[0][0] in "rlc" and len(words) > 3]
+    ends = []
+    for start in element[1:3]:
+        node, previous = start, element
+        while node not in ports:
+            onward = [words for words in links if node in words[1:3] and words is not previous]
+            if len(onward) != 1:
+                raise BenchError(f"daubeta_package: the wire {element[0]} meets {len(onward) + 1} elements at {node}, not a series chain")
+            previous = onward[0]
+            node = previous[2] if previous[1] == node else previous[1]
+        ends.append(node)
+    return ends
+
+
+def package_wires(text):
+    """The package's wires as (board node, die node) of the model, and the package's ports in order with their nodes.
+
+    Each wire is a series chain of elements from one inductor, wires between the same two nets are one branch, and
+    each pin of the macro must be reached by exactly one branch.
+    """
+    cells = subcircuits(text)
+    for cell in ("daubeta_board", "daubeta_package"):
+        if cell not in cells:
+            raise BenchError(f"{BOARD} holds no subcircuit {cell}")
+    ports = cells["daubeta_package"][0]
+    _, nets = instance_nets(cells["daubeta_board"][1], "daubeta_package", BOARD)
+    if len(nets) != len(ports):
+        raise BenchError(f"{BOARD}: the package's instance and its port list do not match")
+    if unknown := sorted(set(nets) - set(BOARD_NODES)):
+        raise BenchError(f"{BOARD}: the package reaches {', '.join(unknown)}, which the model does not place")
+    node = {port: BOARD_NODES[net] for port, net in zip(ports, nets)}
+    wires = set()
+    for words in cells["daubeta_package"][1]:
+        if words[0].startswith("l"):
+            ends = sorted((node[end] for end in wire_ends(cells["daubeta_package"], words)), key=lambda name: name in dm.DIE_ENDS)
+            if ends[0] not in dm.BOARD_ENDS or ends[1] not in dm.DIE_ENDS:
+                raise BenchError(f"daubeta_package: the wire {words[0]} runs from {ends[0]} to {ends[1]}, not from the board to a pin")
+            wires.add(tuple(ends))
+    pins = [die for _, die in wires]
+    if sorted(pins) != sorted(dm.DIE_ENDS):
+        raise BenchError(f"daubeta_package bonds the pins {', '.join(sorted(pins))}, not each of {', '.join(sorted(dm.DIE_ENDS))} once")
+    return sorted(wires, key=lambda wire: dm.DIE_ENDS.index(wire[1])), list(zip(ports, (node[port] for port in ports)))
+
+
+def board_parts(text):
+    """The package's wires and ports, and the load shunt's element line, after checking that the board places its
+    pads and the shunt as the model does."""
     cells = subcircuits(text)
     if "daubeta_board" not in cells:
         raise BenchError(f"{BOARD} holds no subcircuit daubeta_board")
-
-    def count(part, first, second):
-        return sum(1 for words in cells["daubeta_board"][1]
-                   if words[0].startswith("x") and [word for word in words if "=" not in word][-1] == part
-                   and sorted(words[1:3]) == sorted([first, second]))
-
-    for place in BOARD_PLACES:
-        if count(*place) != 1:
-            raise BenchError(f"{BOARD} no longer places one {place[0]} between {place[1]} and {place[2]}")
-    bonds = count(*GROUND_BOND)
-    if bonds < 1:
-        raise BenchError(f"{BOARD} has no bond wire from VSS to GND")
-    return bonds
+    body = cells["daubeta_board"][1]
+    for part, first, second in BOARD_PLACES:
+        found = sum(1 for words in body if is_instance_of(words, part) and sorted(words[1:3]) == sorted([first, second]))
+        if found != 1:
+            raise BenchError(f"{BOARD} no longer places one {part} between {first} and {second}")
+    shunts = [words for words in body if words[0].startswith("r") and sorted(words[1:3]) == sorted(SHUNT)]
+    if len(shunts) != 1:
+        raise BenchError(f"{BOARD} places {len(shunts)} resistors from {SHUNT[0]} to {SHUNT[1]}, not the one load shunt")
+    wires, ports = package_wires(text)
+    return wires, ports, shunts[0]
 
 
 def capacitors_at(cells, cell, port):
@@ -341,8 +393,8 @@ def instance(name, ports, cell):
 
 
 def driven_ports(termination, ports):
-    """The terminated RF ports, then the supply ports, which are driven through their holding sources."""
-    return list(termination) + [f"vhold_{port}" for port in ports if port in SUPPLY_PORTS]
+    """The terminated ports, then the other supply ports, which are driven through their holding sources."""
+    return list(termination) + [f"vhold_{port}" for port in ports if port in SUPPLY_PORTS and port not in termination]
 
 
 def port_vectors(driven):
@@ -408,7 +460,7 @@ op
 
 
 def buffer_deck(settings, ports, point):
-    check_ports(ports, "daubeta_buffer", [*BUFFER_TERMINATION, "vdd", "vddo", GROUND_PORT])
+    check_ports(ports, "daubeta_buffer", [*BUFFER_TERMINATION, "vdd", "vddo", "vsso", GROUND_PORT])
     driven = driven_ports(BUFFER_TERMINATION, ports)
     vectors = " ".join(sum(port_vectors(driven), []))
     return f"""daubeta buffer alone at its ports
@@ -429,7 +481,7 @@ unset sqrnoise
 save {vectors} {NOISE_SAVE}
 op
 
-* Admittances at 2.4 GHz, VDD and VDDO driven through their holding sources
+* Admittances at 2.4 GHz, VDD, VDDO and VSSO driven through their holding sources
 {ac_runs(driven, "buffer", vectors)}
 
 * Noise at OUT with IN at AC ground
@@ -443,31 +495,85 @@ wrdata buffer_noise.txt onoise_spectrum
 """
 
 
-BOARD_PARTS = ["pad", "lg", "ld", "bond"]
+def supply_deck(settings, ports, point):
+    check_ports(ports, "daubeta_supply", [*SUPPLY_TERMINATION, GROUND_PORT])
+    driven = driven_ports(SUPPLY_TERMINATION, ports)
+    vectors = " ".join(sum(port_vectors(driven), []))
+    return f"""daubeta supply leaf alone at its ports
+{includes(settings)}.option num_threads=1
+
+* VDD and VDDC through noiseless terminations at the macro's operating point
+{terminations(ports, point, SUPPLY_TERMINATION)}
+
+{instance("xsupply", ports, "daubeta_supply")}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {vectors}
+op
+
+* Admittances at 2.4 GHz
+{ac_runs(driven, "supply", vectors)}
+.endc
+
+.end
+"""
 
 
-def passives_deck(settings, mims):
+BOARD_PARTS = ["pad", "lg", "ld"]
+
+
+def package_current(node):
+    return f"i(vwire_{node})"
+
+
+def package_matrix(folder, wires):
+    """Admittance matrix of the package's wires, in the order of wires."""
+    pins = [die for _, die in wires]
+    return admittance_matrix(folder, "package", [f"wire_{node}" for node in pins], [f"v(wire_{node})" for node in pins],
+                             [package_current(node) for node in pins])
+
+
+def passives_deck(settings, mims, package_ports, shunt):
     units = []
     for group, sizes in mims.items():
         for number, (width, length) in enumerate(sizes):
             name = f"{group}_{number}"
             units.append(f"v{name} {name} 0 dc 0 ac 1\nx{name} {name} 0 {MIM} w={width!r} l={length!r}")
     parts = "\n".join(f"v{part} {part} 0 dc 0 ac 1\nx{part} {part} 0 daubeta_{part}" for part in BOARD_PARTS)
-    currents = " ".join([f"i(v{part})" for part in BOARD_PARTS] + [f"i(v{group}_{number})" for group, sizes in mims.items() for number in range(len(sizes))])
+    pins = [node for _, node in package_ports if node in dm.DIE_ENDS]
+    package = " ".join(f"wire_{node}" if node in dm.DIE_ENDS else "0" for _, node in package_ports)
+    sources = "\n".join(f"vwire_{node} wire_{node} 0 dc 0 ac 0" for node in pins)
+    currents = [f"i(v{part})" for part in BOARD_PARTS] + ["i(vshunt)"]
+    currents += [f"i(v{group}_{number})" for group, sizes in mims.items() for number in range(len(sizes))]
+    vectors = " ".join([f"v(wire_{node})" for node in pins] + [package_current(node) for node in pins])
+    runs = []
+    for node in pins:
+        runs += [f"alter vwire_{node} ac = 1", f"ac {SWEEP}", f"wrdata package_wire_{node}.txt {vectors}", f"alter vwire_{node} ac = 0"]
     return f"""daubeta board parts and MIM units alone
 {includes(settings, BOARD)}.option num_threads=1
 
-* Pad, Lg, Ld and a bond wire of the board, each driven with its far end grounded
+* Pad, Lg and Ld of the board, each driven with its far end grounded
 {parts}
+
+* Load shunt, its line as the board writes it
+vshunt shunt 0 dc 0 ac 1
+{" ".join(["rshunt_part", "shunt", "0", *shunt[3:]])}
 
 * MIM units of the cells at the corner
 {chr(10).join(units)}
+
+* Package, each pin driven in turn with every board end grounded
+{sources}
+xpackage {package} daubeta_package
 
 .control
 set wr_singlescale
 set wr_vecnames
 ac {SWEEP}
-wrdata passives.txt {currents}
+wrdata passives.txt {" ".join(currents)}
+{chr(10).join(runs)}
 .endc
 
 .end
@@ -514,18 +620,28 @@ def mim_capacitance(currents, w):
     return sum((-current).imag / w for current in currents)
 
 
-def reduce_blocks(folders, mims, plain, temp, bonds, core_ports, buffer_ports):
+def reduce_blocks(folders, mims, plain, temp, wires, ports):
     w = dm.omega()
+    core_ports, buffer_ports = ports["core"], ports["buffer"]
 
-    # Board parts and the MIM units
-    names = [f"i(v{part})" for part in BOARD_PARTS] + [f"i(v{group}_{number})" for group, sizes in mims.items() for number in range(len(sizes))]
+    # Board parts, the load shunt and the MIM units
+    names = [f"i(v{part})" for part in [*BOARD_PARTS, "shunt"]]
+    names += [f"i(v{group}_{number})" for group, sizes in mims.items() for number in range(len(sizes))]
     values = dict(zip(names, at_hertz(folders["passives"] / "passives.txt", names)))
     pad = -values["i(vpad)"]
-    zlg, zld, zbond = (1 / -values[f"i(v{part})"] for part in ("lg", "ld", "bond"))
+    zlg, zld, zshunt = (1 / -values[f"i(v{part})"] for part in ("lg", "ld", "shunt"))
     capacitance = {group: mim_capacitance([values[f"i(v{group}_{number})"] for number in range(len(sizes))], w) + plain[group]
                    for group, sizes in mims.items()}
-    board = dm.Board(lg=zlg.imag / w, rlg=zlg.real, ld=zld.imag / w, rld=zld.real, lbond=zbond.imag / w, rbond=zbond.real,
-                     cpad=pad.imag / w, ground_bonds=float(bonds))
+    board = dm.Board(lg=zlg.imag / w, rlg=zlg.real, ld=zld.imag / w, rld=zld.real, rshunt=zshunt.real, cpad=pad.imag / w)
+
+    # Package as one coupled set
+    package = dm.package_from_ports(wires, package_matrix(folders["passives"], wires), w)
+
+    # Supply leaf
+    y_supply = block_matrix(folders["supply"], "supply", SUPPLY_TERMINATION, ports["supply"])
+    supply = dm.supply_from_ports(y_supply, w)
+    if not supply.gfeed > 0 or not supply.cbank > 0:
+        raise BenchError(f"the supply leaf shows a feed of {supply.gfeed:g} S and a bank of {supply.cbank:g} F")
 
     # Core: admittances with VDD, gm1 at low frequency, then its noise
     y = block_matrix(folders["core"], "core", CORE_TERMINATION, core_ports)
@@ -547,24 +663,31 @@ def reduce_blocks(folders, mims, plain, temp, bonds, core_ports, buffer_ports):
 
     # Buffer, its noise as a current at OUT
     y_buffer = block_matrix(folders["buffer"], "buffer", BUFFER_TERMINATION, buffer_ports)
-    if y_buffer.shape != (4, 4):
-        raise BenchError(f"the buffer gave a {y_buffer.shape} admittance matrix, not one over IN, OUT, VDD and VDDO")
+    if y_buffer.shape != (5, 5):
+        raise BenchError(f"the buffer gave a {y_buffer.shape} admittance matrix, not one over IN, OUT, VDD, VDDO and VSSO")
     signal = y_buffer[:2, :2]
     noise_current = dm.output_noise_current(noise_density(folders["buffer"] / "buffer_noise.txt"), signal,
                                             BUFFER_TERMINATION["in"], BUFFER_TERMINATION["out"])
     buffer = dm.buffer_from_ports(signal, capacitance["couple"], capacitance["block"], noise_current, w)
     couplings["buffer"] = dm.couplings_from_ports(y_buffer, "buffer", w)
-    model = dm.Daubeta(temp=temp, rg1=RG1, rg3=RG3, board=board, core=core, buffer=buffer, couplings=couplings)
+    model = dm.Daubeta(temp=temp, rg1=RG1, rg3=RG3, board=board, package=package, supply=supply, core=core, buffer=buffer,
+                       couplings=couplings)
 
-    # The named Cd branch is reciprocal, so record how far the core's is not
+    # The named Cd branch and the supply's feed are reciprocal, so record how far the blocks are not
     checks = {"core_noise_misfit": misfit, "core_in_to_ldc_ratio": float(abs(y[0, 2]) / abs(y[0, 0])),
-              "core_cd_asymmetry": float(abs(y[2, 1] - y[1, 2]) / abs(y[1, 2]))}
+              "core_cd_asymmetry": float(abs(y[2, 1] - y[1, 2]) / abs(y[1, 2])),
+              "supply_feed_asymmetry": float(abs(y_supply[0, 1] - y_supply[1, 0]) / abs(y_supply[0, 1]))}
     return model, checks
+
+
+def wire_inductance(model, board, die):
+    name = dm.wire_name(board, die)
+    return model.package[f"{name}/{name}"]["l"]
 
 
 def summary(model, figures):
     """Main parameters with their units in their names."""
-    core, buffer, board = model.core, model.buffer, model.board
+    core, buffer, board, supply = model.core, model.buffer, model.board, model.supply
     return {
         "gm_ms": core.gm * 1e3,
         "gm1_ms": core.gm1 * 1e3,
@@ -575,8 +698,12 @@ def summary(model, figures):
         "cd_ff": core.cd * 1e15,
         "lg_nh": board.lg * 1e9,
         "ld_nh": board.ld * 1e9,
-        "bond_nh": board.lbond * 1e9,
-        "ground_bonds": board.ground_bonds,
+        "rshunt_ohm": board.rshunt,
+        "rfin_bond_nh": wire_inductance(model, dm.RFIN_BOARD, dm.RFIN) * 1e9,
+        "ground_nh": wire_inductance(model, dm.GROUND, dm.VSS) * 1e9,
+        "output_ground_nh": wire_inductance(model, dm.GROUND, dm.VSSO) * 1e9,
+        "supply_feed_ohm": 1 / supply.gfeed,
+        "supply_bank_pf": supply.cbank * 1e12,
         "buffer_gm_ms": buffer.gm * 1e3,
         "buffer_gmb_ms": buffer.gmb * 1e3,
         "buffer_gain_db": figures["buffer_gain_db"],
@@ -590,22 +717,22 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         cells = subcircuits(Path(settings["SIGNOFF_NETLIST"]).read_text(errors="replace"))
         deck_text, top_text = RF_DECK.read_text(), TOP.read_text()
-        core_ports = block_ports(cells, "daubeta_core", deck_text, top_text)
-        buffer_ports = block_ports(cells, "daubeta_buffer", deck_text, top_text)
-        if core_ports[GROUND_PORT] != buffer_ports[GROUND_PORT]:
-            raise BenchError("the core and the buffer sit on different VSS nets")
-        bonds = ground_bonds(BOARD.read_text())
+        ports = {block: block_ports(cells, f"daubeta_{block}", deck_text, top_text) for block in ("core", "buffer", "supply")}
+        core_ports, buffer_ports = ports["core"], ports["buffer"]
+        if len({block[GROUND_PORT] for block in ports.values()}) != 1:
+            raise BenchError("the core, the buffer and the supply leaf sit on different VSS nets")
+        wires, package_ports, shunt = board_parts(BOARD.read_text())
         mims, plain = {}, {}
         for group, cell, port in (("cin", "daubeta_core", "in"), ("couple", "daubeta_buffer", "in"), ("block", "daubeta_buffer", "out")):
             mims[group], plain[group] = capacitors_at(cells, cell, port)
-        folders = {name: folder / name for name in ("rf", "passives", "core", "buffer")}
-        nets = deck_nets(core_ports, buffer_ports)
+        folders = {name: folder / name for name in ("rf", "passives", "core", "buffer", "supply")}
+        nets = deck_nets(*ports.values())
 
         # Macro and the board's parts
         say(f"{settings['SIGNOFF_CORNER']}: macro rf deck and the board's parts")
         with ThreadPoolExecutor(JOBS) as pool:
             macro = pool.submit(run_deck, folders["rf"], "rf.sp", rf_deck(settings, deck_text, nets))
-            passives = pool.submit(run_deck, folders["passives"], "passives.sp", passives_deck(settings, mims))
+            passives = pool.submit(run_deck, folders["passives"], "passives.sp", passives_deck(settings, mims, package_ports, shunt))
             log = macro.result()
             passives.result()
         point = operating_point(log, nets, core_ports[GROUND_PORT])
@@ -615,13 +742,14 @@ def main():
             raise BenchError(f"rf reduction: {error}") from None
 
         # Blocks at the macro's operating point
-        say(f"{settings['SIGNOFF_CORNER']}: core and buffer alone")
+        say(f"{settings['SIGNOFF_CORNER']}: core, buffer and supply leaf alone")
         with ThreadPoolExecutor(JOBS) as pool:
-            core = pool.submit(run_deck, folders["core"], "core.sp", core_deck(settings, core_ports, point))
-            buffer = pool.submit(run_deck, folders["buffer"], "buffer.sp", buffer_deck(settings, buffer_ports, point))
-            core.result()
-            buffer.result()
-        model, checks = reduce_blocks(folders, mims, plain, settings["temp"], bonds, core_ports, buffer_ports)
+            runs = [pool.submit(run_deck, folders["core"], "core.sp", core_deck(settings, core_ports, point)),
+                    pool.submit(run_deck, folders["buffer"], "buffer.sp", buffer_deck(settings, buffer_ports, point)),
+                    pool.submit(run_deck, folders["supply"], "supply.sp", supply_deck(settings, ports["supply"], point))]
+            for run in runs:
+                run.result()
+        model, checks = reduce_blocks(folders, mims, plain, settings["temp"], wires, ports)
         figures = dm.figures(model)
     except (BenchError, dm.ModelError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -3,7 +3,7 @@
 import cmath
 import json
 import math
-from dataclasses import asdict, dataclass, fields
+from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -29,15 +29,21 @@ FOLLOWER = "follower"
 RFOUT = "rfout"
 SMA_OUT = "sma_out"
 VDD = "vdd"
+VDDC = "vddc"
 VDDO = "vddo"
 VSS = "vss"
+VSSO = "vsso"
 
 # Block ports on the macro's nodes, VSS being each block's reference
 PORT_NODES = {
-    "core": {"in": RFIN, "out": OUT, "ldc": LDC, "vdd": VDD},
-    "buffer": {"in": OUT, "out": RFOUT, "vdd": VDD, "vddo": VDDO},
+    "core": {"in": RFIN, "out": OUT, "ldc": LDC, "vdd": VDDC},
+    "buffer": {"in": OUT, "out": RFOUT, "vdd": VDDC, "vddo": VDDO, "vsso": VSSO},
 }
-SUPPLY_PORTS = ("vdd", "vddo")
+SUPPLY_PORTS = ("vdd", "vddo", "vsso")
+
+# Ends of the package's bond wires: the board side, and the pins of the macro
+BOARD_ENDS = (GROUND, RFIN_BOARD, LDC_BOARD, SMA_OUT)
+DIE_ENDS = (VSS, VSSO, RFIN, LDC, RFOUT, VDD, VDDO)
 
 # Port pairs that the named parameters leave out, besides those of a supply port
 UNNAMED_PAIRS = {"core": [("in", "ldc"), ("ldc", "in")], "buffer": []}
@@ -57,10 +63,18 @@ class Board:
     rlg: float
     ld: float
     rld: float
-    lbond: float
-    rbond: float
+    rshunt: float
     cpad: float
-    ground_bonds: float
+
+
+@dataclass
+class Supply:
+    gfeed: float
+    cfeed: float
+    gbank: float
+    cbank: float
+    gpin: float
+    cpin: float
 
 
 @dataclass
@@ -106,6 +120,8 @@ class Daubeta:
     rg1: float
     rg3: float
     board: Board
+    package: dict
+    supply: Supply
     core: Core
     buffer: Buffer
     couplings: dict
@@ -130,13 +146,6 @@ def inductor(inductance, loss, w):
 
 def quality(inductance, loss, w):
     return w * inductance / loss if loss else math.inf
-
-
-def parallel(*impedances):
-    """Impedance of branches in parallel, zero if any branch is a short."""
-    if any(impedance == 0 for impedance in impedances):
-        return 0.0
-    return 1 / sum(1 / impedance for impedance in impedances)
 
 
 def thermal(temp):
@@ -291,20 +300,94 @@ def add_couplings(network, couplings, block, w):
         network.entry(VSS, VSS, admittance)
 
 
+def add_supply(network, supply, w):
+    """The on-chip supply leaf: the feed from VDD to VDDC and the bank from VDDC to VSS.
+
+    Returns its noise ports as (out of, into) pairs and its admittance matrix there. Without the leaf VDDC is VDD.
+    """
+    if supply is None:
+        network.short(VDDC, VDD)
+        return [], np.zeros((0, 0), complex)
+    feed = supply.gfeed + capacitor(supply.cfeed, w)
+    bank = supply.gbank + capacitor(supply.cbank, w)
+    pin = supply.gpin + capacitor(supply.cpin, w)
+    network.admittance(VDD, VDDC, feed)
+    network.admittance(VDDC, VSS, bank)
+    network.admittance(VDD, VSS, pin)
+    return [(VSS, VDD), (VSS, VDDC)], np.array([[feed + pin, -feed], [-feed, feed + bank]], complex)
+
+
+# Package of coupled bond wires
+
+def wire_name(board, die):
+    return f"{board}-{die}"
+
+
+def wire_ends(name):
+    ends = tuple(name.split("-"))
+    if len(ends) != 2 or ends[0] not in BOARD_ENDS or ends[1] not in DIE_ENDS:
+        raise ModelError(f"{name!r} is no bond wire from a board node to a pin")
+    return ends
+
+
+def package_matrix(package, w):
+    """Wires as (board, die) and their impedance matrix R + jwL, every pair not given being uncoupled."""
+    names = sorted({name for key in package for name in key.split("/")})
+    index = {name: number for number, name in enumerate(names)}
+    matrix = np.zeros((len(names), len(names)), complex)
+    for key, value in package.items():
+        first, second = key.split("/")
+        matrix[index[first], index[second]] = value["r"] + 1j * w * value["l"]
+    return [wire_ends(name) for name in names], matrix
+
+
+def add_package(network, package, w):
+    """Bond wires as one coupled set, Y = (R + jwL)^-1 stamped between the board and die end of each wire.
+
+    A wire without impedance joins its ends. Returns the other wires as (board, die) pairs and their Y, whose
+    real part sets their correlated thermal noise.
+    """
+    wires, matrix = package_matrix(package, w)
+    ideal = [number for number in range(len(wires)) if matrix[number, number] == 0]
+    for number in ideal:
+        if np.any(matrix[number, :] != 0) or np.any(matrix[:, number] != 0):
+            raise ModelError(f"the bond wire {wire_name(*wires[number])} has no impedance of its own but couples to others")
+        network.short(*wires[number])
+    kept = [number for number in range(len(wires)) if number not in ideal]
+    if not kept:
+        return [], np.zeros((0, 0), complex)
+    try:
+        admittance = np.linalg.inv(matrix[np.ix_(kept, kept)])
+    except np.linalg.LinAlgError:
+        raise ModelError("the package's inductance matrix is singular") from None
+    pairs = [wires[number] for number in kept]
+    for row, (board, die) in enumerate(pairs):
+        for column, (plus, minus) in enumerate(pairs):
+            network.transconductance(board, die, plus, minus, admittance[row, column])
+    return pairs, admittance
+
+
+def passive_noise(solution, output, pairs, admittance, kt):
+    """Output noise of a passive multiport at uniform temperature, whose noise currents correlate as 4kT Re(Y)."""
+    if not pairs:
+        return 0.0
+    gains = np.array([solution.transfer(output, into, out_of) for out_of, into in pairs])
+    return float((gains @ (kt * admittance.real) @ np.conj(gains)).real)
+
+
 # Whole macro on the board
 
 def build(model, w, rs=Z0):
-    """Network of the source, board and macro, the output node, and every series loss as (name, node, node, impedance, loss).
+    """Network of the source, board and macro, the output node, Lg and Ld as (name, node, node, impedance, loss),
+    and the passive multiports as {name: (pairs, admittance)}.
 
-    Lg and Ld return to the board's supply, which the decoupling holds at AC ground. VDD and VDDO reach it through
-    one bond wire each, and VSS reaches GND through the ground bonds in parallel.
+    Ld and the load shunt return to the board's ground, and the board supply behind the VDD and VDDO wires is held
+    at AC ground by its decoupling.
     """
     board = model.board
-    if board.ground_bonds < 1:
-        raise ModelError(f"the board has {board.ground_bonds:g} ground bonds")
+    if not board.rshunt > 0:
+        raise ModelError(f"the board's load shunt is {board.rshunt:g} ohm")
     network = Network()
-    bond = inductor(board.lbond, board.rbond, w)
-    ground = parallel(*[bond] * int(board.ground_bonds))
     pad = capacitor(board.cpad, w)
     losses = []
 
@@ -312,45 +395,44 @@ def build(model, w, rs=Z0):
         network.impedance(first, second, impedance)
         losses.append((name, first, second, impedance, loss))
 
-    # Source, Lg, bond wire and the RFIN pad
+    # Source, Lg and the RFIN pad
     network.admittance(SMA_IN, GROUND, 1 / rs)
     series("lg", SMA_IN, RFIN_BOARD, inductor(board.lg, board.rlg, w), board.rlg)
-    series("bonds", RFIN_BOARD, RFIN, bond, board.rbond)
     network.admittance(RFIN, VSS, pad)
 
-    # Core, then the LDC pad, bond wire and Ld
+    # Core, then the LDC pad, and Ld and the shunt on the board
     add_core(network, model.core, w)
     add_couplings(network, model.couplings, "core", w)
     network.admittance(LDC, VSS, pad)
-    series("bonds", LDC, LDC_BOARD, bond, board.rbond)
     series("ld", LDC_BOARD, GROUND, inductor(board.ld, board.rld, w), board.rld)
+    network.admittance(LDC_BOARD, GROUND, 1 / board.rshunt)
+    passives = {"rshunt": ([(GROUND, LDC_BOARD)], np.array([[1 / board.rshunt]], complex))}
 
-    # Buffer, the RFOUT pad, bond wire and the load
+    # Buffer, the RFOUT pad on VSSO, and the load
     output = OUT
     if model.buffer is not None:
         add_buffer(network, model.buffer, w)
         add_couplings(network, model.couplings, "buffer", w)
-        network.admittance(RFOUT, VSS, pad)
-        series("bonds", RFOUT, SMA_OUT, bond, board.rbond)
-        network.admittance(SMA_OUT, GROUND, 1 / rs)
         output = SMA_OUT
+    network.admittance(RFOUT, VSSO, pad)
+    network.admittance(SMA_OUT, GROUND, 1 / rs)
 
-    # Supply and ground bonds
-    series("bonds", VDD, GROUND, bond, board.rbond)
-    series("bonds", VDDO, GROUND, bond, board.rbond)
-    series("bonds", VSS, GROUND, ground, ground.real if ground else 0.0)
-    return network, output, losses
+    # Supply leaf and the package
+    passives["supply"] = add_supply(network, model.supply, w)
+    passives["bonds"] = add_package(network, model.package, w)
+    return network, output, losses, passives
 
 
 def analyse(model, w=omega(), rs=Z0):
     """S21, S11 and the noise factor with each source's share of F - 1.
 
-    The noise sources are the series loss of Lg, Ld and the bond wires, Rf, the conductance at LDC (a poly shunt),
-    the correlated pair of noise currents at G1 and OUT that stands for the devices and bias resistors of the core,
-    the gate resistances, and the buffer's own noise current at RFOUT (A 300-uW 2.4-GHz PVT-Insensitive Subthreshold Reference-Based LNA, Section III-A, Eq. 6).
+    The noise sources are the series loss of Lg and Ld, the load shunt, the supply leaf, the bond wires, Rf, the
+    conductance at LDC, the correlated pair of noise currents at G1 and OUT that stands for the devices and bias
+    resistors of the core, the gate resistances, and the buffer's own noise current at RFOUT (A 300-uW 2.4-GHz
+    PVT-Insensitive Subthreshold Reference-Based LNA, Section III-A, Eq. 6).
     """
     core, buffer = model.core, model.buffer
-    network, output, losses = build(model, w, rs)
+    network, output, losses, passives = build(model, w, rs)
     solution = network.solve()
 
     # Signal from the source EMF, injected as a Norton current
@@ -362,10 +444,12 @@ def analyse(model, w=omega(), rs=Z0):
     from_g1 = solution.transfer(output, G1, VSS)
     from_out = solution.transfer(output, OUT, VSS)
     gm3 = abs(transconductance(core.gm, core.gm_delay, w) - core.gm1)
-    noise = {"lg": 0.0, "ld": 0.0, "bonds": 0.0}
+    noise = {"lg": 0.0, "ld": 0.0}
     for name, first, second, impedance, loss in losses:
         if loss:
             noise[name] += kt * loss * abs(solution.transfer(output, first, second) / impedance) ** 2
+    for name, (pairs, admittance) in passives.items():
+        noise[name] = passive_noise(solution, output, pairs, admittance, kt)
     noise.update({
         "rf": kt * core.gf * abs(solution.transfer(output, G1, OUT)) ** 2,
         "ldc": kt * core.gldc * abs(solution.transfer(output, LDC, VSS)) ** 2,
@@ -399,7 +483,7 @@ def figures(model, w=omega()):
 
 
 def replace_gates(model, rg1, rg3):
-    return Daubeta(model.temp, rg1, rg3, model.board, model.core, model.buffer, model.couplings)
+    return replace(model, rg1=rg1, rg3=rg3)
 
 
 # Parameters from the blocks' port admittances at one frequency
@@ -480,6 +564,23 @@ def couplings_from_ports(y, block, w=omega()):
     return found
 
 
+def supply_from_ports(y, w=omega()):
+    """Supply leaf from its admittance matrix at VDD and VDDC against VSS: the feed, the bank and the shunt at VDD."""
+    feed = -(y[0, 1] + y[1, 0]) / 2
+    pin, bank = y[0, 0] - feed, y[1, 1] - feed
+    return Supply(gfeed=feed.real, cfeed=feed.imag / w, gbank=bank.real, cbank=bank.imag / w, gpin=pin.real, cpin=pin.imag / w)
+
+
+def package_from_ports(wires, y, w=omega()):
+    """Package from the admittance matrix of its wires, each driven at its die end with every board end grounded."""
+    if y.shape != (len(wires), len(wires)):
+        raise ModelError(f"the package needs a {len(wires)}-wire matrix, not {y.shape}")
+    impedance = np.linalg.inv(y)
+    names = [wire_name(*wire) for wire in wires]
+    return {f"{first}/{second}": {"r": float(impedance[row, column].real), "l": float(impedance[row, column].imag / w)}
+            for row, first in enumerate(names) for column, second in enumerate(names)}
+
+
 def gm1_from_low_frequency(y, rf):
     """M1's gm from NB and OUT driven at low frequency, where G1 sits on the Rn and Rf divider."""
     return (y[1, 0] / y[0, 0] + 1).real / rf
@@ -495,7 +596,7 @@ def terminated_core(core, couplings, termination, w):
     """The core alone on its bench: VDD and VSS at ground, each RF port on its termination impedance."""
     network = Network()
     network.short(VSS, GROUND)
-    network.short(VDD, GROUND)
+    network.short(VDDC, GROUND)
     add_core(network, core, w)
     add_couplings(network, couplings, "core", w)
     for port, node in (("in", RFIN), ("out", OUT), ("ldc", LDC)):
@@ -597,7 +698,7 @@ def weak_inversion_gm1(r1, ratio):
 
 # Parameter files
 
-SECTIONS = {"board": Board, "core": Core, "buffer": Buffer}
+SECTIONS = {"board": Board, "supply": Supply, "core": Core, "buffer": Buffer}
 SCALARS = ("temp", "rg1", "rg3")
 
 
@@ -618,7 +719,28 @@ def from_dict(data):
             raise ModelError(f"the parameters lack the section {name}")
         values[name] = kind(**{field.name: number(section, field.name, f"{name}.{field.name}") for field in fields(kind)})
     values["couplings"] = couplings_from_dict(data.get("couplings"))
+    values["package"] = package_from_dict(data.get("package"))
     return Daubeta(**values)
+
+
+def package_from_dict(data):
+    if not isinstance(data, dict) or not data:
+        raise ModelError("the parameters lack the section package")
+    package = {}
+    for key, value in data.items():
+        pair = key.split("/")
+        if len(pair) != 2 or not isinstance(value, dict):
+            raise ModelError(f"package holds {key!r}, which is no pair of bond wires")
+        try:
+            for name in pair:
+                wire_ends(name)
+        except ModelError as error:
+            raise ModelError(f"package holds {key!r}: {error}") from None
+        package[key] = {part: number(value, part, f"package.{key}.{part}") for part in ("r", "l")}
+    wires = {name for key in package for name in key.split("/")}
+    if missing := sorted(name for name in wires if f"{name}/{name}" not in package):
+        raise ModelError(f"package gives no self impedance of {', '.join(missing)}")
+    return package
 
 
 def couplings_from_dict(data):
