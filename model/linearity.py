@@ -40,7 +40,8 @@ FIT_DB = 0.5
 OUT_DRIFT_V = 0.01
 LOADS = [10, 20, 50, 100, 200, 500, 1e3, 2e3, 5e3, 1e4, 2e4, 5e4, 1e5]
 
-PORT_NODES = ["in", "out", "ldc", "pg", "fbp", "fbn", "nb", "nc", "pc", "pdb", "bn", "vdd", "vddo", "rfout"]
+PORT_NODES = ["in", "out", "ldc", "pg", "fbp", "fbn", "nb", "nc", "pc", "pdb", "bn", "vdd", "vddo", "vsso", "rfout"]
+BUFFER_NODES = ("bn", "vddo", "vsso", "rfout")
 LINE = re.compile(r"^(\w+) (\S+)$")
 
 
@@ -57,14 +58,14 @@ def includes():
 
 
 def macro_nets(netlist):
-    """The rf deck's net under each core port, the buffer's BN, VDDO and OUT (as rfout), and VSS."""
+    """The rf deck's net under each core port, the buffer's BN, VDDO, VSSO and OUT (as rfout), and VSS."""
     cells = bench.subcircuits(Path(netlist).read_text(errors="replace"))
     deck, top = bench.RF_DECK.read_text(), bench.TOP.read_text()
     core = bench.block_ports(cells, "daubeta_core", deck, top)
     buffer = bench.block_ports(cells, "daubeta_buffer", deck, top)
-    bench.check_ports(core, "daubeta_core", [node for node in PORT_NODES if node not in ("bn", "vddo", "rfout")] + ["vss"])
-    bench.check_ports(buffer, "daubeta_buffer", ["bn", "vddo", "out", "vss"])
-    return {**core, "bn": buffer["bn"], "vddo": buffer["vddo"], "rfout": buffer["out"]}
+    bench.check_ports(core, "daubeta_core", [node for node in PORT_NODES if node not in BUFFER_NODES] + ["vss"])
+    bench.check_ports(buffer, "daubeta_buffer", ["bn", "vddo", "vsso", "out", "vss"])
+    return {**core, "bn": buffer["bn"], "vddo": buffer["vddo"], "vsso": buffer["vsso"], "rfout": buffer["out"]}
 
 
 def run(folder, name, deck):
@@ -176,9 +177,9 @@ def buffer_deck(voltages, analysis):
 .param amplitude=0
 vdd vdd 0 {voltages["vdd"]:.6f}
 vddo vddo 0 {voltages["vddo"]:.6f}
-{sources(["pg", "pdb", "bn"], voltages)}
+{sources(["vsso", "pg", "pdb", "bn"], voltages)}
 vin in 0 dc {voltages["out"]:.6f} ac 1 sin({voltages["out"]:.6f} {{amplitude}} {TEST_HZ:g})
-xbuffer vdd vddo 0 in pg pdb bn out daubeta_buffer
+xbuffer vdd vddo 0 vsso in pg pdb bn out daubeta_buffer
 rload out 0 50
 {analysis}.end
 """

@@ -178,6 +178,7 @@ def test_macro_deck_on_the_board():
     say("the macro deck must place the macro on the rf bench's board, its voltages taken against VSS")
     nets = linearity.macro_nets(CASES / "model_tiny_cells.spice")
     assert nets["in"] == "pin_rfin" and nets["rfout"] == "pin_rfout" and nets["bn"] == "xdut.bn" and nets["vss"] == "vss"
+    assert nets["vdd"] == "xdut.vddc" and nets["vsso"] == "vsso"
     settings = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
     deck = linearity.macro_deck(settings, nets)
     rf_deck = bench.RF_DECK.read_text()

@@ -1,5 +1,6 @@
 """Tests of the model and its command bench."""
 
+import dataclasses
 import json
 import math
 import os
@@ -27,8 +28,26 @@ def say(text):
     print(f"[model] {text}", flush=True)
 
 
-def board(lg=0.0, rlg=0.0, ld=0.0, rld=0.0, lbond=0.0, rbond=0.0, cpad=0.0, ground_bonds=4):
-    return dm.Board(lg=lg, rlg=rlg, ld=ld, rld=rld, lbond=lbond, rbond=rbond, cpad=cpad, ground_bonds=ground_bonds)
+def board(lg=0.0, rlg=0.0, ld=0.0, rld=0.0, cpad=0.0, rshunt=math.inf):
+    return dm.Board(lg=lg, rlg=rlg, ld=ld, rld=rld, rshunt=rshunt, cpad=cpad)
+
+
+WIRES = [(dm.GROUND, dm.VSS), (dm.GROUND, dm.VSSO), (dm.RFIN_BOARD, dm.RFIN), (dm.LDC_BOARD, dm.LDC), (dm.SMA_OUT, dm.RFOUT),
+         (dm.GROUND, dm.VDD), (dm.GROUND, dm.VDDO)]
+
+
+def entry(first, second):
+    return f"{dm.wire_name(*first)}/{dm.wire_name(*second)}"
+
+
+def package(lbond=0.0, rbond=0.0, mutual=None):
+    """Every wire of lbond and rbond, four of them in parallel from GND to VSS and two to VSSO, with mutual
+    inductances given as {(wire, wire): henry}."""
+    share = {(dm.GROUND, dm.VSS): 4, (dm.GROUND, dm.VSSO): 2}
+    wires = {entry(wire, wire): {"r": rbond / share.get(wire, 1), "l": lbond / share.get(wire, 1)} for wire in WIRES}
+    for (first, second), value in (mutual or {}).items():
+        wires[entry(first, second)] = wires[entry(second, first)] = {"r": 0.0, "l": value}
+    return wires
 
 
 def stage(gm=20e-3, rf=1e3, rl=500.0, cd=0.0, cldc=0.0, noise_out=0.0):
@@ -43,9 +62,13 @@ def follower(gm=19e-3, gmb=3e-3, ccouple=math.inf, ggate=0.0, cgate=0.0, noise_o
                      cblock=math.inf, noise_out=noise_out)
 
 
-def macro(core=None, parts=None, buffer=None, couplings=None):
-    return dm.Daubeta(temp=ROOM, rg1=0.0, rg3=0.0, board=parts or board(), core=core or stage(), buffer=buffer,
-                      couplings=couplings or {})
+def macro(core=None, parts=None, buffer=None, couplings=None, wires=None, supply=None):
+    return dm.Daubeta(temp=ROOM, rg1=0.0, rg3=0.0, board=parts or board(), package=wires or package(), supply=supply,
+                      core=core or stage(), buffer=buffer, couplings=couplings or {})
+
+
+def leaf(rfeed=15.0, cbank=20e-12, cpin=0.0):
+    return dm.Supply(gfeed=1 / rfeed, cfeed=0.0, gbank=0.0, cbank=cbank, gpin=0.0, cpin=cpin)
 
 
 def impedance_of(inductance, loss):
@@ -80,8 +103,8 @@ def input_network():
 
     The LDC pad and bond wire (Ld shorted) make a second path from VSS to GND.
     """
-    parts = board(lg=LG, rlg=RLG, lbond=BOND, rbond=RBOND, cpad=PAD)
-    result = dm.analyse(macro(parts=parts))
+    parts = board(lg=LG, rlg=RLG, cpad=PAD)
+    result = dm.analyse(macro(parts=parts, wires=package(BOND, RBOND)))
     bond = impedance_of(BOND, RBOND)
     ground = 1 / (4 / bond + 1 / (1 / capacitance(PAD) + bond))
     yin, gain = shunt_feedback(GM, RF, 1 / RL)
@@ -92,10 +115,10 @@ def input_network():
 
 def supply_bond():
     """The input network with an admittance from VDD to VSS, which opens a third path to GND through the VDD bond."""
-    parts = board(lg=LG, rlg=RLG, lbond=BOND, rbond=RBOND, cpad=PAD)
+    parts = board(lg=LG, rlg=RLG, cpad=PAD)
     supply = 20e-3 + capacitance(5e-12)
     couplings = {"core": {"vdd/vdd": {"g": 20e-3, "c": 5e-12}}}
-    result = dm.analyse(macro(parts=parts, couplings=couplings))
+    result = dm.analyse(macro(parts=parts, couplings=couplings, wires=package(BOND, RBOND)))
     bond = impedance_of(BOND, RBOND)
     ground = 1 / (4 / bond + 1 / (1 / capacitance(PAD) + bond) + 1 / (1 / supply + bond))
     yin, _ = shunt_feedback(GM, RF, 1 / RL)
@@ -103,12 +126,55 @@ def supply_bond():
     return {"s11": (result["s11"], (zin - RS) / (zin + RS))}
 
 
+def supply_leaf():
+    """The input network with the supply leaf: VSS reaches GND through the bank, the feed and the VDD bond too."""
+    parts = board(lg=LG, rlg=RLG, cpad=PAD)
+    rfeed, cbank, cpin = 15.0, 20e-12, 0.4e-12
+    result = dm.analyse(macro(parts=parts, wires=package(BOND, RBOND), supply=leaf(rfeed, cbank, cpin)))
+    bond = impedance_of(BOND, RBOND)
+    vdd = 1 / (capacitance(cpin) + 1 / (rfeed + 1 / capacitance(cbank)))
+    ground = 1 / (4 / bond + 1 / (1 / capacitance(PAD) + bond) + 1 / (vdd + bond))
+    yin, gain = shunt_feedback(GM, RF, 1 / RL)
+    chip = 1 / (capacitance(PAD) + yin)
+    zin = impedance_of(LG, RLG) + bond + chip + ground
+    return {"s11": (result["s11"], (zin - RS) / (zin + RS)), "s21": (result["s21"], 2 * (ground + gain * chip) / (RS + zin))}
+
+
+def supply_impedance():
+    """The supply leaf alone from VDD, VSS grounded: the pin's capacitance beside the feed and the bank in series."""
+    rfeed, cbank, cpin = 15.0, 20e-12, 0.4e-12
+    network = dm.Network()
+    network.short(dm.VSS, dm.GROUND)
+    dm.add_supply(network, leaf(rfeed, cbank, cpin), W)
+    found = 1 / network.port_matrix([dm.VDD])[0, 0]
+    return {"vdd": (found, 1 / (capacitance(cpin) + 1 / (rfeed + 1 / capacitance(cbank))))}
+
+
+def coupled_pair():
+    """The RFIN and LDC wires (1 and 0.8 nH, 0.2 and 0.3 ohm, k = 0.5) in series from RFIN_BOARD to LDC, aiding when
+    the current runs from board to die in both, and opposing when the second is joined at its die end."""
+    first, second = (dm.RFIN_BOARD, dm.RFIN), (dm.LDC_BOARD, dm.LDC)
+    mutual = 0.5 * math.sqrt(1e-9 * 0.8e-9)
+    wires = {entry(first, first): {"r": 0.2, "l": 1e-9}, entry(second, second): {"r": 0.3, "l": 0.8e-9},
+             entry(first, second): {"r": 0.0, "l": mutual}, entry(second, first): {"r": 0.0, "l": mutual}}
+    answers = {}
+    for name, joined, grounded, inductance in (("aiding", dm.LDC_BOARD, dm.LDC, 1.8e-9 + 2 * mutual),
+                                               ("opposing", dm.LDC, dm.LDC_BOARD, 1.8e-9 - 2 * mutual)):
+        network = dm.Network()
+        network.short(dm.RFIN, joined)
+        network.short(grounded, dm.GROUND)
+        dm.add_package(network, wires, W)
+        found = 1 / network.port_matrix([dm.RFIN_BOARD])[0, 0]
+        answers[name] = (found, impedance_of(inductance, 0.5))
+    return answers
+
+
 def load_branch():
-    """Cd to LDC, its pad and Cldc to VSS, and Ld to ground, with ideal bond wires."""
-    ld, rld, cd, cldc = 16e-9, 24.13, 2e-12, 20e-15
-    parts = board(ld=ld, rld=rld, cpad=PAD)
+    """Cd to LDC, its pad and Cldc to VSS, and Ld and the shunt to ground, with ideal bond wires."""
+    ld, rld, cd, cldc, rshunt = 16e-9, 24.13, 2e-12, 20e-15, 680.0
+    parts = board(ld=ld, rld=rld, cpad=PAD, rshunt=rshunt)
     result = dm.analyse(macro(core=stage(cd=cd, cldc=cldc), parts=parts))
-    branch = 1 / (capacitance(cldc + PAD) + 1 / impedance_of(ld, rld))
+    branch = 1 / (capacitance(cldc + PAD) + 1 / impedance_of(ld, rld) + 1 / rshunt)
     yin, gain = shunt_feedback(GM, RF, 1 / RL + 1 / (1 / capacitance(cd) + branch))
     chip = 1 / (capacitance(PAD) + yin)
     return {"s21": (result["s21"], 2 * chip / (RS + chip) * gain), "s11": (result["s11"], (chip - RS) / (chip + RS))}
@@ -134,7 +200,7 @@ def bonded_chain():
     bonds, and vf is the follower's source against VSS.
     """
     gm, gmb = 19e-3, 3e-3
-    model = macro(parts=board(lbond=BOND, rbond=RBOND), buffer=follower(gm=gm, gmb=gmb))
+    model = macro(wires=package(BOND, RBOND), buffer=follower(gm=gm, gmb=gmb))
     result = dm.analyse(model)
     bond = impedance_of(BOND, RBOND)
     ground = bond / 4
@@ -149,8 +215,8 @@ def bonded_chain():
     return {"s21": (result["s21"], 2 * RS * second), "s11": (result["s11"], 1 - 2 * RS * first)}
 
 
-KNOWN = {"ideal_stage": ideal_stage, "input_network": input_network, "supply_bond": supply_bond, "load_branch": load_branch,
-         "buffer_chain": buffer_chain, "bonded_chain": bonded_chain}
+KNOWN = {"ideal_stage": ideal_stage, "input_network": input_network, "supply_bond": supply_bond, "supply_leaf": supply_leaf,
+         "supply_impedance": supply_impedance, "coupled_pair": coupled_pair, "load_branch": load_branch, "buffer_chain": buffer_chain, "bonded_chain": bonded_chain}
 
 
 def worst_error(answers):
@@ -173,10 +239,26 @@ def test_known_answers_are_not_trivial():
         say(f"{name} moves S21 by {moved:.1%} from the ideal stage")
         assert moved > 0.02
     assert abs(supply_bond()["s11"][1] / input_network()["s11"][1] - 1) > 1e-3
+    assert abs(supply_leaf()["s11"][1] / input_network()["s11"][1] - 1) > 1e-3
+    pair = coupled_pair()
+    assert abs(pair["aiding"][1] / pair["opposing"][1]) > 2
+
+
+def mutual_scaled(factor):
+    def wrap(original):
+        def changed(wires, w):
+            names, matrix = original(wires, w)
+            diagonal = np.diag(np.diag(matrix))
+            return names, diagonal + factor * (matrix - diagonal)
+        return changed
+    return wrap
 
 
 PLANTED = {
-    "ground bonds in parallel": ("parallel", lambda original: lambda *impedances: 2 * original(*impedances)),
+    "mutual inductance": ("package_matrix", mutual_scaled(2.0)),
+    "sign of k": ("package_matrix", mutual_scaled(-1.0)),
+    "supply feed": ("add_supply", lambda original: lambda network, supply, w: original(network, supply and dataclasses.replace(supply, gfeed=2 * supply.gfeed), w)),
+    "bond wire impedance": ("package_matrix", lambda original: lambda wires, w: (lambda names, matrix: (names, 2 * matrix))(*original(wires, w))),
     "feedback admittance": ("core_admittances", lambda original: lambda core, w: (lambda yg, yf, gm, yo: (yg, 2 * yf, gm, yo))(*original(core, w))),
     "transconductance": ("transconductance", lambda original: lambda gm, delay, w: 2 * original(gm, delay, w)),
     "pad admittance": ("capacitor", lambda original: lambda value, w: original(2 * value if value == PAD else value, w)),
@@ -188,7 +270,7 @@ def test_planted_factor_of_two_is_caught(monkeypatch, fault):
     name, wrap = PLANTED[fault]
     monkeypatch.setattr(dm, name, wrap(getattr(dm, name)))
     errors = {known: worst_error(build()) for known, build in KNOWN.items()}
-    say(f"{fault} doubled: worst relative error {max(errors.values()):.3g} in {max(errors, key=errors.get)}")
+    say(f"planted {fault}: worst relative error {max(errors.values()):.3g} in {max(errors, key=errors.get)}")
     assert max(errors.values()) > 1e-3
 
 
@@ -217,7 +299,7 @@ def test_series_loss_share():
 
     # Without pads the RFIN bond is in series with the source, while the ground bonds' noise also lifts VSS, on which
     # the stage's output stands: v_out = v_ground (1 - H) when the EMF gives E H
-    result = dm.analyse(macro(parts=board(lbond=BOND, rbond=RBOND)))
+    result = dm.analyse(macro(wires=package(BOND, RBOND)))
     bond = impedance_of(BOND, RBOND)
     yin, gain = shunt_feedback(GM, RF, 1 / RL)
     through = (bond / 4 + gain / yin) / (RS + bond + 1 / yin + bond / 4)
@@ -240,8 +322,41 @@ def test_shunt_noise_share():
     ])
     impedance = np.linalg.inv(nodes)
     expected = gldc * abs(impedance[1, 2]) ** 2 / (RS * abs(impedance[1, 0] / RS) ** 2)
-    say(f"LDC shunt share {result['shares']['ldc']:.5f} against {expected:.5f}")
+    say(f"LDC conductance share {result['shares']['ldc']:.5f} against {expected:.5f}")
     assert result["shares"]["ldc"] == pytest.approx(expected, rel=1e-9)
+
+    # The board's shunt behind an ideal LDC wire makes the same noise as that conductance in its place
+    rshunt = 680.0
+    core.gldc = 0.0
+    result = dm.analyse(macro(core=core, parts=board(ld=ld, cpad=PAD, rshunt=rshunt)))
+    nodes[2, 2] += 1 / rshunt - gldc
+    impedance = np.linalg.inv(nodes)
+    expected = abs(impedance[1, 2]) ** 2 / rshunt / (RS * abs(impedance[1, 0] / RS) ** 2)
+    say(f"board shunt share {result['shares']['rshunt']:.5f} against {expected:.5f}")
+    assert result["shares"]["rshunt"] == pytest.approx(expected, rel=1e-9)
+    assert result["shares"]["ldc"] == 0
+
+
+def test_coupled_wire_noise():
+    # Two coupled wires in series make 4kT (R1 + R2) of open-circuit noise, whatever their mutual inductance
+    answers = {}
+    for k in (0.0, 0.5, -0.5):
+        first, second = (dm.RFIN_BOARD, dm.RFIN), (dm.LDC_BOARD, dm.LDC)
+        mutual = k * math.sqrt(1e-9 * 0.8e-9)
+        wires = {entry(first, first): {"r": 0.2, "l": 1e-9}, entry(second, second): {"r": 0.3, "l": 0.8e-9},
+                 entry(first, second): {"r": 0.0, "l": mutual}, entry(second, first): {"r": 0.0, "l": mutual}}
+        network = dm.Network()
+        network.admittance(dm.RFIN_BOARD, dm.GROUND, 1 / RS)
+        network.short(dm.RFIN, dm.LDC_BOARD)
+        network.short(dm.LDC, dm.GROUND)
+        pairs, admittance = dm.add_package(network, wires, W)
+        noise = dm.passive_noise(network.solve(), dm.RFIN_BOARD, pairs, admittance, dm.thermal(ROOM))
+        series = impedance_of(1.8e-9 + 2 * mutual, 0.5)
+        answers[k] = (noise, dm.thermal(ROOM) * 0.5 * abs(RS / (RS + series)) ** 2)
+    for k, (found, expected) in answers.items():
+        say(f"coupled wires, k {k:+.1f}: {found * 1e20:.6f} against {expected * 1e20:.6f} (1e-20 V^2/Hz)")
+        assert found * 1e20 == pytest.approx(expected * 1e20, rel=1e-9, abs=0)
+    assert answers[0.5][1] < 0.99 * answers[-0.5][1]
 
 
 def test_buffer_noise_share():
@@ -341,7 +456,8 @@ def test_core_round_trip():
 BUFFER_KNOWN = dict(ccouple=0.5e-12, ggate=5e-5, cgate=30e-15, ggs=1e-5, cgs=40e-15, gm=19e-3, gm_delay=1e-12, gmb=3e-3, csource=300e-15,
                     cblock=7.2e-12)
 BUFFER_COUPLINGS = {"vdd/vdd": 1e-5 + 5e-13j, "vddo/vddo": 2e-4 + 2e-12j, "vddo/in": 1.6e-2 + 1.7e-13j, "in/vddo": 2e-6 + 1e-16j,
-                    "vddo/out": -1.6e-2 - 2e-13j, "out/vddo": -3e-4 + 1e-15j, "vdd/vddo": 1e-6 + 3e-16j, "vddo/vdd": -4e-6 + 1e-16j}
+                    "vddo/out": -1.6e-2 - 2e-13j, "out/vddo": -3e-4 + 1e-15j, "vdd/vddo": 1e-6 + 3e-16j, "vddo/vdd": -4e-6 + 1e-16j,
+                    "vsso/vsso": 3e-3 + 1e-12j, "out/vsso": -2.5e-3 - 1e-14j, "vsso/out": -2e-3 + 3e-14j, "vsso/vddo": 1e-6 + 2e-16j}
 
 
 def test_buffer_round_trip():
@@ -357,7 +473,7 @@ def test_buffer_round_trip():
         [0, -ygs - gm, ygs + ysource + gm + yblock, -yblock],
         [0, 0, -yblock, yblock],
     ])
-    y = np.zeros((4, 4), complex)
+    y = np.zeros((5, 5), complex)
     y[:2, :2] = reduce_nodes(nodes, [0, 3])
     ports = list(dm.PORT_NODES["buffer"])
     for key, value in BUFFER_COUPLINGS.items():
@@ -374,6 +490,38 @@ def test_buffer_round_trip():
     dm.add_couplings(network, couplings, "buffer", W)
     rebuilt = network.port_matrix([dm.PORT_NODES["buffer"][port] for port in dm.PORT_NODES["buffer"]])
     assert np.allclose(rebuilt, y, rtol=0, atol=1e-9 * np.max(np.abs(y)))
+
+
+def test_supply_round_trip():
+    # A 15 ohm feed, 20 pF bank and 0.3 pF at the pin come back from the leaf's port matrix at VDD and VDDC
+    network = dm.Network()
+    network.short(dm.VSS, dm.GROUND)
+    dm.add_supply(network, leaf(15.0, 20e-12, 0.3e-12), W)
+    y = network.port_matrix([dm.VDD, dm.VDDC])
+    found = dm.supply_from_ports(y, W)
+    say(f"supply leaf: feed {1 / found.gfeed:.4f} ohm, bank {found.cbank * 1e12:.4f} pF, pin {found.cpin * 1e12:.4f} pF")
+    assert 1 / found.gfeed == pytest.approx(15.0, rel=1e-9)
+    assert found.cbank * 1e12 == pytest.approx(20.0, rel=1e-9, abs=0)
+    assert found.cpin * 1e12 == pytest.approx(0.3, rel=1e-9, abs=0)
+    assert found.cfeed * 1e15 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_package_round_trip():
+    # The package's Z comes back from its Y, in the order of the wires given
+    wires = package(BOND, RBOND, {(WIRES[2], WIRES[0]): 0.21e-9, (WIRES[5], WIRES[6]): 0.3e-9})
+    names, matrix = dm.package_matrix(wires, W)
+    found = dm.package_from_ports(names, np.linalg.inv(matrix), W)
+    for key, value in wires.items():
+        assert found[key]["l"] * 1e9 == pytest.approx(value["l"] * 1e9, rel=1e-9, abs=1e-12), key
+        assert found[key]["r"] == pytest.approx(value["r"], rel=1e-9, abs=1e-12), key
+    with pytest.raises(dm.ModelError, match=r"6-wire matrix, not \(7, 7\)"):
+        dm.package_from_ports(names[:6], np.linalg.inv(matrix), W)
+
+
+def test_package_wire_without_impedance_must_not_couple():
+    wires = package(0.0, 0.0, {(WIRES[2], WIRES[0]): 0.2e-9})
+    with pytest.raises(dm.ModelError, match="couples"):
+        dm.analyse(macro(wires=wires))
 
 
 def test_couplings_need_the_whole_matrix():
@@ -430,8 +578,9 @@ def test_reference_moderate_inversion():
 # Parameter files
 
 def parameters():
-    model = macro(core=stage(noise_out=1e-22, cd=2e-12), parts=board(lg=LG, rlg=RLG, ld=16e-9, rld=24.13, lbond=BOND, rbond=RBOND, cpad=PAD),
-                  buffer=dm.Buffer(noise_out=6e-23, **BUFFER_KNOWN), couplings={"core": {"out/vdd": {"g": 3e-3, "c": -5e-14}}})
+    model = macro(core=stage(noise_out=1e-22, cd=2e-12), parts=board(lg=LG, rlg=RLG, ld=16e-9, rld=24.13, cpad=PAD, rshunt=680.0),
+                  buffer=dm.Buffer(noise_out=6e-23, **BUFFER_KNOWN), couplings={"core": {"out/vdd": {"g": 3e-3, "c": -5e-14}}},
+                  wires=package(BOND, RBOND, {(WIRES[2], WIRES[0]): 0.21e-9}), supply=leaf())
     model.core.cin = 2e-12
     return {"model": dm.to_dict(model)}
 
@@ -472,6 +621,25 @@ def test_parameters_bad_value(tmp_path, change):
         dm.load_parameters(path)
 
 
+@pytest.mark.parametrize("change", ["section", "wire", "self", "value"])
+def test_parameters_bad_package(tmp_path, change):
+    data = parameters()
+    wires = data["model"]["package"]
+    rfin = entry(WIRES[2], WIRES[2])
+    if change == "section":
+        del data["model"]["package"]
+    elif change == "wire":
+        wires["gnd-out/gnd-out"] = {"r": 0.2, "l": 1e-9}
+    elif change == "self":
+        del wires[rfin]
+    else:
+        wires[rfin]["l"] = "1n"
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(dm.ModelError, match="package"):
+        dm.load_parameters(path)
+
+
 @pytest.mark.parametrize("change", ["section", "block", "pair", "value"])
 def test_parameters_bad_coupling(tmp_path, change):
     data = parameters()
@@ -490,9 +658,9 @@ def test_parameters_bad_coupling(tmp_path, change):
         dm.load_parameters(path)
 
 
-def test_no_ground_bond_fails():
-    with pytest.raises(dm.ModelError, match="ground bonds"):
-        dm.analyse(macro(parts=board(ground_bonds=0)))
+def test_no_load_shunt_fails():
+    with pytest.raises(dm.ModelError, match="shunt"):
+        dm.analyse(macro(parts=board(rshunt=0.0)))
 
 
 # Bench
@@ -513,21 +681,32 @@ def test_block_ports_follow_the_macro():
     core = bench.block_ports(cells, "daubeta_core", deck, top)
     buffer = bench.block_ports(cells, "daubeta_buffer", deck, top)
     say(f"core ports {core}")
+    supply = bench.block_ports(cells, "daubeta_supply", deck, top)
     assert core["in"] == "pin_rfin" and core["ldc"] == "ldc" and core["out"] == "xdut.out" and core["vss"] == "vss"
-    assert buffer["in"] == "xdut.out" and buffer["out"] == "pin_rfout" and buffer["vddo"] == "vddo"
+    assert buffer["in"] == "xdut.out" and buffer["out"] == "pin_rfout" and buffer["vddo"] == "vddo" and buffer["vsso"] == "vsso"
+    assert core["vdd"] == buffer["vdd"] == supply["vddc"] == "xdut.vddc" and supply["vdd"] == "vdd"
     with pytest.raises(bench.BenchError, match="instances of daubeta"):
         bench.block_ports(cells, "daubeta_core", deck.replace("daubeta\n", "daubeta_old\n"), top)
 
 
 def test_board_places():
     text = bench.BOARD.read_text()
-    assert bench.ground_bonds(text) == 4
-    say("a board without the RFOUT bond wire, or without a ground bond, must fail")
-    with pytest.raises(bench.BenchError, match="rfout and sma_out"):
-        bench.ground_bonds(text.replace("xbond_rfout RFOUT SMA_OUT daubeta_bond", "rbond_rfout RFOUT SMA_OUT 0.2"))
-    unbonded = "\n".join(line for line in text.splitlines() if not line.lower().startswith("xbond_vss"))
-    with pytest.raises(bench.BenchError, match="VSS to GND"):
-        bench.ground_bonds(unbonded)
+    wires, ports, shunt = bench.board_parts(text)
+    say(f"package wires {wires}")
+    assert wires == [(dm.GROUND, dm.VSS), (dm.GROUND, dm.VSSO), (dm.RFIN_BOARD, dm.RFIN), (dm.LDC_BOARD, dm.LDC), (dm.SMA_OUT, dm.RFOUT),
+                     (dm.GROUND, dm.VDD), (dm.GROUND, dm.VDDO)]
+    assert dict(ports)["rfout_board"] == dm.SMA_OUT and dict(ports)["vdd_board"] == dm.GROUND and shunt[:3] == ["rshunt", "ldc_board", "gnd"]
+
+    say("a board with the RFOUT pad on VSS, without the VDDO wire, without the shunt or with a wire to a stray net must fail")
+    with pytest.raises(bench.BenchError, match="rfout and vsso"):
+        bench.board_parts(text.replace("xpad_rfout RFOUT VSSO daubeta_pad", "xpad_rfout RFOUT VSS daubeta_pad"))
+    unbonded = "\n".join(line for line in text.splitlines() if not line.lower().startswith("lvddo"))
+    with pytest.raises(bench.BenchError, match="pins"):
+        bench.board_parts(unbonded)
+    with pytest.raises(bench.BenchError, match="load shunt"):
+        bench.board_parts(text.replace("rshunt ldc_board GND {rshunt}", "rshunt ldc_board vdd_board {rshunt}"))
+    with pytest.raises(bench.BenchError, match="series chain"):
+        bench.board_parts(text.replace("rrfin rfin_wire RFIN 0.2", "rrfin rfin_wire RFIN 0.2\ncstray rfin_wire GND 1p"))
 
 
 def test_rf_deck_replaces_cells():
@@ -569,23 +748,25 @@ def standin_extraction(folder):
     settings = {"SIGNOFF_HEADER": str(CASES / "model_standin_header.spice"), "SIGNOFF_NETLIST": str(CASES / "model_standin_cells.spice")}
     cells = bench.subcircuits(Path(settings["SIGNOFF_NETLIST"]).read_text())
     deck, top = bench.RF_DECK.read_text(), bench.TOP.read_text()
-    core_ports = bench.block_ports(cells, "daubeta_core", deck, top)
-    buffer_ports = bench.block_ports(cells, "daubeta_buffer", deck, top)
-    point = {net: 0.9 for net in bench.deck_nets(core_ports, buffer_ports)}
-    point.update({core_ports["vdd"]: 1.8, buffer_ports["vddo"]: 1.8, core_ports["vss"]: 0.0})
+    ports = {block: bench.block_ports(cells, f"daubeta_{block}", deck, top) for block in ("core", "buffer", "supply")}
+    point = {net: 0.9 for net in bench.deck_nets(*ports.values())}
+    point.update({ports["supply"]["vdd"]: 1.8, ports["core"]["vdd"]: 1.78, ports["buffer"]["vddo"]: 1.8, ports["buffer"]["vsso"]: 0.0,
+                  ports["core"]["vss"]: 0.0})
     mims, plain = {}, {}
     for group, cell, port in (("cin", "daubeta_core", "in"), ("couple", "daubeta_buffer", "in"), ("block", "daubeta_buffer", "out")):
         mims[group], plain[group] = bench.capacitors_at(cells, cell, port)
-    folders = {name: folder / name for name in ("passives", "core", "buffer")}
-    bench.run_deck(folders["passives"], "passives.sp", bench.passives_deck(settings, mims))
-    bench.run_deck(folders["core"], "core.sp", bench.core_deck(settings, core_ports, point))
-    bench.run_deck(folders["buffer"], "buffer.sp", bench.buffer_deck(settings, buffer_ports, point))
-    return bench.reduce_blocks(folders, mims, plain, 27.0, 4, core_ports, buffer_ports)
+    wires, package_ports, shunt = bench.board_parts(bench.BOARD.read_text())
+    folders = {name: folder / name for name in ("passives", "core", "buffer", "supply")}
+    bench.run_deck(folders["passives"], "passives.sp", bench.passives_deck(settings, mims, package_ports, shunt))
+    bench.run_deck(folders["core"], "core.sp", bench.core_deck(settings, ports["core"], point))
+    bench.run_deck(folders["buffer"], "buffer.sp", bench.buffer_deck(settings, ports["buffer"], point))
+    bench.run_deck(folders["supply"], "supply.sp", bench.supply_deck(settings, ports["supply"], point))
+    return bench.reduce_blocks(folders, mims, plain, 27.0, wires, ports)
 
 
 @pytest.fixture(scope="module")
 def standin(tmp_path_factory):
-    say("extracting the stand-in core and buffer with ngspice")
+    say("extracting the stand-in core, buffer, supply leaf and package with ngspice")
     return standin_extraction(tmp_path_factory.mktemp("standin"))
 
 
@@ -595,11 +776,41 @@ def mim(width, length):
 
 def test_standin_board_parts(standin):
     model, _ = standin
-    # Lg 5 nH x 1.2 at Q 12, Ld 10 nH x 0.9 at Q 15, from the stand-in header's parameters
-    expected = {"lg": 6e-9, "rlg": W * 6e-9 / 12, "ld": 9e-9, "rld": W * 9e-9 / 15, "lbond": 1e-9, "rbond": 0.2, "cpad": 100e-15,
-                "ground_bonds": 4}
-    for name, value in expected.items():
-        assert getattr(model.board, name) == pytest.approx(value, rel=1e-3), name
+    # Lg 5 nH x 1.2 at Q 12, Ld 10 nH x 0.9 at Q 15 and the 560 ohm shunt, from the stand-in header's parameters
+    board = model.board
+    assert board.lg * 1e9 == pytest.approx(6.0, rel=1e-3, abs=0)
+    assert board.rlg == pytest.approx(W * 6e-9 / 12, rel=1e-3)
+    assert board.ld * 1e9 == pytest.approx(9.0, rel=1e-3, abs=0)
+    assert board.rld == pytest.approx(W * 9e-9 / 15, rel=1e-3)
+    assert board.rshunt == pytest.approx(560.0, rel=1e-6)
+    assert board.cpad * 1e15 == pytest.approx(100.0, rel=1e-3, abs=0)
+
+
+def filaments(length, spacing):
+    """Mutual inductance of parallel filaments, 0.2 l (ln(2l/d) - 1 + d/l) nH with l and d in mm."""
+    return 0.2 * length * (math.log(2 * length / spacing) - 1 + spacing / length)
+
+
+def test_standin_package(standin):
+    # 1.2 mm wires of 12.5 um radius at a 120 um pitch, from the stand-in header; nH throughout
+    model, _ = standin
+    length, pitch = 1.2, 0.12
+    wire = 0.2 * length * (math.log(2 * length / 0.0125) - 0.75)
+    near, far = filaments(length, pitch), filaments(length, 2 * pitch)
+    names = {wire_: dm.wire_name(*wire_) for wire_ in WIRES}
+    vss, vsso, rfin, ldc, rfout, vdd, vddo = (names[wire_] for wire_ in WIRES)
+    expected = {
+        # A lone wire on the south side, and its neighbours there
+        f"{ldc}/{ldc}": (wire, 0.2), f"{ldc}/{vdd}": (near, 0.0), f"{vdd}/{vddo}": (far, 0.0),
+        # Two ground pairs at twice the pitch in parallel, the west pair beside RFIN
+        f"{vss}/{vss}": ((wire + far) / 4, 0.05), f"{vss}/{rfin}": (near / 2, 0.0), f"{vsso}/{vsso}": ((wire + far) / 2, 0.1),
+        f"{vsso}/{rfout}": (near, 0.0), f"{vss}/{vsso}": (0.0, 0.0),
+    }
+    for key, (inductance, resistance) in expected.items():
+        found = model.package[key]
+        say(f"stand-in package {key}: {found['l'] * 1e9:.5f} nH against {inductance:.5f} nH, {found['r']:.5f} ohm")
+        assert found["l"] * 1e9 == pytest.approx(inductance, rel=1e-6, abs=1e-9), key
+        assert found["r"] == pytest.approx(resistance, rel=1e-6, abs=1e-9), key
 
 
 def test_standin_core(standin):
@@ -624,6 +835,17 @@ def test_standin_core(standin):
     assert abs(couplings["vdd/out"]["g"]) < 1e-9 and abs(couplings["in/vdd"]["g"]) < 1e-9
 
 
+def test_standin_supply(standin):
+    # 12 ohm of feed, three 40 x 40 um MIM units and 0.3 pF at the pin, from the stand-in cells
+    model, checks = standin
+    supply = model.supply
+    say(f"stand-in supply: feed {1 / supply.gfeed:.4f} ohm, bank {supply.cbank * 1e12:.4f} pF, pin {supply.cpin * 1e12:.4f} pF")
+    assert 1 / supply.gfeed == pytest.approx(12.0, rel=1e-4)
+    assert supply.cbank * 1e12 == pytest.approx(3 * mim(40, 40) * 1e12, rel=1e-4, abs=0)
+    assert supply.cpin * 1e12 == pytest.approx(0.3, rel=1e-4, abs=0)
+    assert abs(supply.cfeed) * 1e15 < 1e-3 and abs(supply.gbank) < 1e-9 and checks["supply_feed_asymmetry"] < 1e-6
+
+
 def test_standin_buffer(standin):
     model, _ = standin
     buffer = model.buffer
@@ -634,6 +856,7 @@ def test_standin_buffer(standin):
         assert getattr(buffer, name) == pytest.approx(value, rel=1e-3), name
     assert abs(buffer.ggs) < 1e-9 and buffer.noise_out > 0
     couplings = model.couplings["buffer"]
+    assert couplings["vsso/vsso"]["g"] > 1e-4
     assert couplings["vdd/vdd"]["c"] == pytest.approx(0.5e-12, rel=1e-3)
     assert couplings["vddo/vddo"]["c"] == pytest.approx(2e-12, rel=1e-3)
     assert abs(couplings["out/vddo"]["g"]) < 1e-9 and abs(couplings["in/vdd"]["g"]) < 1e-9

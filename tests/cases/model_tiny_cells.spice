@@ -14,9 +14,14 @@ rload OUT VSS 1meg
 rpdb PDB VDD 1k
 .ends daubeta_startup
 
-.subckt daubeta_buffer VDD VDDO VSS IN PG PDB BN OUT
+.subckt daubeta_buffer VDD VDDO VSS VSSO IN PG PDB BN OUT
 xcouple IN gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xblock1 OUT source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xblock2 OUT source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-rsource source VSS 50
+rsource source VSSO 50
 .ends daubeta_buffer
+
+.subckt daubeta_supply VDD VDDC VSS
+rfeed VDD VDDC 15
+xbank VDDC VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends daubeta_supply
