@@ -94,8 +94,8 @@ CROSSINGS_JOBS ?= 4
 CROSSINGS_AT := --at vdd=1.62,1.98 --at temp=-40,85
 crossings: layout
 	@status=0; \
-	echo "== crossings: rf, loop, wakeup and startup, extracted"; \
-	signoff sim benches/crossings.toml rf loop wakeup startup --corner $(CROSSINGS) --samples 0 $(CROSSINGS_AT) \
+	echo "== crossings: rf, loop, wakeup, startup and supply, extracted"; \
+	signoff sim benches/crossings.toml rf loop wakeup startup supply --corner $(CROSSINGS) --samples 0 $(CROSSINGS_AT) \
 		-j $(CROSSINGS_JOBS) --out build/crossings/benches || status=1; \
 	echo "== crossings: operating, schematic"; \
 	signoff sim benches/crossings.toml operating --corner $(CROSSINGS) --schematic --samples 0 $(CROSSINGS_AT) \

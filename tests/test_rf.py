@@ -50,9 +50,9 @@ CASES = {
 
 def stand_in(shunt_in, series, shunt_out):
     return f"""\
-.subckt daubeta VDD VDDO VSS RFIN LDC RFOUT PD
+.subckt daubeta VDD VDDO VSS VSSO RFIN LDC RFOUT PD
 rcore VDD VSS {CORE_OHMS!r}
-rbuffer VDDO VSS {BUFFER_OHMS!r}
+rbuffer VDDO VSSO {BUFFER_OHMS!r}
 rin RFIN VSS {shunt_in!r}
 rseries RFIN RFOUT {series!r}
 rout RFOUT VSS {shunt_out!r}
@@ -74,10 +74,11 @@ rnc2 nc2 VSS 1meg
 
 # The board's ports joined straight to the macro's pins
 STRAIGHT_BOARD = """\
-.subckt daubeta_board SUPPLY SUPPLYO GND SMA_IN SMA_OUT VDD VDDO VSS RFIN LDC RFOUT
+.subckt daubeta_board SUPPLY SUPPLYO GND SMA_IN SMA_OUT VDD VDDO VSS VSSO RFIN LDC RFOUT
 vsupply SUPPLY VDD 0
 vsupplyo SUPPLYO VDDO 0
 vground GND VSS 0
+vgroundo GND VSSO 0
 vrfin SMA_IN RFIN 0
 vrfout RFOUT SMA_OUT 0
 .ends
