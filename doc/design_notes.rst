@@ -5,9 +5,9 @@ daubeta is an inverter LNA with cascodes and resistive feedback inside a beta-mu
 
 Every figure names the run that made it and the netlists it ran on:
 
-* Extracted means the sign-off's capacitance-only extraction of the drawn core and OTA, with the buffer and the start-up block as schematics, since those two are not drawn yet.
+* Extracted means the sign-off's capacitance-only extraction of the drawn core and OTA, with the buffer, the start-up block and the supply filter as schematics, since those three are not drawn yet.
 * Schematic means every block as its schematic.
-* Proxy means an extracted core netlist of the design before its load shunt, with the shunt added as schematic devices and run with ``--schematic``. It served while the network was chosen, before the shunt was drawn.
+* Proxy means an extracted core netlist of the first drawn core, with the core-shunt design's shunt added as schematic devices and run with ``--schematic``. It served while that network was chosen, before the shunt was drawn.
 * Model means the model bench.
 
 A figure of an earlier design names that design, and none of them enters a table of the current design. The designs are these:
@@ -26,22 +26,24 @@ A figure of an earlier design names that design, and none of them enters a table
      - the repaired circuit with the mirror degeneration, the core and OTA drawn, Lg 8 nH and Ld 16 nH with the pad inside the macro's netlist, no bond wires, Ld returned to VDD
    * - unshunted core on the board
      - the first drawn core moved onto the board netlist below, with Lg 8 nH and Ld 16 nH and no load shunt
+   * - core-shunt design
+     - the macro with RFIN and LDC as pins, the board netlist with four uncoupled ground bonds, Lg 6.8 nH and Ld 13 nH with Ld returned to the decoupled supply, and a load shunt of two R1 units (474 ohm) from LDC to VDD inside the core
    * - current design
-     - the macro with RFIN and LDC as pins, the board netlist with Lg 6.8 nH and Ld 13 nH, and the core's load shunt
+     - the core-shunt design on the coupled package with the buffer's own ground VSSO, the on-chip supply filter, the load shunt moved to the board as a fixed 680 ohm with Ld to ground, and the buffer's DC block halved to 3.6 pF
 
 The sign-off run behind the current figures is ``signoff run`` on the three configurations of this tree, which ended with rc 0 and SIGNOFF PASS on each (see Sign-off).
 
 Macro and board
 ---------------
 
-The macro ``daubeta`` in ``ip/daubeta.spice`` holds the core, the OTA, the start-up block and the buffer, and nothing else. Its pins are VDD, VDDO, VSS, RFIN, LDC, RFOUT and PD. RFIN is the core's input, and Cin (2 pF of MIM) blocks DC on chip. LDC is the load node behind Cd (2 pF of MIM from OUT).
+The macro ``daubeta`` in ``ip/daubeta.spice`` holds the core, the OTA, the start-up block, the buffer and the on-chip supply filter, and nothing else. Its pins are VDD, VDDO, VSS, VSSO, RFIN, LDC, RFOUT and PD. RFIN is the core's input, and Cin (2 pF of MIM) blocks DC on chip. LDC is the load node behind Cd (2 pF of MIM from OUT). VSSO is the buffer's own ground return, for the sources of its sink and diode and for the RFOUT pad. Every body and every poly resistor's well stays on VSS, so the buffer sits on the common substrate.
 
 The board is ``daubeta_board`` in ``benches/board.spice``, and every deck places both:
 
 ::
 
-   xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss pin_rfin ldc pin_rfout daubeta_board
-   xdut vdd vddo vss pin_rfin ldc pin_rfout pd daubeta
+   xboard supply supplyo 0 rfin rfout vdd_board vddo_board vss vsso pin_rfin ldc pin_rfout daubeta_board
+   xdut vdd vddo vss vsso pin_rfin ldc pin_rfout pd daubeta
 
 The sources ``vsupply`` and ``vsupplyo`` feed the board. The zero-volt sources ``vdd`` and ``vddo`` sit between the board's bond wires and the macro's pins and measure the macro's own pin currents, so the wake-up, start-up and power figures are the macro's and leave out the board's decoupling.
 
@@ -56,22 +58,82 @@ The sources ``vsupply`` and ``vsupplyo`` feed the board. The zero-volt sources `
      - from the 50 ohm source to the RFIN bond wire
      - 6.8 nH, Q of 10 at 2.4 GHz (10.3 ohm in series)
    * - Ld
-     - from the LDC bond wire to the decoupled VDD node
+     - from the LDC bond wire to the board's ground
      - 13 nH, Q of 10 at 2.4 GHz (19.6 ohm in series)
+   * - load shunt
+     - from the LDC bond wire to the board's ground, beside Ld
+     - 680 ohm, a 1% thin-film 0402 part
    * - pad
-     - RFIN, LDC and RFOUT, each to VSS
+     - RFIN and LDC to VSS, RFOUT to VSSO
      - 100 fF
-   * - bond wire
-     - Lg to RFIN, LDC to Ld, RFOUT to the 50 ohm load, VDD and VDDO each to its board node
-     - 1 nH and 0.2 ohm (about 1 mm of 25 um gold, 0.2 ohm being its skin loss at 2.4 GHz)
+   * - bond wires
+     - every pin, in one coupled package (see Package)
+     - 1 mm of 25 um gold at a 100 um pitch, 0.865 nH each and 0.2 ohm (its skin loss at 2.4 GHz)
    * - ground
-     - VSS to the paddle, which is the board's ground
-     - four bond wires in parallel
+     - VSS and VSSO to the paddle, which is the board's ground
+     - four wires to VSS and two to VSSO
    * - supply feed and decoupling
      - each rail
      - see Supply path
 
-The values are global parameters in ``benches/parts/nominal.spice``, which every configuration includes through its ``[vars]`` entry ``parts``. ``lg_scale`` and ``ld_scale`` scale the two inductors and ``lg_q`` and ``ld_q`` set their Q, so ``make board`` and the project row s11_parts_db move the parts without an edit to the board. At typical the supply feed leaves 1.789 V at the VDD pin and 1.772 V at the VDDO pin (operating point of the sign-off run's model bench, extracted).
+The values are global parameters in ``benches/parts/nominal.spice``, which every configuration includes through its ``[vars]`` entry ``parts``. ``lg_scale`` and ``ld_scale`` scale the two inductors, ``lg_q`` and ``ld_q`` set their Q, and ``bond_pitch`` and ``bond_coupled`` set the package's coupling, so ``make board`` and the project row s11_parts_db move the parts without an edit to the board. At typical the on-chip supply feed drops 15.3 mV, 12.0 mV at slow_cold and 19.7 mV at fast_hot (``make operating``, schematic, figure ``supply_drop_mv``).
+
+Package
+~~~~~~~
+
+The bond wires are one subcircuit, ``daubeta_package``, with every wire as a plain inductor and its skin loss, in the pad order that the datasheet gives. Three pads stand on each side of the die:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Pads, in order
+   * - west, input
+     - VSS, RFIN, VSS
+   * - north
+     - VSS, PD, VSS
+   * - east, output
+     - VSSO, RFOUT, VSSO
+   * - south
+     - VDDO, LDC, VDD
+
+Wires on one side run parallel at the pad pitch and couple as parallel filaments, M = 0.2 l (ln(2l/d) - 1 + d/l) nH with l and d in mm. The self inductance of a 1 mm wire of 25 um is 0.2 l (ln(2l/r) - 0.75) = 0.865 nH, so neighbours at 100 um couple with k = 0.485 and the two ends of a side, 200 um apart, with k = 0.347. Wires on different sides meet at right angles and are not coupled. PD's wire carries no current and is left out. RFIN and RFOUT each sit between two ground wires, whose return current lowers the signal loop's inductance, so the RFIN wire reads 0.714 nH in the model bench rather than 0.865 nH. Every free pad position is a ground, so VSS has four wires and VSSO two.
+
+``make board`` runs the package as one case of the board, with the wires uncoupled and at half the pitch (k = 0.633 and 0.485) beside the stated pitch (see The board's parts).
+
+Ground bonds without mutual inductance
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The core-shunt design's board had four VSS bonds of 1 nH in parallel with no coupling, 0.25 nH. Parallel wires at a 100 um pitch couple with k near 0.5, which gives about 0.5 nH, and with that the review measured S11 at the worst point going from -10.86 to -8.20 dB and S12 from -41.3 to -31.9 dB (case E2). The package above replaced the four bonds.
+
+Separate ground for the buffer
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The buffer's ground was first the core's. These rf runs are of the core-shunt design's network on the package above, at slow_cold, 85 C and 1.62 V (core and OTA extracted), and show what the ground split and the supply filter (then 10 ohm feeding 20 pF) each do:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ground and supply
+     - S12
+     - S11
+   * - one VSS, no filter
+     - -39.3 dB
+     - -13.8 dB
+   * - buffer wholly on VSSO, no filter
+     - -39.2 dB
+     - -14.1 dB
+   * - one VSS, with the filter
+     - -39.3 dB
+     - -11.3 dB
+   * - buffer wholly on VSSO, with the filter
+     - -47.6 dB
+     - -11.7 dB
+   * - the buffer's sources on VSSO and its bodies on VSS, with the filter (kept)
+     - -53.5 dB
+     - -11.3 dB
+
+Without the filter the split bought little, but with the filter on VSS the follower's return current shared the input's ground wires and held S12 near -39 dB. Sources on VSSO with the bodies on VSS keep the buffer on the common substrate, as it will be drawn, and gave the best isolation.
 
 Inductors inside the macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -441,12 +503,12 @@ The buffer's PG copy sat on VDDO in the first cut, while PG is referred to VDD, 
 Input and output networks
 -------------------------
 
-The input is matched by Lg (6.8 nH) and the RFIN bond wire against the core's shunt-feedback input, whose resistance is about (Rf + ZL)/(1 + Gm ZL), in parallel with G1's capacitance through Cin and the pad. The output tank is Ld (13 nH) and the LDC bond wire in series with Cd, against OUT's capacitance (about 0.21 pF, model bench of the sign-off run). On the first drawn core, Rf alone loaded OUT to about 0.4 kohm, a tank Q near 1.6, while the input match needs a Q near 3 and sets most of the curvature of S21 near 2.4 GHz. The load shunt (474 ohm from LDC to VDD, which the board decouples) brings the output tank's Q near 1. That centres the response near the band, keeps Lg and Ld at 5% off from moving S21 much, and keeps the loop of the core with the board's bond wires stable.
+The input is matched by Lg (6.8 nH) and the RFIN bond wire against the core's shunt-feedback input, whose resistance is about (Rf + ZL)/(1 + Gm ZL), in parallel with G1's capacitance through Cin and the pad. The output tank is Ld (13 nH) and the LDC bond wire in series with Cd, against OUT's capacitance (about 0.21 pF, model bench). Rf alone loads OUT to about 0.4 kohm, a tank Q near 1.6, while the input match needs a Q near 3. The load shunt, a fixed 680 ohm on the board from the LDC bond wire to ground beside Ld, holds the tank's Q low. That centres the response near the band, keeps Lg and Ld at 5% off from moving S21 much, and keeps the core stable on its bond wires. Since the shunt is a board part, it does not follow the die's poly sheet.
 
 Gain against frequency
 ~~~~~~~~~~~~~~~~~~~~~~
 
-S21 against frequency comes from the Touchstone file ``daubeta.s2p`` that the rf post writes into each run's folder, read by ``python -m rfmeas.response``, which fits the slope through the five points nearest 2.4 GHz. The figures are from the sign-off run's folders (extracted, each corner at its own supply and temperature).
+S21 against frequency comes from the Touchstone file ``daubeta.s2p`` that the rf post writes into each run's folder, read by ``python -m rfmeas.response``, which fits the slope through the five points nearest 2.4 GHz. The figures are from the 27-point runs of ``make spread`` (core and OTA extracted), each corner at its own supply and temperature. The low band is the highest S21 from 0.1 to 1 GHz less S21 at 2.4 GHz, the rf bench's ``low_band_db``.
 
 .. list-table::
    :header-rows: 1
@@ -454,42 +516,134 @@ S21 against frequency comes from the Touchstone file ``daubeta.s2p`` that the rf
    * - Corner
      - Peak
      - S21 at 2.4 GHz
-     - Peak over S21
      - Slope at 2.4 GHz
      - S21 at 5 GHz
      - S21 at 5.5 GHz
+     - Low band
      - S11 at 2.4 GHz
    * - typical
-     - 11.09 dB at 2.57 GHz
-     - 10.77 dB
-     - 0.32 dB
-     - 3.7 dB/GHz
-     - -15.6 dB
-     - -21.5 dB
-     - -15.2 dB
+     - 11.67 dB at 2.57 GHz
+     - 11.29 dB
+     - 3.6 dB/GHz
+     - -12.3 dB
+     - -16.1 dB
+     - -6.3 dB, at 224 MHz
+     - -15.9 dB
    * - slow_cold
-     - 11.78 dB at 2.51 GHz
-     - 11.58 dB
-     - 0.20 dB
-     - 3.4 dB/GHz
-     - -17.7 dB
-     - -24.1 dB
-     - -12.0 dB
+     - 11.89 dB at 2.51 GHz
+     - 11.65 dB
+     - 3.3 dB/GHz
+     - -14.1 dB
+     - -18.1 dB
+     - -6.4 dB, at 186 MHz
+     - -13.3 dB
    * - fast_hot
-     - 9.30 dB at 2.57 GHz
-     - 9.03 dB
-     - 0.27 dB
+     - 10.32 dB at 2.63 GHz
+     - 9.98 dB
      - 2.9 dB/GHz
-     - -14.3 dB
-     - -19.8 dB
-     - -18.0 dB
+     - -11.2 dB
+     - -14.9 dB
+     - -6.5 dB, at 276 MHz
+     - -18.5 dB
 
-The 5 GHz band gets 23 to 29 dB less gain than the 2.4 GHz band. The least mu lies at 0.1 GHz, the low edge of the rf bench's band, at typical (1.097), and it is at least 1.062 over the 27 points (sign-off run).
+The 5 GHz band gets 21 to 26 dB less gain than the 2.4 GHz band, and the peak stands 0.24 to 0.38 dB above S21 at 2.4 GHz.
 
-How the network was chosen
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+The low band
+~~~~~~~~~~~~
 
-The candidates were compared on these targets, in order: NF at most 5.0 dB at typical and 6.2 dB at worst with the drawn gates included, the spread with Lg and Ld at 0.95 to 1.05 at most 3.2 dB, S11 at most -10 dB at every point and part value, no frequency more than 1 dB above the band, and the slope at 2.4 GHz. Every candidate ran on the board above. Candidate 0 is the unshunted core on the board (extracted, rf bench at typical), and the others ran on the proxy core over the 27 points of the three corners. NF leaves out the gates here.
+Below the band the core is a broadband inverter, and on the core-shunt design S21 peaked again near 220 MHz only 1.6 dB under its in-band figure (review case E4). The target is at least 10 dB under S21 at 2.4 GHz everywhere below 1 GHz, at the three corners, kept only where the other targets hold. The peak passes the input network and reaches RFOUT through the buffer's DC block, the one element whose corner can move without touching the match. These attempts ran over the 27 points, core and OTA extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Least rejection below 1 GHz
+     - Spread
+     - Cost
+   * - core-shunt design, DC block of 1.8 pF in place of 7.2 pF
+     - 10.2 dB
+     - 3.44 dB, from 3.26 dB
+     - S22 from -17 to -9 dB, mu_min 1.004
+   * - current network, DC block of 1.8 pF
+     - 11.3 dB
+     - 2.51 dB, from 2.29 dB
+     - S21 at typical down 0.32 dB, S22 -9.9 dB at fast_hot, mu_min 1.004
+   * - current network, DC block of 3.6 pF (kept)
+     - 5.8 dB
+     - 2.34 dB
+     - S21 at typical down 0.04 dB, S22 -15.5 dB at worst, mu_min 1.016
+
+The 1.8 pF block meets the low band but takes the spread past its 2.5 dB target and leaves mu_min 0.4% above 1, so the 3.6 pF block was kept and the low-band target stays in ``signoff/pending`` at 5.8 dB. A high-pass in the input network would cost NF through Lg's loss, and a smaller Cin would need a larger Lg for the same reason.
+
+Load shunt on the board
+~~~~~~~~~~~~~~~~~~~~~~~
+
+In the core-shunt design the shunt was two R1 units (474 ohm) from LDC to VDD inside the core. Made of the R1 unit, it made S21 rise with the poly sheet, and it tied the output tank to the supply. On the package and with the supply filter, a fixed shunt to ground was tried at several values, with Ld returned to ground too (rf bench, core and OTA extracted, the buffer's DC block then 7.2 pF). The three-point columns are typical at 27 C and 1.8 V, and slow_cold and fast_hot at 85 C and 1.62 V. NF leaves out the gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt, Lg, Ld
+     - S21 at typical
+     - NF at typical
+     - Worst NF
+     - Worst S11
+     - Spread over the 27 points
+   * - 470 ohm, 6.8 nH, 13 nH
+     - 10.03 dB
+     - 5.35 dB
+     - 6.44 dB
+     - -11.6 dB
+     - 2.08 dB
+   * - 470 ohm, 7.5 nH, 13 nH
+     - 10.01 dB
+     - 5.49 dB
+     - 6.59 dB, three points
+     - -13.9 dB, three points
+     -
+   * - 470 ohm, 6.8 nH, 14 nH
+     - 10.27 dB
+     - 5.32 dB
+     - 6.42 dB, three points
+     - -10.8 dB, three points
+     -
+   * - 560 ohm, 6.8 nH, 13 nH
+     - 10.68 dB
+     - 5.26 dB
+     - 6.33 dB, three points
+     - -11.8 dB, three points
+     -
+   * - 560 ohm, 6.8 nH, 13.5 nH
+     - 10.82 dB
+     - 5.25 dB
+     - 6.32 dB, three points
+     - -11.3 dB, three points
+     -
+   * - 620 ohm, 6.5 nH, 13 nH
+     - 11.00 dB
+     - 5.19 dB
+     - 6.25 dB, three points
+     - -10.6 dB, three points
+     -
+   * - 680 ohm, 6.8 nH, 13 nH (kept)
+     - 11.33 dB
+     - 5.19 dB
+     - 6.24 dB
+     - -12.0 dB
+     - 2.29 dB
+   * - 750 ohm, 6.8 nH, 13 nH
+     - 11.63 dB
+     - 5.15 dB
+     - 6.20 dB
+     - -12.0 dB
+     - 2.37 dB
+
+A larger shunt gives more gain and less NF but a higher tank Q, so the spread and the parts' sensitivity grow. 680 ohm is the smallest E12 value that meets the NF targets with the gates added (about 0.15 dB), and it keeps the spread under 2.5 dB.
+
+How the core-shunt network was chosen
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This note is of the core-shunt design, on the board of four uncoupled ground bonds and with Ld returned to the supply. The candidates were compared on these targets, in order: NF at most 5.0 dB at typical and 6.2 dB at worst with the drawn gates included, the spread with Lg and Ld at 0.95 to 1.05 at most 3.2 dB, S11 at most -10 dB at every point and part value, no frequency more than 1 dB above the band, and the slope at 2.4 GHz. Every candidate ran on the board above. Candidate 0 is the unshunted core on the board (extracted, rf bench at typical), and the others ran on the proxy core over the 27 points of the three corners. NF leaves out the gates here.
 
 .. list-table::
    :header-rows: 1
@@ -566,7 +720,7 @@ The review's probe of a six-unit shunt (1.42 kohm) with Lg 8.1 nH and Ld 15.4 nH
 Where the noise comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The contributions below are from ``.noise`` of candidate 2 at typical (proxy), in the noise factor less one (F - 1 = 2.53, NF 5.49 dB).
+The contributions below are of the core-shunt design, from ``.noise`` of its candidate 2 at typical (proxy), in the noise factor less one (F - 1 = 2.53, NF 5.49 dB).
 
 .. list-table::
    :header-rows: 1
@@ -769,12 +923,86 @@ Gain that rested on exact parts
 
 On the first drawn core, Ld at 0.95 moved S21 by -0.51 dB, Ld at 0.9 by -1.09 dB and a Q of 15 by +0.62 dB, and S11 at typical reached -10.5 dB with Ld at 1.05. Over the three corners with Ld at 0.9 to 1.1 and Q of 8 to 15, S21 ran from 11.47 to 17.18 dB (the review, case D1). Moving the parts to the board put the bond wires and pads where the board has them, and on the unshunted core on the board S11 fell to -7.8 dB at typical. The networks were then designed together with the load shunt, as above.
 
+The spread
+----------
+
+The spread is the highest S21 less the lowest over the 27 points of the three corners. ``make spread`` (``rfmeas/spread.py`` on ``benches/spread.toml``) splits it into its ingredients. It runs the rf bench at 27 C and 1.8 V at typical and then with one ingredient moved alone to each side: the MOS corners ss and ff (corners of their own with no res or cap keys), the resistor sheets high and low and the MIM high and low (typical with ``-D sheets=`` on a file that it writes from the kit's own ``.param`` lines of that corner), the temperature at -40 and 85 C, and the supply at 1.62 and 1.98 V. The slow_cold side is the side that the slow_cold corner takes (ss, high, high, -40 C, 1.62 V). It then runs the 27 points of the three corners. Core and OTA are extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ingredient
+     - Core-shunt design, slow_cold side
+     - fast_hot side
+     - Swing
+     - Current design, slow_cold side
+     - fast_hot side
+     - Swing
+   * - MOS ss, ff
+     - +0.078 dB
+     - -0.809 dB
+     - 0.887 dB
+     - +0.104 dB
+     - -0.828 dB
+     - 0.932 dB
+   * - resistor sheet high, low
+     - +0.115 dB
+     - -0.341 dB
+     - 0.457 dB
+     - -0.418 dB
+     - +0.232 dB
+     - 0.650 dB
+   * - MIM high, low
+     - +0.353 dB
+     - -0.414 dB
+     - 0.767 dB
+     - +0.353 dB
+     - -0.418 dB
+     - 0.771 dB
+   * - temperature -40, 85 C
+     - +0.452 dB
+     - -0.361 dB
+     - 0.812 dB
+     - +0.499 dB
+     - -0.443 dB
+     - 0.942 dB
+   * - supply 1.62, 1.98 V
+     - -0.188 dB
+     - +0.143 dB
+     - 0.330 dB
+     - -0.178 dB
+     - +0.133 dB
+     - 0.310 dB
+   * - sum of the swings
+     -
+     -
+     - 3.254 dB
+     -
+     -
+     - 3.606 dB
+   * - spread over the 27 points
+     -
+     -
+     - 3.261 dB
+     -
+     -
+     - 2.341 dB
+
+S21 at typical is 10.766 dB in the core-shunt design and 11.291 dB now. In the core-shunt design every ingredient but the supply moved S21 the same way at both corners, so the swings added up to the spread. With the shunt on the board the resistor sheet turns over. A high sheet lowers gm1, which raises the die's input resistance, and lowers the buffer's bias through its copy's resistor. The shunt of R1 units rose with the sheet and more than made up for both, and the fixed shunt does not, so slow_cold's high sheet now takes 0.42 dB off and fast_hot's low sheet adds 0.23 dB. It works against the MOS, MIM and temperature ingredients at both corners, and the spread falls 0.92 dB although the sum of the swings rises. The MOS corner stays the largest single cause on the fast_hot side, through the core's voltage gain at ff, and temperature acts mostly through the follower.
+
 Supply path
 -----------
 
-Each rail is fed on the board through rfeed (10 ohm), then a GHz-band 0402 ferrite bead, to its decoupled node. The bead is modelled as 0.7 ohm DC in series with 376 nH, 600 ohm and 0.05 pF in parallel, which fits a bead rated 220 ohm at 100 MHz and 600 ohm at 1 GHz. The VDD node carries an 0402 10 pF C0G at the VDD bond and another at Ld's return (0.5 nH of mounted ESL, 0.2 ohm) and one 100 nF (0.7 nH, 0.05 ohm). VDDO has one 10 pF and one 100 nF of the same parts. VDDO is fed like VDD. The two are tied on the board and kept apart in the benches to measure the currents. The decoupled node resonates near 1.15 GHz, the 100 nF part's inductance against the 10 pF parts, and the bead held the rails' figure there to -22 dB (supply bench on the unshunted core on the board).
+Every block on VDD (the core, the OTA, the start-up block and the buffer's bias copy) runs from VDDC, which the on-chip filter ``daubeta_supply`` feeds from the VDD pin through 15 ohm of res_generic_po (w 20, l 6.2) into a 20 pF MIM bank (four 50 by 50 um units) to VSS. The follower's drain alone is on VDDO. The filter does two things:
 
-The supply bench drives the board supplies with a small-signal source and prints the transfer to RFOUT at 1 MHz and 2.4 GHz. The rows are both rails together (rails), SUPPLY alone, SUPPLYO alone, and a source in series at the macro's VDD pin with the board quiet (pin), which is the macro's own rejection. The figures below are from ``signoff sim signoff/daubeta.toml supply --corner typical,slow_cold,fast_hot --samples 0`` (extracted, each corner at its own supply and temperature).
+* It damps the loop of the on-chip VDD and VSS with their bond wires. About 1.1 nH of VDD and ground wire against the 20 pF bank has a characteristic impedance near 7.3 ohm, so the 15 ohm feed sets a Q near 0.5.
+* It filters 2.4 GHz ripple on chip. The bank's 3.3 ohm at 2.4 GHz against the 15 ohm feed divides the pin's ripple by about 4.6 (13 dB) before it reaches VDDC.
+
+Its DC drop comes out of every stacked device's headroom, 15.3 mV at typical and 19.7 mV at fast_hot (``make operating``), so a 1.62 V supply leaves the core about 1.60 V.
+
+On the board each rail is fed through rfeed (10 ohm), then a GHz-band 0402 ferrite bead, to its decoupled node. The bead is modelled as 0.7 ohm DC in series with 376 nH, 600 ohm and 0.05 pF in parallel, which fits a bead rated 220 ohm at 100 MHz and 600 ohm at 1 GHz. The VDD node carries an 0402 10 pF C0G at the VDD bond (0.5 nH of mounted ESL, 0.2 ohm) and one 100 nF (0.7 nH, 0.05 ohm), and VDDO the same two parts. The two rails are tied on the board and kept apart in the benches to measure the currents. Ld and the load shunt return to the board's ground, so no RF current of the output tank flows in the supply.
+
+The supply bench drives the board supplies with a small-signal source and prints the transfer to RFOUT at 1 MHz and 2.4 GHz. The cases are both rails together (rails, and macro, which is RFOUT over the decoupled VDD node in the same run), SUPPLY alone, SUPPLYO alone, and a source in series at the macro's VDD pin with the board quiet (pin). The macro figure is the macro's own rejection from its decoupled board node, with no help from the bead, and the project row supply_macro_db holds it at -10 dB or better at the three corners. The figures below are from ``signoff sim signoff/daubeta.toml supply --corner typical,slow_cold,fast_hot --samples 0`` (core and OTA extracted, each corner at its own supply and temperature).
 
 .. list-table::
    :header-rows: 1
@@ -783,47 +1011,99 @@ The supply bench drives the board supplies with a small-signal source and prints
      - typical
      - slow_cold
      - fast_hot
-   * - both rails, 1 MHz
-     - -69.9 dB
-     - -68.9 dB
-     - -71.0 dB
-   * - both rails, 2.4 GHz
-     - -62.8 dB
-     - -62.2 dB
-     - -63.7 dB
-   * - SUPPLY alone, 2.4 GHz
-     - -63.0 dB
-     - -62.2 dB
-     - -64.2 dB
-   * - SUPPLYO alone, 2.4 GHz
-     - -83.5 dB
-     - -84.8 dB
-     - -81.3 dB
-   * - the VDD pin, 1 MHz
-     - -53.9 dB
-     - -52.8 dB
-     - -55.2 dB
+   * - the decoupled VDD node (macro), 2.4 GHz
+     - -13.9 dB
+     - -12.4 dB
+     - -15.8 dB
    * - the VDD pin, 2.4 GHz
-     - -6.5 dB
-     - -6.6 dB
-     - -6.8 dB
+     - -12.7 dB
+     - -11.7 dB
+     - -13.8 dB
+   * - the decoupled VDD node (macro), 1 MHz
+     - -59.3 dB
+     - -58.3 dB
+     - -60.3 dB
+   * - the VDD pin, 1 MHz
+     - -59.9 dB
+     - -58.8 dB
+     - -61.2 dB
+   * - both rails from the board supplies, 2.4 GHz
+     - -70.7 dB
+     - -69.2 dB
+     - -72.7 dB
+   * - SUPPLY alone, 2.4 GHz
+     - -69.3 dB
+     - -68.3 dB
+     - -70.4 dB
+   * - SUPPLYO alone, 2.4 GHz
+     - -84.4 dB
+     - -85.9 dB
+     - -82.0 dB
 
-The pin figure is the macro's own, about -6.5 dB at 2.4 GHz because M3's source is VDD. The board's feed and decoupling keep ripple off the pin, as the rails' figure shows.
+The bead is still needed on the board. It takes the board supply's own 2.4 GHz ripple down by a further 55 dB, which the datasheet asks for.
+
+Choosing the filter
+~~~~~~~~~~~~~~~~~~~
+
+These candidates ran with the load shunt on the board, at slow_cold, the worst corner for rejection (supply and rf benches, core and OTA extracted, the buffer's DC block then four units). S21 and S11 are at 85 C and 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed and bank
+     - Macro, 2.4 GHz
+     - VDD pin, 2.4 GHz
+     - S21
+     - S11
+   * - 5 ohm, 20 pF
+     - -8.6 dB
+     - -8.7 dB
+     - 10.74 dB
+     - -12.3 dB
+   * - 10 ohm, 20 pF
+     - -10.3 dB
+     - -10.0 dB
+     - 10.72 dB
+     - -12.0 dB
+   * - 10 ohm, 30 pF
+     - -11.1 dB
+     - -10.7 dB
+     - 10.75 dB
+     - -12.1 dB
+   * - 15 ohm, 20 pF (kept)
+     - -12.2 dB
+     - -11.5 dB
+     - 10.75 dB
+     - -11.8 dB
+
+The feed sets the rejection more cheaply than the bank, and 15 ohm costs no gain. The bank of 20 pF takes 10,000 um2, so a larger one was not kept.
+
+The review's probe with ideal parts (10 ohm into 20 pF for every block on VDD and 5 ohm in series with 10 pF on VDDO) cost 1.15 dB of S21 and took S12 from -44 to -27 dB on the core-shunt design, because the follower's return shared the input's ground. With the buffer's sources on VSSO, S12 stays at -47 dB or better over the 27 points, and VDDO needs no filter of its own: its figure is -82 dB or better from SUPPLYO.
+
+Stability above the band
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the core-shunt design's board, mu fell below 1 from 16 to 22 GHz at every corner (0.985 at 18.9 GHz at typical), through the undamped loop of the on-chip VDD and VSS with the supply and ground bonds (review case E1). The rf bench now sweeps from 1 MHz to 30 GHz and prints the least mu over that span as ``mu_wide_min`` with its frequency, and the project row mu_wide_min holds it at 1 or more at the three corners. The locked row keeps mu_min from 0.1 to 10 GHz. On the package alone, without the filter, the least mu above 0.5 GHz was already 1.0015 at 30 GHz at slow_cold, since six ground wires in place of four lower the ground's inductance. With the filter it is at least 1.037 above 0.5 GHz over the 27 points, lowest at the 30 GHz end of the sweep (the 27-point runs of ``make spread``). Below that, both ports are DC blocked and mu falls smoothly to 1.00001 at 1 MHz, where ``mu_wide_min`` sits, so that figure says the macro is unconditionally stable and no more.
 
 Supply ripple amplified to RFOUT
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the first drawn core, VDD to RFOUT was +1.9 dB at 2.4 GHz (+2.0 dB with VDDO driven too), against 11.8 dB of rejection in the first cut, because Ld returned to VDD and M3's source is VDD. Ld now returns to the board's decoupled supply, and the supply bench drives the board's supplies through the feed, the bond wires and the decoupling.
+On the first drawn core, VDD to RFOUT was +1.9 dB at 2.4 GHz (+2.0 dB with VDDO driven too), against 11.8 dB of rejection in the first cut, because Ld returned to VDD and M3's source is VDD. Ld then returned to the board's decoupled supply, and the supply bench drove the board's supplies through the feed, the bond wires and the decoupling.
+
+Rejection that was the board's bead
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the core-shunt design the rails' figure was -62.2 to -63.7 dB at 2.4 GHz, but from the decoupled node to RFOUT the macro gave -0.74 dB, so the figure was the bead's alone (review case E3). Two paths carried the ripple. Ld returned to the decoupled node, so ripple entered the output tank directly, and M3's source and the shunt were on VDD. No on-chip filter can reach the first path, so Ld and the shunt now return to the board's ground, and the filter above takes care of the second.
 
 Rejection that rested on the capacitors' resonance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first feed was the 10 ohm resistor without a bead, with the same capacitors. On the unshunted core on the board, the rails' figure at 2.4 GHz was -22.5, -20.8 and -25.2 dB at typical, slow_cold and fast_hot, but it rested on where the 10 pF parts self-resonate. A mounted ESL of 0.3, 0.4, 0.5, 0.6, 0.7 and 0.8 nH gave -14.5, -25.4, -22.5, -14.7, -11.0 and -8.8 dB at typical, and the figure rose above -10 dB at slow_cold from 0.7 nH. With the bead, an ESL of 0.3, 0.7 and 0.9 nH gave -47.8, -44.5 and -40.4 dB at slow_cold, and the bead 40% low at 1 GHz (360 ohm) with 0.9 nH gave -36.4 dB (same core).
 
-On-chip decoupling
-~~~~~~~~~~~~~~~~~~
+On-chip decoupling without a feed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-MIM decoupling of 5, 20 and 50 pF between VDD and VSS was tried on the unshunted core on the board and not kept. It made new resonances with the bond wires, with peaks of the pin figure of +4.9 to +13.6 dB between 0.49 and 1.95 GHz. It also cannot improve the pin figure, since a source at the pin moves the whole chip against the board's ground.
+MIM decoupling of 5, 20 and 50 pF straight between VDD and VSS was tried on the unshunted core on the board and not kept. It made new resonances with the bond wires, with peaks of the pin figure of +4.9 to +13.6 dB between 0.49 and 1.95 GHz, and it could not improve the pin figure, since a source at the pin moved the whole chip against the board's ground. The series feed of the current filter damps those resonances and lets the bank hold VDDC while the pin moves.
 
 Mismatch
 --------
@@ -909,9 +1189,9 @@ The kit's MOS models have rgatemod = 0 and the extraction is capacitance only, s
 Drawn core and OTA
 ------------------
 
-The core is 186.3 by 155.9 um (29,030 um2) and the OTA 16.77 by 25.48 um (427 um2). Both are DRC clean in Magic and KLayout and match their schematics in netgen (``signoff run signoff/daubeta_core.toml`` and ``signoff run signoff/daubeta_ota.toml``, SIGNOFF PASS, the OTA's run catching its planted layout fault). The load shunt's two units sit in a free area right of Cd and below Cs3, stood upright, and are wired to Cd's bottom plate (LDC, met3) and to Cs3's VDD strap (met4), so the outline did not change. The R1 and Rf centroids still coincide (0.000 um apart, read from the device positions in Magic's flat.ext). The degeneration row holds five Rs3 units and one Rs4 unit, so no order of it is mirror-symmetric, and the two centroids are 0.6 of a unit (8 um) apart.
+The core is 186.3 by 155.9 um (29,030 um2) and the OTA 16.77 by 25.48 um (427 um2). Both are DRC clean in Magic and KLayout and match their schematics in netgen (``signoff run signoff/daubeta_core.toml`` and ``signoff run signoff/daubeta_ota.toml``, SIGNOFF PASS, the OTA's run catching its planted layout fault). The load shunt's two units, which stood upright right of Cd in the core-shunt design, are gone with the shunt's move to the board, and the area they took is free. The outline did not change. The R1 and Rf centroids still coincide (0.000 um apart, read from the device positions in Magic's flat.ext). The degeneration row holds five Rs3 units and one Rs4 unit, so no order of it is mirror-symmetric, and the two centroids are 0.6 of a unit (8 um) apart.
 
-The review found the drawing not yet ready for a top level (cases D4 to D6). These items belong to the redrawing of the core with the buffer, the start-up block and the top cell:
+The review found the drawing not yet ready for a top level (cases D4 to D6). These items belong to the redrawing of the core with the buffer, the start-up block, the supply filter and the top cell:
 
 * Wire resistance. Magic's RC extraction of the first drawn core added 1.03 dB of NF at typical and took 0.49 dB of S21, through M1's source rail, OUT's li strips and M3's source strap.
 * Placement. No pin sits on the cell's edge, there are no guard rings, the Rs3 and Rs4 centroids are 8 um apart, and G1's track runs over M2's NB gates.

@@ -10,7 +10,7 @@ from pathlib import Path
 from rfmeas import signoff_sim
 
 CONFIG = signoff_sim.CONFIG
-CELLS = ["daubeta_core", "daubeta_ota", "daubeta_startup", "daubeta_buffer"]
+CELLS = ["daubeta_core", "daubeta_ota", "daubeta_startup", "daubeta_buffer", "daubeta_supply"]
 DEVICES = {"xm1": "g1", "xm3": "g3"}
 RESULT = re.compile(r"^rf (\w+) temp=(-?[\d.]+) vdd=([\d.]+): (.*)$")
 FIGURE = re.compile(r"^(\w+)=(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")

@@ -10,7 +10,7 @@ from pathlib import Path
 from rfmeas import signoff_sim
 
 CONFIG = signoff_sim.CONFIG
-CELLS = ["daubeta_core", "daubeta_ota", "daubeta_startup", "daubeta_buffer"]
+CELLS = ["daubeta_core", "daubeta_ota", "daubeta_startup", "daubeta_buffer", "daubeta_supply"]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
 KIT_FILES = ["models_fet.spice", "models_resistors.spice", "models_capacitors.spice"]
 DEVICES = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
@@ -29,6 +29,7 @@ GROUPS = [
     ("buffer", "daubeta_buffer", r".*"),
     ("OTA", "daubeta_ota", r".*"),
     ("start-up", "daubeta_startup", r".*"),
+    ("supply filter", "daubeta_supply", r".*"),
 ]
 
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
