@@ -354,7 +354,7 @@ def test_board_parts_known_and_missing(tmp_path):
     write_deck(tmp_path / "run", parts)
     found = datasheet.board_parts(tmp_path / "run")
     say(f"board parts: {found}")
-    assert found["lg"] == pytest.approx(7.5e-9) and found["ld"] == pytest.approx(14e-9)
+    assert found["lg"] == pytest.approx(7.5e-9, rel=1e-9, abs=0) and found["ld"] == pytest.approx(14e-9, rel=1e-9, abs=0)
     assert (found["lg_q"], found["ld_q"]) == (10, 12)
     parts.write_text(".param lg=7.5n lg_q=10 ld_q=10\n")
     with pytest.raises(DatasheetError, match="does not set ld$"):
@@ -373,7 +373,7 @@ def test_wakeup_trace_by_name(tmp_path, columns):
     time, current = datasheet.wakeup_trace(tmp_path)
     final = current[np.argmin(np.abs(time - 50e-6))]
     say(f"wake-up columns {columns}: final {final * 1e3:.4f} mA")
-    assert final == pytest.approx(1e-3, rel=1e-6)
+    assert final == pytest.approx(1e-3, rel=1e-6, abs=0)
     assert np.all(current[time < -0.1e-6] < 1e-8)
     assert time[0] == pytest.approx(-5e-6, abs=1e-7)
 

@@ -257,8 +257,8 @@ def test_buffer_noise_share():
 def test_output_noise_current():
     # A series 40 ohm after a 10 ohm source gives 50 ohm out, so 1 V/sqrt(Hz) into 50 ohm is 40 mA/sqrt(Hz) short-circuited
     y = np.array([[1, -1], [-1, 1]]) / 40
-    assert dm.output_noise_current(1.0, y, 10.0, 50.0) == pytest.approx(0.04**2, rel=1e-12)
-    assert dm.output_noise_current(1.0, np.diag([0.0, 1 / 25]), 10.0, 50.0) == pytest.approx(0.06**2, rel=1e-12)
+    assert dm.output_noise_current(1.0, y, 10.0, 50.0) == pytest.approx(0.04**2, rel=1e-12, abs=0)
+    assert dm.output_noise_current(1.0, np.diag([0.0, 1 / 25]), 10.0, 50.0) == pytest.approx(0.06**2, rel=1e-12, abs=0)
 
 
 def test_core_noise_recovers_sources():
@@ -278,7 +278,7 @@ def test_core_noise_recovers_sources():
     found, misfit = dm.core_noise(core, couplings, cases, densities, 27, W)
     assert misfit < 1e-9
     for name, value in truth.items():
-        assert found[name] == pytest.approx(value, rel=1e-6), name
+        assert found[name] == pytest.approx(value, rel=1e-6, abs=0), name
     with pytest.raises(dm.ModelError, match="four"):
         dm.core_noise(core, couplings, cases[:3], densities[:3], 27, W)
 
@@ -324,7 +324,7 @@ def test_core_round_trip():
     y = core_ports()
     core = dm.core_from_ports(y[:3, :3], CORE_KNOWN["cin"], 12e-3, W)
     for name, value in CORE_KNOWN.items():
-        assert getattr(core, name) == pytest.approx(value, rel=1e-6), name
+        assert getattr(core, name) == pytest.approx(value, rel=1e-6, abs=0), name
     couplings = {"core": dm.couplings_from_ports(y, "core", W)}
     assert sorted(couplings["core"]) == sorted(CORE_COUPLINGS)
 
@@ -365,7 +365,7 @@ def test_buffer_round_trip():
         y[row, column] = value
     found = dm.buffer_from_ports(y[:2, :2], k["ccouple"], k["cblock"], 0.0, W)
     for name, value in k.items():
-        assert getattr(found, name) == pytest.approx(value, rel=1e-6), name
+        assert getattr(found, name) == pytest.approx(value, rel=1e-6, abs=0), name
 
     couplings = {"buffer": dm.couplings_from_ports(y, "buffer", W)}
     network = dm.Network()
@@ -500,7 +500,7 @@ def test_no_ground_bond_fails():
 def test_netlist_capacitors():
     cells = bench.subcircuits((CASES / "model_tiny_cells.spice").read_text())
     units, plain = bench.capacitors_at(cells, "daubeta_core", "in")
-    assert units == [(31.6, 31.6)] and plain == pytest.approx(88e-15)
+    assert units == [(31.6, 31.6)] and plain == pytest.approx(88e-15, rel=1e-9, abs=0)
     units, plain = bench.capacitors_at(cells, "daubeta_buffer", "out")
     assert units == [(30.0, 30.0), (30.0, 30.0)] and plain == 0
     with pytest.raises(bench.BenchError):
@@ -545,7 +545,7 @@ def test_rf_deck_replaces_cells():
 def test_operating_point_against_vss():
     log = "v(vss) = 2.0e-04\nv(xdut.out) = 7.3e-01\nvdd#branch = -1.0e-03\nvddo#branch = -5.0e-03\n"
     point = bench.operating_point(log, ["vss", "xdut.out"], "vss")
-    assert point["xdut.out"] == pytest.approx(0.7298) and point["vss"] == 0 and point["vdd_current"] == pytest.approx(1e-3)
+    assert point["xdut.out"] == pytest.approx(0.7298) and point["vss"] == 0 and point["vdd_current"] == pytest.approx(1e-3, rel=1e-9, abs=0)
     with pytest.raises(bench.BenchError, match="xdut.pg"):
         bench.operating_point(log, ["vss", "xdut.pg"], "vss")
 
@@ -599,7 +599,7 @@ def test_standin_board_parts(standin):
     expected = {"lg": 6e-9, "rlg": W * 6e-9 / 12, "ld": 9e-9, "rld": W * 9e-9 / 15, "lbond": 1e-9, "rbond": 0.2, "cpad": 100e-15,
                 "ground_bonds": 4}
     for name, value in expected.items():
-        assert getattr(model.board, name) == pytest.approx(value, rel=1e-3), name
+        assert getattr(model.board, name) == pytest.approx(value, rel=1e-3, abs=0), name
 
 
 def test_standin_core(standin):
@@ -611,16 +611,16 @@ def test_standin_core(standin):
                 "noise_g1": dm.thermal(27) * shunt.real, "noise_out": dm.thermal(27) / 2e3}
     for name, value in expected.items():
         say(f"stand-in core {name}: {getattr(core, name):.5g} against {value:.5g}")
-        assert getattr(core, name) == pytest.approx(value, rel=1e-3), name
+        assert getattr(core, name) == pytest.approx(value, rel=1e-3, abs=0), name
     assert abs(core.cf) < 1e-18 and abs(core.gm_delay) < 1e-15 and abs(core.gldc) < 1e-9
     assert checks["core_noise_misfit"] < 1e-6
 
     # VDD drives 3 mS into OUT and carries 1 pF to VSS and 50 fF to OUT
     couplings = model.couplings["core"]
-    assert couplings["out/vdd"]["g"] == pytest.approx(3e-3, rel=1e-3)
-    assert couplings["out/vdd"]["c"] == pytest.approx(-50e-15, rel=1e-3)
-    assert couplings["vdd/out"]["c"] == pytest.approx(-50e-15, rel=1e-3)
-    assert couplings["vdd/vdd"]["c"] == pytest.approx(1.05e-12, rel=1e-3)
+    assert couplings["out/vdd"]["g"] == pytest.approx(3e-3, rel=1e-3, abs=0)
+    assert couplings["out/vdd"]["c"] == pytest.approx(-50e-15, rel=1e-3, abs=0)
+    assert couplings["vdd/out"]["c"] == pytest.approx(-50e-15, rel=1e-3, abs=0)
+    assert couplings["vdd/vdd"]["c"] == pytest.approx(1.05e-12, rel=1e-3, abs=0)
     assert abs(couplings["vdd/out"]["g"]) < 1e-9 and abs(couplings["in/vdd"]["g"]) < 1e-9
 
 
@@ -631,11 +631,11 @@ def test_standin_buffer(standin):
                 "cblock": 4 * mim(30, 30)}
     for name, value in expected.items():
         say(f"stand-in buffer {name}: {getattr(buffer, name):.5g} against {value:.5g}")
-        assert getattr(buffer, name) == pytest.approx(value, rel=1e-3), name
+        assert getattr(buffer, name) == pytest.approx(value, rel=1e-3, abs=0), name
     assert abs(buffer.ggs) < 1e-9 and buffer.noise_out > 0
     couplings = model.couplings["buffer"]
-    assert couplings["vdd/vdd"]["c"] == pytest.approx(0.5e-12, rel=1e-3)
-    assert couplings["vddo/vddo"]["c"] == pytest.approx(2e-12, rel=1e-3)
+    assert couplings["vdd/vdd"]["c"] == pytest.approx(0.5e-12, rel=1e-3, abs=0)
+    assert couplings["vddo/vddo"]["c"] == pytest.approx(2e-12, rel=1e-3, abs=0)
     assert abs(couplings["out/vddo"]["g"]) < 1e-9 and abs(couplings["in/vdd"]["g"]) < 1e-9
 
 
