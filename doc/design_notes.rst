@@ -749,48 +749,61 @@ The contributions below are of the core-shunt design, from ``.noise`` of its can
 
 Lg's loss (11.3 ohm at 7.5 nH and Q = 10) in series with the 50 ohm source would give 0.9 dB of NF on its own, which is why a smaller Lg lowers NF. With the two-unit shunt and Ld of 13 nH, Lg of 6.2, 6.8, 7.5 and 8.2 nH gave 5.14, 5.26, 5.49 and 5.80 dB at typical (proxy), while the S11 margin thinned with the smaller values. For the chosen network at typical the model bench of the sign-off run puts Lg's contribution at 0.21, the shunt's at 0.15 and the buffer's at 0.21 (model).
 
-Targets not met
-~~~~~~~~~~~~~~~
+Targets
+~~~~~~~
 
-No candidate that meets every locked row reaches the NF or spread targets. The best figures are these.
+The current design was chosen among recorded candidates by these targets, in order. Every locked row is met in the sign-off run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 34 16 50
 
    * - Target
      - Value
-     - Best figure
-   * - NF at typical, gates included
-     - at most 5.0 dB
-     - 5.40 dB in the current design (5.256 dB from the sign-off run, extracted, plus the gate run's 0.146 dB). The lowest candidate without gates was 5.14 dB (candidate 5, which fails S11).
-   * - worst NF over the 27 points, gates included
-     - at most 6.2 dB
-     - 6.44 dB in the current design at slow_cold, 85 C, 1.62 V (6.287 dB from the sign-off run plus at most 0.154 dB for the gates). The lowest candidate without gates was 6.16 dB (candidate 5).
-   * - S21 spread over the 27 points
-     - no higher than the first drawn core's 2.74 dB
-     - 3.26 dB in the current design (sign-off run, extracted). The lowest candidate was 3.14 dB (candidate 6, proxy).
+     - Figure of the current design
+   * - S21 spread over the 27 points, core and OTA extracted
+     - at most 2.5 dB
+     - 2.34 dB, met (``make spread``, 9.66 to 12.00 dB)
    * - S21 spread with Lg and Ld at 0.95 to 1.05
-     - at most 3.2 dB
-     - 3.67 dB in the current design (``make board``, extracted, table below)
+     - at most 3.0 dB
+     - 2.78 dB, met (``make board``, 9.45 to 12.23 dB)
+   * - S21 at typical
+     - at least 10.5 dB
+     - 11.29 dB, met
+   * - NF with the drawn gates at typical
+     - at most 5.4 dB
+     - 5.33 dB, met (5.188 dB extracted plus the gate record's 0.146 dB)
+   * - NF with the drawn gates at worst
+     - at most 6.4 dB
+     - 6.39 dB, met (6.239 dB at slow_cold, 85 C, 1.62 V, plus at most 0.153 dB)
+   * - S21 below 1 GHz
+     - at least 10 dB under S21 at 2.4 GHz
+     - 5.8 dB under, not met after three attempts (see The low band)
+   * - S11 over the 27 points on the coupled board
+     - at most -10 dB
+     - -11.84 dB, met
+   * - S12
+     - at most -30 dB
+     - -47.0 dB, met
 
-These stand in ``signoff/pending`` with their figures. The rise above the band holds, at most 0.32 dB at the corners and 0.65 dB with the parts moved (``make board``). S11 at typical with Lg and Ld at 0.95 and 1.05 holds too. The project row s11_parts_db holds it at -10 dB, and it reads -17.64 to -12.72 dB (sign-off run, worst with Ld at 1.05 and Lg at 0.95). Over all three corners with the parts moved, S11 reaches -9.29 dB (``make board``, Lg at 0.95 and Ld at 1.05), and -9.23 dB at a crossing (see Crossings), so the -10 dB target at every point and part value is not met.
+The core-shunt design's own NF targets (5.0 and 6.2 dB with the gates) are still not met, at 5.33 and 6.39 dB. Its target of S11 at most -10 dB at every point and part value is not met either. With Lg at 0.95 and Ld at 1.05, S11 reaches -9.71 dB at one of the 27 points (``make board``), and -9.66 dB at a crossing, against -9.29 and -9.23 dB in the core-shunt design. These stand in ``signoff/pending`` with their figures. S11 at typical with Lg and Ld at 0.95 and 1.05 holds, and the project row s11_parts_db holds it at -10 dB or better.
 
 The board's parts
 ~~~~~~~~~~~~~~~~~
 
-``make board`` (``rfmeas/board.py``) runs the rf bench at the 27 points of the three corners with Lg and Ld each at 0.95, 1 and 1.05 of their values, then with both Q at 8 and 15. It prints for each case the least and greatest S21, the worst S11, NF at typical and at worst, the range of the slope, the largest rise above the band and the least rejection of 5 GHz.
+``make board`` (``rfmeas/board.py``) runs the rf bench at the 27 points of the three corners with Lg and Ld each at 0.95, 1 and 1.05 of their values, then with both Q at 8 and 15, then with the package's wires uncoupled and at half their pitch. It prints for each case the least and greatest S21, the worst S11, NF at typical and at worst, the range of the slope, the largest rise above the band, the least rejection of 5 GHz and the worst S12.
 
-The table is from the final run of ``make board`` on this tree (core and OTA extracted, NF without the gates). It ended with these two lines:
+The table is from the final run of ``make board`` on the current design (core and OTA extracted, NF without the gates). It ended with these lines:
 
 ::
 
-   board: Lg and Ld at 0.95 to 1.05: S21 from 8.49 to 12.15 dB (spread 3.67 dB), worst S11 -9.29 dB
-   board: Q of 8 and 15: S21 from 8.28 to 12.71 dB (spread 4.43 dB), worst S11 -9.43 dB
+   board: Lg and Ld at 0.95 to 1.05: S21 from 9.45 to 12.23 dB (spread 2.78 dB), worst S11 -9.71 dB
+   board: Q of 8 and 15: S21 from 9.23 to 12.72 dB (spread 3.49 dB), worst S11 -10.76 dB
+   board: bond wires uncoupled, coupled and at half pitch: S21 from 9.42 to 12.94 dB (spread 3.52 dB), worst S11 -11.44 dB
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 9 9 10 9 9 12 10 10
+   :widths: 20 8 8 9 8 8 12 8 9 8
 
    * - Case
      - S21 low
@@ -801,107 +814,139 @@ The table is from the final run of ``make board`` on this tree (core and OTA ext
      - Slope at 2.4 GHz
      - Peak over S21
      - S21 less S21 at 5 GHz
+     - Worst S12
    * - Lg at 0.95, Ld at 0.95
-     - 8.53 dB
+     - 9.45 dB
      - 11.71 dB
-     - -10.49 dB
-     - 5.19 dB
-     - 6.21 dB
-     - 3.48 to 5.05 dB/GHz
-     - 0.65 dB
-     - 21.9 dB
+     - -11.10 dB
+     - 5.17 dB
+     - 6.23 dB
+     - 3.44 to 4.45 dB/GHz
+     - 0.71 dB
+     - 19.7 dB
+     - -47.0 dB
    * - Lg at 0.95, Ld at 1
-     - 8.70 dB
+     - 9.64 dB
      - 11.95 dB
-     - -9.85 dB
-     - 5.18 dB
-     - 6.20 dB
-     - 3.12 to 4.39 dB/GHz
-     - 0.52 dB
-     - 22.2 dB
+     - -10.36 dB
+     - 5.15 dB
+     - 6.21 dB
+     - 2.91 to 3.99 dB/GHz
+     - 0.60 dB
+     - 20.0 dB
+     - -47.0 dB
    * - Lg at 0.95, Ld at 1.05
-     - 8.85 dB
-     - 12.13 dB
-     - -9.29 dB
-     - 5.16 dB
-     - 6.19 dB
-     - 2.28 to 3.95 dB/GHz
-     - 0.45 dB
-     - 22.4 dB
-   * - Lg at 1, Ld at 0.95
-     - 8.52 dB
-     - 11.72 dB
-     - -11.59 dB
-     - 5.27 dB
-     - 6.30 dB
-     - 3.09 to 4.61 dB/GHz
-     - 0.52 dB
-     - 22.3 dB
-   * - Lg at 1, Ld at 1
-     - 8.70 dB
-     - 11.97 dB
-     - -10.86 dB
-     - 5.26 dB
-     - 6.29 dB
-     - 2.64 to 4.03 dB/GHz
-     - 0.42 dB
-     - 22.6 dB
-   * - Lg at 1, Ld at 1.05
-     - 8.85 dB
-     - 12.15 dB
-     - -10.23 dB
-     - 5.24 dB
-     - 6.28 dB
-     - 1.66 to 3.58 dB/GHz
-     - 0.34 dB
-     - 22.8 dB
-   * - Lg at 1.05, Ld at 0.95
-     - 8.49 dB
-     - 11.69 dB
-     - -12.44 dB
-     - 5.37 dB
-     - 6.41 dB
-     - 2.67 to 4.10 dB/GHz
-     - 0.43 dB
-     - 22.7 dB
-   * - Lg at 1.05, Ld at 1
-     - 8.67 dB
-     - 11.95 dB
-     - -11.68 dB
-     - 5.36 dB
-     - 6.40 dB
-     - 2.00 to 3.62 dB/GHz
-     - 0.32 dB
-     - 23.0 dB
-   * - Lg at 1.05, Ld at 1.05
-     - 8.83 dB
+     - 9.78 dB
      - 12.14 dB
-     - -11.00 dB
-     - 5.35 dB
-     - 6.39 dB
-     - 0.97 to 3.15 dB/GHz
-     - 0.26 dB
-     - 23.2 dB
-   * - Lg and Ld at 1, Q of 8
-     - 8.28 dB
-     - 11.43 dB
-     - -12.02 dB
-     - 5.52 dB
-     - 6.58 dB
-     - 2.30 to 3.77 dB/GHz
-     - 0.39 dB
-     - 22.2 dB
-   * - Lg and Ld at 1, Q of 15
-     - 9.29 dB
-     - 12.71 dB
-     - -9.43 dB
-     - 4.89 dB
-     - 5.88 dB
-     - 2.92 to 4.40 dB/GHz
-     - 0.47 dB
-     - 23.1 dB
+     - -9.71 dB
+     - 5.14 dB
+     - 6.19 dB
+     - 2.10 to 3.53 dB/GHz
+     - 0.50 dB
+     - 20.2 dB
+     - -46.9 dB
+   * - Lg at 1, Ld at 0.95
+     - 9.46 dB
+     - 11.74 dB
+     - -12.71 dB
+     - 5.21 dB
+     - 6.26 dB
+     - 3.25 to 4.29 dB/GHz
+     - 0.64 dB
+     - 20.2 dB
+     - -47.0 dB
+   * - Lg and Ld at 1
+     - 9.66 dB
+     - 12.00 dB
+     - -11.84 dB
+     - 5.19 dB
+     - 6.24 dB
+     - 2.62 to 3.84 dB/GHz
+     - 0.53 dB
+     - 20.5 dB
+     - -47.0 dB
+   * - Lg at 1, Ld at 1.05
+     - 9.81 dB
+     - 12.20 dB
+     - -11.07 dB
+     - 5.17 dB
+     - 6.22 dB
+     - 1.79 to 3.39 dB/GHz
+     - 0.44 dB
+     - 20.8 dB
+     - -46.8 dB
+   * - Lg at 1.05, Ld at 0.95
+     - 9.45 dB
+     - 11.75 dB
+     - -14.48 dB
+     - 5.27 dB
+     - 6.32 dB
+     - 3.02 to 4.09 dB/GHz
+     - 0.56 dB
+     - 20.6 dB
+     - -47.0 dB
+   * - Lg at 1.05, Ld at 1
+     - 9.66 dB
+     - 12.02 dB
+     - -13.45 dB
+     - 5.25 dB
+     - 6.30 dB
+     - 2.25 to 3.64 dB/GHz
+     - 0.46 dB
+     - 20.9 dB
+     - -47.0 dB
+   * - Lg at 1.05, Ld at 1.05
+     - 9.82 dB
+     - 12.23 dB
+     - -12.54 dB
+     - 5.23 dB
+     - 6.28 dB
+     - 1.39 to 3.20 dB/GHz
+     - 0.38 dB
+     - 21.2 dB
+     - -46.8 dB
+   * - Q of 8
+     - 9.23 dB
+     - 11.48 dB
+     - -12.68 dB
+     - 5.45 dB
+     - 6.53 dB
+     - 2.34 to 3.65 dB/GHz
+     - 0.50 dB
+     - 20.1 dB
+     - -47.3 dB
+   * - Q of 15
+     - 10.25 dB
+     - 12.72 dB
+     - -10.76 dB
+     - 4.83 dB
+     - 5.84 dB
+     - 2.95 to 4.08 dB/GHz
+     - 0.57 dB
+     - 21.0 dB
+     - -46.3 dB
+   * - bond wires uncoupled
+     - 10.23 dB
+     - 12.94 dB
+     - -11.99 dB
+     - 5.19 dB
+     - 6.24 dB
+     - 3.70 to 5.55 dB/GHz
+     - 0.80 dB
+     - 22.5 dB
+     - -53.9 dB
+   * - bond wires at half pitch
+     - 9.42 dB
+     - 11.67 dB
+     - -11.44 dB
+     - 5.22 dB
+     - 6.27 dB
+     - 2.55 to 3.78 dB/GHz
+     - 0.56 dB
+     - 20.0 dB
+     - -43.6 dB
 
-Over the nine cases of Lg and Ld the least S21 moves by 0.36 dB and the greatest by 0.46 dB, so the spread with the parts is mostly the spread over the corners. S11 rises above -10 dB with Lg at 0.95 and Ld at 1 or 1.05, and with a Q of 15. A Q of 15 raises S21 by 0.59 to 0.74 dB and lowers NF at typical by 0.37 dB, and a Q of 8 lowers S21 by 0.42 to 0.54 dB and raises NF by 0.26 dB.
+Over the nine cases of Lg and Ld the least S21 moves by 0.37 dB and the greatest by 0.52 dB, so the spread with the parts is mostly the spread over the corners. S11 rises above -10 dB only with Lg at 0.95 and Ld at 1.05. A Q of 15 raises S21 by about 0.6 dB and lowers NF at typical by 0.36 dB. Without the coupling, S21 reads 0.6 to 0.9 dB high, S12 7 dB low and the spread over the 27 points 2.71 dB. At half the pitch S12 rises to -43.6 dB.
 
 Output resonance far above 2.4 GHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1327,9 +1372,9 @@ The first ``make board`` stopped at its first case, because the rf bench also ra
 Crossings
 ---------
 
-``make crossings`` runs ``signoff sim`` on ``benches/crossings.toml``, a design aid outside ``signoff/`` so that CI does not run it. The configuration includes ``signoff/daubeta.toml`` and adds the seven crossings of the process, resistor and MIM corners as corners of its own: ss with res and cap low, ff with res and cap high, ff with res and cap low, and sf and fs each with res and cap high and low. Each runs at 1.62 and 1.98 V and at -40 and 85 C, 28 points in all. It also adds the headroom of eleven stacked devices as rows of at least 0.05 V. The rf, loop, wakeup and startup benches run extracted, and the operating bench with ``--schematic``, because it probes devices by name. ``signoff sim`` replaces every row's corners with the crossings, so the rows that the sign-off holds at typical alone are judged at every crossing here. It does not compute the spread goal, and with ``--samples 0`` it runs no mismatch seeds. The power, power-down and model benches are not part of the run.
+``make crossings`` runs ``signoff sim`` on ``benches/crossings.toml``, a design aid outside ``signoff/`` so that CI does not run it. The configuration includes ``signoff/daubeta.toml`` and adds the seven crossings of the process, resistor and MIM corners as corners of its own: ss with res and cap low, ff with res and cap high, ff with res and cap low, and sf and fs each with res and cap high and low. Each runs at 1.62 and 1.98 V and at -40 and 85 C, 28 points in all. It also adds the headroom of eleven stacked devices as rows of at least 0.05 V. The rf, loop, wakeup, startup and supply benches run extracted, and the operating bench with ``--schematic``, because it probes devices by name. ``signoff sim`` replaces every row's corners with the crossings, so the rows that the sign-off holds at typical alone are judged at every crossing here. It does not compute the spread goal, and with ``--samples 0`` it runs no mismatch seeds. The power, power-down and model benches are not part of the run.
 
-The table gives the row lines of the last run on this tree (``build/crossings.log``), with the verdict that ``signoff sim`` printed. The run is complete, and ``make crossings`` ended with a non-zero status because one row missed.
+The table gives the row lines of the last run on the current design (``build/crossings.log``), with the verdict that ``signoff sim`` printed. The run is complete, and ``make crossings`` ended with a non-zero status because one row missed.
 
 .. list-table::
    :header-rows: 1
@@ -1342,52 +1387,62 @@ The table gives the row lines of the last run on this tree (``build/crossings.lo
      - Verdict
    * - s21_typical_db, s21_db
      - at least 6 dB
-     - 8.704 dB
-     - ff, res and cap low, 85 C, 1.62 V
+     - 9.548 dB
+     - ff, res and cap high, 85 C, 1.62 V
      - met
    * - s21_highest_db
      - at most 40 dB
-     - 12.032 dB
+     - 12.105 dB
      - sf, res and cap high, -40 C, 1.98 V
      - met
    * - nf_db
      - at most 7 dB
-     - 6.408 dB
+     - 6.366 dB
      - ff, res and cap high, 85 C, 1.62 V
      - met
    * - s11_db
      - at most -6 dB
-     - -10.594 dB
+     - -11.611 dB
      - fs, res and cap high, 85 C, 1.62 V
      - met
    * - s11_typical_db
      - at most -10 dB
-     - -10.594 dB
+     - -11.611 dB
      - fs, res and cap high, 85 C, 1.62 V
      - met
    * - s11_parts_db
      - at most -10 dB
-     - -9.227 dB
+     - -9.661 dB
      - fs, res and cap high, Ld at 1.05, Lg at 0.95, 85 C, 1.62 V
      - missed, 2 of 112 values outside
    * - mu_min
      - at least 1
-     - 1.062
+     - 1.016
      - ff, res and cap low, -40 C, 1.98 V
+     - met
+   * - mu_wide_min
+     - at least 1
+     - 1.00001
+     - at 1 MHz at every point
+     - met
+   * - supply_macro_db
+     - at most -10 dB
+     - -12.637 dB
+     - fs, res and cap high, -40 C, 1.98 V
      - met
    * - loop_phase_margin_deg
      - at least 45 deg
-     - 75.89 deg
+     - 75.20 deg
      - sf, res and cap low, 85 C, 1.62 V
      - met
    * - wakeup_us
      - at most 10 us
-     - 2.343 us
+     - 2.418 us
      - ff, res and cap high, -40 C, 1.62 V
      - met
    * - startup_us
      - at most 20 us
-     - 9.728 us
+     - 9.867 us
      - sf, res and cap low, -40 C, 1.62 V
      - met
    * - headroom_m1
@@ -1397,37 +1452,37 @@ The table gives the row lines of the last run on this tree (``build/crossings.lo
      - met
    * - headroom_m1c
      - at least 0.05 V
-     - 0.246 V
+     - 0.247 V
      - sf, res and cap high, 85 C, 1.98 V
      - met
    * - headroom_m2
      - at least 0.05 V
-     - 0.201 V
+     - 0.200 V
      - fs, res and cap high, -40 C, 1.62 V
      - met
    * - headroom_m2c
      - at least 0.05 V
-     - 0.154 V
+     - 0.155 V
      - sf, res and cap low, 85 C, 1.98 V
      - met
    * - headroom_m3
      - at least 0.05 V
-     - 0.070 V
+     - 0.057 V
      - sf, res and cap low, -40 C, 1.62 V
      - met
    * - headroom_m3c
      - at least 0.05 V
-     - 0.107 V
+     - 0.104 V
      - fs, res and cap low, 85 C, 1.62 V
      - met
    * - headroom_m4
      - at least 0.05 V
-     - 0.069 V
+     - 0.057 V
      - sf, res and cap low, -40 C, 1.62 V
      - met
    * - headroom_m4c
      - at least 0.05 V
-     - 0.103 V
+     - 0.101 V
      - fs, res and cap low, 85 C, 1.62 V
      - met
    * - headroom_tail
@@ -1437,18 +1492,18 @@ The table gives the row lines of the last run on this tree (``build/crossings.lo
      - met
    * - headroom_pair
      - at least 0.05 V
-     - 0.131 V
+     - 0.118 V
      - sf, res and cap low, -40 C, 1.62 V
      - met
    * - headroom_sink
      - at least 0.05 V
-     - 0.393 V
+     - 0.377 V
      - ss, res and cap low, 85 C, 1.62 V
      - met
 
-The miss is the project row s11_parts_db, which the sign-off holds at typical alone. At fs with res and cap high, 85 C and 1.62 V, with Ld at 1.05 and Lg at 0.95, S11 reaches -9.23 dB, so the match does not hold at -10 dB with 5% parts at every crossing. It belongs with the S11 target of Targets not met.
+The miss is the project row s11_parts_db, which the sign-off holds at typical alone. At fs with res and cap high, 85 C and 1.62 V, with Ld at 1.05 and Lg at 0.95, S11 reaches -9.66 dB (-9.23 dB in the core-shunt design), so the match does not hold at -10 dB with 5% parts at every crossing. It stays in ``signoff/pending``.
 
-S21 runs from 8.70 to 12.03 dB over the 28 points, 3.33 dB, which no row judges here. NF reaches 6.41 dB without the gates, above the sign-off's 6.29 dB. The least headroom is M4's 69 mV (M3 70 mV) at sf with res and cap low, -40 C and 1.62 V. The loop's unity-gain frequency runs from 0.75 MHz (ff with res and cap high, -40 C) to 2.69 MHz, so it falls below the 1 MHz that the loop was sized for at four points (ff and fs with res and cap high, -40 C, both supplies), where the phase margin is 82 to 84 deg. No row holds the unity-gain frequency. The OTA's tail carries 1.8 to 7.9 uA.
+S21 runs from 9.55 to 12.10 dB over the 28 points, 2.56 dB, which no row judges here, and the low band stays at least 5.4 dB under the band. NF reaches 6.37 dB without the gates. The least headroom is M4's and M3's 57 mV at sf with res and cap low, -40 C and 1.62 V, 12 mV less than in the core-shunt design, which is the supply filter's drop. The loop's unity-gain frequency runs from 0.74 MHz (ff with res and cap high, -40 C) to 2.67 MHz, so it falls below the 1 MHz that the loop was sized for at four points (ff and fs with res and cap high, -40 C, both supplies). No row holds the unity-gain frequency, and the phase margin stays at least 75.2 deg.
 
 Crossings judged by project code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -150,12 +150,12 @@ The drawn core and OTA, the model and the datasheet were reviewed after they lan
    * - D1
      - The board's parts. The output resonance sat at 3.0 GHz, so S21 at 2.4 GHz lay on a slope of 6.8 dB/GHz at typical and peaked 3.9 dB above the band. Ld at 0.95 moved S21 by -0.51 dB, and over the three corners with Ld at 0.9 to 1.1 and Q of 8 to 15, S21 ran from 11.47 to 17.18 dB.
      - the spread row held only for exact parts, and blockers near 3 GHz got more gain than the band
-     - The input and output networks designed together on the board netlist and chosen among eight recorded candidates: a load shunt of two R1 units from LDC to VDD, Lg 6.8 nH and Ld 13 nH. The gain now peaks 0.2 to 0.3 dB above its 2.4 GHz figure, near 2.5 GHz. The NF targets (5.0 and 6.2 dB with the gates, now 5.40 and 6.44 dB), the spread target (2.74 dB, now 3.26 dB) and the spread with the parts at 0.95 to 1.05 (3.2 dB, now 3.67 dB) are not met, because no candidate that meets every locked row reaches them. S11 with the parts moved reaches -9.29 dB over the three corners and -9.23 dB at one crossing, so the -10 dB target at every part value is not met either. They stand in ``signoff/pending`` with their figures (design notes, Input and output networks).
+     - The input and output networks designed together on the board netlist and chosen among eight recorded candidates: a load shunt of two R1 units from LDC to VDD, Lg 6.8 nH and Ld 13 nH. The gain now peaks 0.2 to 0.3 dB above its 2.4 GHz figure, near 2.5 GHz. The NF targets (5.0 and 6.2 dB with the gates, now 5.40 and 6.44 dB), the spread target (2.74 dB, now 3.26 dB) and the spread with the parts at 0.95 to 1.05 (3.2 dB, now 3.67 dB) are not met, because no candidate that meets every locked row reaches them. S11 with the parts moved reaches -9.29 dB over the three corners and -9.23 dB at one crossing, so the -10 dB target at every part value is not met either. They stood in ``signoff/pending`` with their figures. The shunt has since moved to the board as a fixed part (case E7).
      - the rf bench's Touchstone files at the three corners (``python -m rfmeas.response``), ``make board``, and the project row s11_parts_db (S11 at typical with Lg and Ld each at 0.95 and 1.05, at worst -12.72 dB in the sign-off run)
    * - D2
      - Supply ripple. VDD to RFOUT was +1.9 dB at 2.4 GHz, against 11.8 dB of rejection in the first cut, because Ld returned to VDD and M3's source is VDD.
      - a radio's supply noise at 2.4 GHz reached the output amplified
-     - Ld returns to the board's decoupled supply. Each rail is fed through 10 ohm and a ferrite bead and decoupled by 0402 parts, so the figure no longer rests on the capacitors' self-resonance. On-chip MIM decoupling was tried and not kept. Both rails to RFOUT are now -62.2 to -63.7 dB at 2.4 GHz.
+     - Ld returns to the board's decoupled supply. Each rail is fed through 10 ohm and a ferrite bead and decoupled by 0402 parts, so the figure no longer rests on the capacitors' self-resonance. On-chip MIM decoupling was tried and not kept. Both rails to RFOUT were then -62.2 to -63.7 dB at 2.4 GHz, the bead's figure (case E3, which superseded this fix).
      - the supply bench at the three corners (design notes, Supply path)
    * - D3
      - Integrating the macro. Lg and Ld sat inside the macro's netlist between RFIN and IN and between LDC and VDD, IN and LDC were no pins, and the pad sat ahead of Lg, where an off-chip Lg puts it behind.
@@ -197,3 +197,53 @@ The drawn core and OTA, the model and the datasheet were reviewed after they lan
      - stale and partial figures in the documents
      - The design notes rewritten as the current design, each figure with its run and each earlier design named. The datasheet reads the gate's NF cost from the gate record. Tests for the peak, slope and gate reductions. Wake-up and power-down recorded over the largest sets run.
      - the design notes, ``tests/test_response.py``, ``tests/test_gate.py``, the gate record ``build/gate/gate.json`` (0.146 dB at typical, at most 0.154 dB over the 27 points), the wake-up records (the fast process at 1.62 V and -40 C over 60 seeds, at most 4.58 us, and slow_cold over 120 seeds, at most 4.04 us) and the power-down record (30 seeds at fast_hot, 0.790 to 0.893 uA)
+
+Review of the macro on its board
+--------------------------------
+
+The macro's boundary, the board netlist, the load shunt and the supply path were reviewed after they landed. The sign-off was rerun from a clean clone, the netlists and benches were read device by device, the rf bench was swept from 1 MHz to 30 GHz at the three corners, the ground bonds were given their mutual inductance, the supply bench was read node by node, and the model's tests were given planted factors of 2. Figures of the failing cases are from the core-shunt design (design notes), core and OTA extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Stability above the band. Swept to 30 GHz, mu fell below 1 from 16 to 22 GHz at every corner (0.985 at 18.9 GHz at typical), through the undamped loop of the on-chip VDD and VSS with the supply and ground bonds. The least mu of 1.062 in the documents was the lower edge of a 0.1 to 10 GHz sweep.
+     - a macro that could oscillate with a reactive load at RFOUT
+     - Every block on VDD runs from VDDC, fed through 15 ohm into a 20 pF MIM bank (``ip/daubeta_supply.spice``), which sets the supply loop's Q near 0.5. The package's six ground wires lower the ground's inductance too. The least mu above 0.5 GHz is now 1.037 over the 27 points, at the 30 GHz end of the sweep. Five candidates are recorded in the design notes (Supply path).
+     - the rf bench's ``mu_wide_min`` from 1 MHz to 30 GHz with its frequency, held by the project row mu_wide_min at the three corners
+   * - E2
+     - The ground model. The four VSS bonds were 1 nH each in parallel with no mutual inductance. Coupled as parallel wires at 100 um they give about 0.5 nH, and S11 at the worst point went from -10.86 to -8.20 dB and S12 from -41.3 to -31.9 dB.
+     - the S11 target and the stretch row lost 3 dB and isolation 9 dB on a real package
+     - Every bond wire in one coupled subcircuit, ``daubeta_package``, in the datasheet's pad order, with k from the mutual inductance of parallel filaments at a stated pitch and length. RFIN and RFOUT each stand between two ground wires, every free pad is a ground (four VSS, two VSSO), and the buffer has its own ground return VSSO. S11 is now at most -11.84 dB and S12 at most -47.0 dB over the 27 points.
+     - the rf bench on the coupled board, and ``make board``'s cases with the wires uncoupled and at half their pitch (design notes, Package and The board's parts)
+   * - E3
+     - The supply figure was the board's. From the decoupled VDD node to RFOUT the macro gave -0.74 dB at 2.4 GHz, so the quoted -62.8 dB was the feed and the bead, and the VDD pin alone reached RFOUT at -6.5 dB.
+     - an integrator without the bead would get the supply's 2.4 GHz noise at the output unattenuated
+     - Ld and the load shunt return to the board's ground, so no supply node feeds the output tank, and the on-chip filter of E1 divides the pin's ripple before it reaches VDDC. The supply bench prints the macro's own figure (RFOUT over the decoupled VDD node) beside the board's. The datasheet quotes the macro's own figures and names the bead as a required part.
+     - the supply bench at the three corners, and the project row supply_macro_db at -10 dB or better (now -12.4 dB at worst, slow_cold; the VDD pin -11.7 dB)
+   * - E4
+     - Gain below the band. S21 had a second peak of 9.1 dB at 221 MHz at typical, 1.6 dB under the band.
+     - sub-GHz blockers reached the mixer with nearly the band's gain
+     - The rf bench prints ``low_band_db``, the highest S21 from 0.1 to 1 GHz less S21 at 2.4 GHz, and the datasheet plots S21 from 0.1 to 10 GHz. The buffer's DC block was halved to 3.6 pF, which takes the peak to at least 5.8 dB under the band. Three attempts are recorded (design notes, The low band). The 10 dB target is not met, because the 1.8 pF block that meets it takes the spread past its target and leaves mu_min at 1.004, and it stays in ``signoff/pending``.
+     - the rf bench's ``low_band_db`` at the 27 points
+   * - E5
+     - Tests that could not fail. pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, and twelve assertion sites in the model's tests compared values from 8e-24 to 2e-12 that way. The pad capacitance taken twice in the bench's extraction passed all 50 model tests.
+     - the known-answer tests held only where the values were large
+     - ``abs=0`` with a relative tolerance, or scaled units, on every approximate comparison of a small quantity in ``tests/``.
+     - ``tests/test_model.py``: the pad taken twice in ``model/bench.py``'s extraction (a scratch copy) fails ``test_standin_board_parts`` at the pad, 200 fF against 100 fF, and so does the pad's sign flipped
+   * - E6
+     - The second circuit fault patched ``benches/board.spice``, a bench, while the specification asks for two planted faults in circuits.
+     - one circuit fault where two are asked for
+     - ``tests/faults/buffer_on_fbn.patch`` wires the buffer's input to FBN, the core's low-passed copy of OUT, in place of OUT in ``ip/daubeta.spice``, a slip between two net names of the top level. The model joins the buffer to OUT by its own equations. The board fault stays as a third.
+     - ``signoff run``'s faults check, where model_s21_error_db reads about 31 dB with the slip
+   * - E7
+     - The spread on the board was 3.26 dB over the 27 points and 3.66 dB with Lg and Ld at 0.95 to 1.05, with S21 at typical 10.77 dB and NF 5.26 dB.
+     - the headline figure at 82% of its limit
+     - ``make spread`` splits the spread into the MOS, resistor and MIM corners, temperature and supply, each alone. The largest cause that the design could change was the shunt of R1 units, which made S21 rise with the poly sheet. The shunt is now a fixed 680 ohm board part beside Ld, chosen among eight recorded values. The spread is 2.34 dB over the 27 points and 2.78 dB with the parts at 0.95 to 1.05, S21 at typical 11.29 dB, and NF with the drawn gates 5.33 dB at typical and at most 6.39 dB.
+     - ``make spread`` on the core-shunt and the current design, the spread goal of the sign-off, and ``make board`` (design notes, The spread)
