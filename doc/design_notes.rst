@@ -1229,7 +1229,7 @@ The kit's MOS models have rgatemod = 0 and the extraction is capacitance only, s
      - 4.5 ohm
      - 5.8 ohm
 
-``python -m rfmeas.gate --rg1 5.6 --rg3 5.8`` runs the rf bench on the schematic at the 27 points, without and then with a resistor in series with each gate. The resistors are a design aid and never enter the product netlist. It writes its record to ``build/gate/gate.json``, from which the datasheet takes the gate's NF cost. In the current design NF rises from 4.553 to 4.698 dB at typical (0.146 dB), and by at most 0.154 dB over the 27 points (typical, 85 C, 1.62 V). At the worst point (fast_hot, 85 C, 1.62 V) NF goes from 5.482 to 5.635 dB, and S21 falls by at most 0.114 dB (schematic). The sign-off's NF leaves this out. The model bench carries Rg1 and Rg3 as thermal noise, which adds 0.088 dB at typical (model NF 5.322 dB against 5.234 dB without them).
+``python -m rfmeas.gate --rg1 5.6 --rg3 5.8`` runs the rf bench on the schematic at the 27 points, without and then with a resistor in series with each gate. The resistors are a design aid and never enter the product netlist. It writes its record to ``build/gate/gate.json``, from which the datasheet takes the gate's NF cost. In the current design NF rises from 4.601 to 4.747 dB at typical (0.146 dB), and by at most 0.153 dB over the 27 points (typical, 85 C, 1.98 V). At the worst point (fast_hot, 85 C, 1.62 V) NF goes from 5.469 to 5.622 dB, and S21 falls by at most 0.114 dB (schematic). The sign-off's NF leaves this out. The model bench carries Rg1 and Rg3 as thermal noise, which adds 0.088 dB at typical (model NF 5.270 dB against 5.182 dB without them, sign-off run).
 
 Drawn core and OTA
 ------------------
@@ -1245,7 +1245,7 @@ The review found the drawing not yet ready for a top level (cases D4 to D6). The
 Model
 -----
 
-``model/daubeta_model.py`` computes S21 and NF at 2.4 GHz from the small-signal equations of the input network, the shunt-feedback core, the load branch and the buffer, with the board's pads, bond wires, Lg and Ld. The command bench ``model`` takes every parameter from AC and ``.noise`` runs of each block and each board part alone at its ports, at the same corner as the transistors, and compares the result with the macro's rf run. It takes VDD as a port of the core and VDD and VDDO as ports of the buffer, the supply and ground bonds as impedances, the board supply behind the bonds as AC ground, and a noise term for LDC's conductance, which is the shunt's noise. The figures below are from the sign-off run (core and OTA extracted).
+``model/daubeta_model.py`` computes S21 and NF at 2.4 GHz from the small-signal equations of the input network, the shunt-feedback core, the load branch and the buffer, with the board's pads, Lg, Ld, the load shunt and the coupled package. The command bench ``model`` takes every parameter from AC and ``.noise`` runs of each block, the supply filter and each board part alone at its ports, at the same corner as the transistors, and compares the result with the macro's rf run. The package enters as its matrix of wire impedances, measured by driving each pin's wire with the board ends grounded, and VDDC, VSS and VSSO are nodes of the model's network. doc/model.rst gives the equations. The figures below are from the sign-off run (core and OTA extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1254,20 +1254,28 @@ Model
      - Model S21
      - Transistor S21
      - s21_error_db
+     - Model NF without the gates
+     - Transistor NF
    * - typical
-     - 10.704 dB
-     - 10.766 dB
-     - 0.061 dB
+     - 11.278 dB
+     - 11.291 dB
+     - 0.013 dB
+     - 5.182 dB
+     - 5.188 dB
    * - slow_cold
-     - 11.525 dB
-     - 11.585 dB
-     - 0.059 dB
+     - 11.640 dB
+     - 11.654 dB
+     - 0.014 dB
+     - 4.593 dB
+     - 4.587 dB
    * - fast_hot
-     - 8.971 dB
-     - 9.030 dB
-     - 0.059 dB
+     - 9.967 dB
+     - 9.979 dB
+     - 0.012 dB
+     - 5.896 dB
+     - 5.910 dB
 
-The model's NF without the gate resistance is 5.234 dB at typical, against the transistors' 5.256 dB. The planted fault ``tests/faults/ld_named_lg.patch`` places the Lg subcircuit where Ld belongs in ``benches/board.spice``. It leaves the model at 10.70 dB and takes the transistors to 5.54 dB at typical, so s21_error_db reads 5.17 dB.
+Two planted faults move the transistors while the model, which joins the blocks and the board by its own equations, stays put. ``tests/faults/buffer_on_fbn.patch`` wires the buffer's input to FBN, the core's low-passed copy of OUT, in ``ip/daubeta.spice``, and ``tests/faults/ld_named_lg.patch`` places the Lg subcircuit where Ld belongs in ``benches/board.spice``. The sign-off's faults check runs model_s21_error_db with each and finds it missed.
 
 Model against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1288,6 +1296,16 @@ A model row that could not fail on its equations
 
 The core and the buffer enter the model as their port matrices at 2.4 GHz, which the equations reproduce exactly, so the row checks the blocks' loading and the wiring, not the equations (the review, case D8). On the first drawn core, doubling the pad capacitance moved s21_error_db only from 0.084 to 0.089 dB, and no test caught a doubled parallel combination. ``tests/test_model.py`` (50 cases) now checks six closed forms to 1e-9, and planted factors of 2 in the ground bonds' parallel combination, the feedback admittance, the transconductances and the pad are each caught, with moves of 19 to 129%. The bench's extraction runs in ngspice on hand-written stand-ins (``tests/cases/model_standin_*.spice``) and must return every parameter within 0.1%. It returns them within 1e-5.
 
+Tests that could not fail
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, so twelve assertions on capacitances and noise densities of 8e-24 to 2e-12 passed whatever the value, and the pad capacitance taken twice in the bench's extraction passed every model test (the review, case E5). Every approximate comparison of a small quantity in ``tests/`` now gives ``abs=0`` with a relative tolerance, or compares scaled units. The pad taken twice, or with its sign flipped, in a scratch copy of ``model/bench.py`` now fails ``test_standin_board_parts`` (200 fF against 100 fF).
+
+A circuit fault that was a bench fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault that moved the model's figure patched ``benches/board.spice``, a bench, so only one planted fault was in the circuits (the review, case E6). ``buffer_on_fbn`` is a slip of the top level's net names in ``ip/daubeta.spice``. With it, the transistors' S21 falls to about -21 dB and s21_error_db reads 31 to 33 dB at the three corners (faults check on the core-shunt design), and it is caught in the current sign-off run too.
+
 Two other slips were tried for the planted fault on the first drawn core. The pad tied after Lg moved S21 by only 0.22 dB, too little for the row to catch, and the Ld subcircuit in Lg's place took S11 to -2.9 dB.
 
 Linearity from the model
@@ -1298,7 +1316,7 @@ The core's deck first held LDC at VDD alone, so Cd would have loaded OUT with ab
 Sign-off
 --------
 
-``signoff run`` on ``signoff/daubeta.toml`` simulates the core and OTA extracted and the buffer and start-up block as schematics, so it words each row as met on the schematic. The last run on this tree ended with SIGNOFF PASS (spec 14 of 14, goals 1 of 1, faults 2 of 2, lock). Its results table is in ``build/signoff/daubeta/spec/table.md``.
+``signoff run`` on ``signoff/daubeta.toml`` simulates the core and OTA extracted and the buffer, the start-up block and the supply filter as schematics, so it words each row as met on the schematic. The last run on the current design ended with SIGNOFF PASS (spec 16 of 16, goals 1 of 1, faults 3 of 3, lock), and so did ``signoff/daubeta_core.toml`` and ``signoff/daubeta_ota.toml``. Its results table is in ``build/signoff/daubeta/spec/table.md``.
 
 .. list-table::
    :header-rows: 1
@@ -1308,46 +1326,52 @@ Sign-off
      - Typical
      - Range over the 27 points or the corners
    * - S21 at 2.4 GHz
-     - 10.766 dB
-     - 8.704 dB (fast_hot, 85 C, 1.62 V) to 11.965 dB (slow_cold, -40 C, 1.98 V), spread 3.26 dB
+     - 11.291 dB
+     - 9.660 dB (fast_hot, 85 C, 1.62 V) to 12.000 dB (slow_cold, -40 C, 1.98 V), spread 2.34 dB
    * - sigma(S21), 30 seeds
-     - 0.308 dB
-     -
+     - 0.207 dB
+     - 
    * - NF at 2.4 GHz, without the gates
-     - 5.256 dB
-     - 4.300 to 6.287 dB (slow_cold, 85 C, 1.62 V)
+     - 5.188 dB
+     - 4.215 to 6.239 dB (slow_cold, 85 C, 1.62 V)
    * - S11 at 2.4 GHz
-     - -15.24 dB
-     - -20.83 to -10.86 dB (slow_cold, 85 C, 1.62 V)
+     - -15.91 dB
+     - -21.10 to -11.84 dB (slow_cold, 85 C, 1.62 V)
    * - S11 with Lg and Ld at 0.95 and 1.05 (row s11_parts_db)
-     -
-     - -17.64 to -12.72 dB (Ld at 1.05, Lg at 0.95)
+     - 
+     - -21.27 to -12.59 dB (Ld at 1.05, Lg at 0.95)
    * - least mu, 0.1 to 10 GHz
-     - 1.097
-     - 1.062 (fast_hot, -40 C, 1.98 V) to 1.142
+     - 
+     - 1.016 (fast_hot, -40 C, 1.98 V) to 1.037
+   * - least mu, 1 MHz to 30 GHz (row mu_wide_min)
+     - 1.00001 at 1 MHz
+     - the same at the three corners
+   * - decoupled VDD node to RFOUT at 2.4 GHz (row supply_macro_db)
+     - -13.85 dB
+     - -12.38 dB (slow_cold) to -15.81 dB
    * - core, OTA and start-up power
-     - 1.827 mW
-     -
+     - 1.828 mW
+     - 
    * - total power
-     - 6.275 mW
-     -
+     - 6.267 mW
+     - 
    * - wake-up
-     - 0.498 us
-     - 0.279 to 1.367 us (slow_cold), at most 2.99 us over 30 seeds at slow_cold
+     - 0.526 us
+     - 0.300 to 1.423 us (slow_cold), at most 3.21 us over 30 seeds at slow_cold
    * - start-up
-     - 7.93 us
-     - 7.29 to 9.07 us (slow_cold)
+     - 8.04 us
+     - 7.43 to 9.18 us (slow_cold)
    * - power-down current at fast_hot
-     -
+     - 
      - 0.853 uA
    * - phase margin
-     - 78.8 deg
-     - 78.7 to 80.6 deg
+     - 78.2 deg
+     - 78.2 to 80.0 deg
    * - model S21 less the transistors'
-     - 0.061 dB
-     - 0.059 to 0.061 dB
+     - 0.013 dB
+     - 0.012 to 0.014 dB
 
-Both planted circuit faults are caught, ``kick_sense_on_pdb`` through wakeup_us and ``ld_named_lg`` through model_s21_error_db. The buffer and the start-up block are still simulated as schematics with their estimated wire loads, and their drawing stays in ``signoff/pending``.
+The three planted circuit and board faults are caught: ``kick_sense_on_pdb`` through wakeup_us, and ``buffer_on_fbn`` and ``ld_named_lg`` through model_s21_error_db. The buffer, the start-up block and the supply filter are still simulated as schematics, with their estimated wire loads where they have them, and their drawing stays in ``signoff/pending``.
 
 Benches, tests and the planted fault after the repairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -46,12 +46,12 @@ What the row checks
 
 The core and the buffer enter the model through their port admittances at 2.4 GHz, which the equations reproduce exactly. model_s21_error_db therefore checks the blocks' loading of each other and the wiring of the macro and the board: where each pad, bond wire and inductor is placed, which block port sits on which net, and that the block decks hold their ports where the macro holds them. A change inside a block (a shunt from LDC to VDD, or another capacitor in the core) moves both sides alike and needs no change to the model.
 
-The row does not check the equations themselves. An error in them would be absorbed into the extracted parameters and still give the right S21. The equations are checked instead by known-answer tests in ``tests/test_model.py``. Each compares the model with a hand-worked closed form (the ideal shunt-feedback stage, the input network with its pad and ground bonds, the same with the supply leaf, the leaf's own impedance, two coupled wires in series aiding and opposing, the load branch with the shunt, the coupling divider and follower, and the whole chain with every bond wire) to 1e-9. A planted factor of 2 in the mutual inductances, the sign of k, the wires' impedance, the supply's feed, the feedback admittance, the transconductances or the pad capacitance is caught. The extraction is tested on hand-written stand-in cells (``tests/cases/model_standin_cells.spice``) with a known Gm, Rf, gm1, capacitances and supply leaf, run through the bench's own decks in ngspice, and every parameter must come back within 0.1%. The package is extracted there from ``benches/board.spice`` with 1.2 mm wires at a 120 um pitch, and its entries must match the parallel-filament formulas to 1e-6.
+The row does not check the equations themselves. An error in them would be absorbed into the extracted parameters and still give the right S21. The equations are checked instead by known-answer tests in ``tests/test_model.py``. Each compares the model with a hand-worked closed form (the ideal shunt-feedback stage, the input network with its pad and ground bonds, the same with the supply leaf, the leaf's own impedance, two coupled wires in series aiding and opposing, the load branch with the shunt, the coupling divider and follower, and the whole chain with every bond wire) to 1e-9. A planted factor of 2 in the mutual inductances, the sign of k, the wires' impedance, the supply's feed, the feedback admittance, the transconductances or the pad capacitance is caught. The extraction is tested on hand-written stand-in cells (``tests/cases/model_standin_cells.spice``) with a known Gm, Rf, gm1, capacitances and supply leaf, run through the bench's own decks in ngspice, and every parameter must come back within 0.1%, each small one compared with no absolute tolerance, so a pad taken twice in the extraction fails. The package is extracted there from ``benches/board.spice`` with 1.2 mm wires at a 120 um pitch, and its entries must match the parallel-filament formulas to 1e-6.
 
 Results
 -------
 
-These are the runs of ``signoff sim signoff/daubeta.toml model --corner typical,slow_cold,fast_hot --samples 0``, with the core and OTA extracted (capacitance only) and the buffer, start-up block and supply leaf as schematics, on ``benches/board.spice`` with the parts of ``benches/parts/nominal.spice`` (Lg 6.8 nH, Ld 13 nH, a 680 ohm shunt, 1 mm wires at a 100 um pitch, coupled).
+These figures are from the model bench of the sign-off run (``signoff run signoff/daubeta.toml``), with the core and OTA extracted (capacitance only) and the buffer, start-up block and supply leaf as schematics, on ``benches/board.spice`` with the parts of ``benches/parts/nominal.spice`` (Lg 6.8 nH, Ld 13 nH, a 680 ohm shunt, 1 mm wires at a 100 um pitch, coupled).
 
 .. list-table::
    :header-rows: 1
@@ -66,36 +66,36 @@ These are the runs of ``signoff sim signoff/daubeta.toml model --corner typical,
      - Model S11
      - Transistor S11
    * - typical
-     - 11.335 dB
-     - 11.348 dB
+     - 11.278 dB
+     - 11.291 dB
      - 0.013 dB
-     - 5.288 dB
-     - 5.201 dB
-     - 5.185 dB
-     - -15.81 dB
-     - -15.79 dB
+     - 5.270 dB
+     - 5.182 dB
+     - 5.188 dB
+     - -15.92 dB
+     - -15.91 dB
    * - slow_cold
-     - 11.688 dB
-     - 11.702 dB
+     - 11.640 dB
+     - 11.654 dB
      - 0.014 dB
-     - 4.694 dB
-     - 4.609 dB
-     - 4.585 dB
-     - -13.16 dB
-     - -13.16 dB
+     - 4.678 dB
+     - 4.593 dB
+     - 4.587 dB
+     - -13.27 dB
+     - -13.27 dB
    * - fast_hot
-     - 10.042 dB
-     - 10.053 dB
-     - 0.011 dB
-     - 5.999 dB
-     - 5.917 dB
-     - 5.907 dB
-     - -18.35 dB
-     - -18.34 dB
+     - 9.967 dB
+     - 9.979 dB
+     - 0.012 dB
+     - 5.979 dB
+     - 5.896 dB
+     - 5.910 dB
+     - -18.49 dB
+     - -18.48 dB
 
-The model reads about 0.01 dB low at every corner, and its NF without the gate resistance reads 0.01 to 0.03 dB high. On the board before the coupled package, with the load shunt still in the core, the model read 0.06 dB low. On the core before its LDC shunt (Lg 8 nH, Ld 16 nH), where the model read 0.03 dB low, a diagnostic deck that wired the extracted core and the buffer schematic onto the board exactly as the model assumes, with their bias ports held as in the block decks and no OTA or start-up block, gave 18.832 dB against the model's 18.842 dB and the transistors' 18.873 dB. The equations and the extraction therefore agree with ngspice to 0.01 dB, and the rest is what the model leaves out (see Limits of the model).
+The model reads about 0.01 dB low at every corner, and its NF without the gate resistance reads within 0.015 dB of the transistors'. On the board before the coupled package, with the load shunt still in the core, the model read 0.06 dB low. On the core before its LDC shunt (Lg 8 nH, Ld 16 nH), where the model read 0.03 dB low, a diagnostic deck that wired the extracted core and the buffer schematic onto the board exactly as the model assumes, with their bias ports held as in the block decks and no OTA or start-up block, gave 18.832 dB against the model's 18.842 dB and the transistors' 18.873 dB. The equations and the extraction therefore agree with ngspice to 0.01 dB, and the rest is what the model leaves out (see Limits of the model).
 
-The planted fault ``tests/faults/ld_named_lg.patch``, which instantiates Lg in place of Ld on the board, left the model at 10.70 dB and took the transistors to 5.54 dB on the earlier board, so s21_error_db read 5.17 dB at typical. The patch was written against that board and no longer applies to ``benches/board.spice``, so it has not been run on the coupled package.
+Two planted faults move the transistors and leave the model put, and the sign-off's faults check finds model_s21_error_db missed with each. ``tests/faults/buffer_on_fbn.patch`` wires the buffer's input to FBN in place of OUT in ``ip/daubeta.spice``, a slip of the top level's net names that the model, which joins the buffer to OUT by its own equations, cannot see. It took the transistors' S21 to about -21 dB and s21_error_db to 31 to 33 dB on the core-shunt design. ``tests/faults/ld_named_lg.patch`` instantiates Lg in place of Ld on the board. On the core-shunt design's board it left the model at 10.70 dB and took the transistors to 5.54 dB, so s21_error_db read 5.17 dB at typical. Both patches were made again against the current netlists, and the faults check of the last sign-off run caught both.
 
 Board and supply
 ----------------
