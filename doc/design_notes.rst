@@ -1043,7 +1043,7 @@ Every block on VDD (the core, the OTA, the start-up block and the buffer's bias 
 * It damps the loop of the on-chip VDD and VSS with their bond wires. About 1.1 nH of VDD and ground wire against the 20 pF bank has a characteristic impedance near 7.3 ohm, so the 15 ohm feed sets a Q near 0.5.
 * It filters 2.4 GHz ripple on chip. The bank's 3.3 ohm at 2.4 GHz against the 15 ohm feed divides the pin's ripple by about 4.6 (13 dB) before it reaches VDDC.
 
-Its DC drop comes out of every stacked device's headroom, 15.3 mV at typical and 19.7 mV at fast_hot (``make operating``), so a 1.62 V supply leaves the core about 1.60 V.
+Its DC drop comes out of every stacked device's headroom, 15.3 mV at typical, 12.0 mV at slow_cold and 19.7 mV at fast_hot (``make operating``, schematic), so a 1.62 V supply leaves the core about 1.60 V. Every stacked device still keeps at least 142 mV of VDS less VDSAT at the three corners (M3 and M4 at slow_cold) and at least 57 mV at the crossings (see Crossings).
 
 On the board each rail is fed through rfeed (10 ohm), then a GHz-band 0402 ferrite bead, to its decoupled node. The bead is modelled as 0.7 ohm DC in series with 376 nH, 600 ohm and 0.05 pF in parallel, which fits a bead rated 220 ohm at 100 MHz and 600 ohm at 1 GHz. The VDD node carries an 0402 10 pF C0G at the VDD bond (0.5 nH of mounted ESL, 0.2 ohm) and one 100 nF (0.7 nH, 0.05 ohm), and VDDO the same two parts. The two rails are tied on the board and kept apart in the benches to measure the currents. Ld and the load shunt return to the board's ground, so no RF current of the output tank flows in the supply.
 
