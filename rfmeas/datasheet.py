@@ -34,7 +34,8 @@ CORNERS = ["typical", "slow_cold", "fast_hot"]
 SUPPLIES = [1.62, 1.8, 1.98]
 TEMPERATURES = [-40, 27, 85]
 TYPICAL = ("typical", 27.0, 1.8)
-CELLS = {"daubeta_core": "core", "daubeta_ota": "OTA", "daubeta_buffer": "buffer", "daubeta_startup": "start-up"}
+CELLS = {"daubeta_core": "core", "daubeta_ota": "OTA", "daubeta_buffer": "buffer", "daubeta_startup": "start-up",
+         "daubeta_supply": "supply filter"}
 
 NOISE_BAND_HZ = (0.4e9, 4.4e9)
 SAMPLES = 300
@@ -42,12 +43,18 @@ SUPPLY_POINTS_HZ = {"1 MHz": 1e6, "2.4 GHz": 2.4e9}
 
 # Supply bench cases: file, column and what drives RFOUT
 SUPPLY_CASES = {
+    "macro": ("supply_macro.txt", "macro_db", "the decoupled VDD node, both rails driven"),
+    "pin": ("supply_pin.txt", "pin_db", "a source at the macro's VDD pin, board supply quiet"),
     "rails": ("supply_rails.txt", "rails_db", "SUPPLY and SUPPLYO together"),
     "supply": ("supply_supply.txt", "supply_db", "SUPPLY alone"),
     "supplyo": ("supply_supplyo.txt", "supplyo_db", "SUPPLYO alone"),
-    "pin": ("supply_pin.txt", "pin_db", "a source at the macro's VDD pin, board supply quiet"),
 }
-PARTS = re.compile(r"\b(lg|ld|lg_q|ld_q)=([\d.eE+-]+)(n?)\b")
+PARTS = re.compile(r"\b(lg|ld|lg_q|ld_q|rshunt)=([\d.eE+-]+)(n?)\b")
+PART_NAMES = ("lg", "ld", "lg_q", "ld_q", "rshunt")
+
+# Span of the S-parameter plot, and the lowest dB it shows
+PLOT_HZ = rf.BAND_HZ
+PLOT_FLOOR_DB = -60
 
 # Drawn gate resistance of M1 and M3 in ohm, and the run that gives its NF cost
 GATE_OHMS = {"rg1_ohm": 5.6, "rg3_ohm": 5.8}
@@ -241,6 +248,8 @@ def load_signoff(folder):
             "nf": grid(values, "nf_db"),
             "s11": grid(values, "s11_db"),
             "mu": grid(values, "mu_min"),
+            "mu_wide": by_corner(values, "mu_wide_min"),
+            "supply_macro": by_corner(values, "supply_macro_db"),
             "wakeup": by_corner(values, "wakeup_us"),
             "startup": by_corner(values, "startup_us"),
             "margin": by_corner(values, "loop_phase_margin_deg"),
@@ -305,8 +314,28 @@ def s_db_at(network, hertz=rf.MEASURE_HZ):
     return result
 
 
+def s21_peak(network, band):
+    """Highest S21 in dB inside a band and its frequency in GHz, the band within the sweep."""
+    frequency = network.f
+    low, high = band
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise DatasheetError(f"the sweep runs from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                             f"short of {low:.4g} to {high:.4g} Hz")
+    try:
+        peak, hertz = rf.s21_peak(frequency, network.s, band)
+    except ReductionError as error:
+        raise DatasheetError(str(error)) from None
+    return rf.db(peak), hertz / 1e9
+
+
+def low_band(network):
+    """Highest S21 from 0.1 to 1 GHz less S21 at 2.4 GHz, and where it falls in GHz."""
+    peak, ghz = s21_peak(network, rf.LOW_BAND_HZ)
+    return peak - s_db_at(network)["s21"], ghz
+
+
 def board_parts(folder):
-    """Lg, Ld and their Q from the parts file that a run folder's deck includes."""
+    """Lg, Ld, their Q and the load shunt from the parts file that a run folder's deck includes."""
     deck = Path(folder) / "run.sp"
     if not deck.is_file():
         raise DatasheetError(f"{deck} is missing, so the run's board parts are not known")
@@ -319,7 +348,7 @@ def board_parts(folder):
     found = {}
     for name, value, nano in PARTS.findall(path.read_text()):
         found.setdefault(name, float(value) * (1e-9 if nano else 1))
-    if missing := [name for name in ("lg", "ld", "lg_q", "ld_q") if name not in found]:
+    if missing := [name for name in PART_NAMES if name not in found]:
         raise DatasheetError(f"{path} does not set {', '.join(missing)}")
     return {**found, "path": path}
 
@@ -333,7 +362,8 @@ def copy_touchstone(source, target, corner, conditions, words):
         f"! daubeta S-parameters, {corner_label(corner, conditions)}, 50 ohm ports at the board's SMA_IN and SMA_OUT",
         f"! From {SIGNOFF_COMMAND} ({source}), {words}",
         f"! Board of benches/board.spice with Lg {parts['lg'] * 1e9:g} nH and Ld {parts['ld'] * 1e9:g} nH "
-        f"(Q {parts['lg_q']:g} and {parts['ld_q']:g} at 2.4 GHz), bond wires and pads included",
+        f"(Q {parts['lg_q']:g} and {parts['ld_q']:g} at 2.4 GHz) and a {parts['rshunt']:g} ohm load shunt, "
+        f"bond wires and pads included",
         f"! Copied by {GENERATOR}",
     ]
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -506,15 +536,40 @@ def mark_band(axes, scale=1e9):
                   xytext=(3, -10), textcoords="offset points", fontsize=7, color="0.3")
 
 
+S_STYLES = {"s21": ("-", (1, 0)), "s11": ("--", (0, 0)), "s22": (":", (1, 1))}
+
+
+def plot_span(network, band=PLOT_HZ):
+    """Frequency in Hz and S in dB of the points inside the plot's span, which the sweep must cover."""
+    low, high = band
+    frequency = network.f
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise DatasheetError(f"the sweep runs from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                             f"short of the plot's {low:.4g} to {high:.4g} Hz")
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    return frequency[inside], network.s_db[inside]
+
+
+def y_limits(spans, floor=PLOT_FLOOR_DB):
+    """dB limits that hold every plotted curve, on 10 dB steps below and 5 dB above, and never under the floor."""
+    values = np.concatenate([s_db[:, row, column].ravel() for _, s_db in spans for _, (row, column) in S_STYLES.values()])
+    if not np.all(np.isfinite(values)):
+        raise DatasheetError("the S-parameters to plot hold a value that is not finite")
+    low = max(10 * math.floor(values.min() / 10), floor)
+    high = 5 * math.ceil(values.max() / 5) + 5
+    return low, high
+
+
 def plot_s_parameters(networks, conditions, words, path):
     figure, axes = new_figure()
-    styles = {"s21": ("-", (1, 0)), "s11": ("--", (0, 0)), "s22": (":", (1, 1))}
-    for corner, network in networks.items():
-        for name, (style, (row, column)) in styles.items():
-            axes.semilogx(network.f / 1e9, network.s_db[:, row, column], style, color=COLOURS[corner], linewidth=1.2,
+    spans = {corner: plot_span(network) for corner, network in networks.items()}
+    for corner, (frequency, s_db) in spans.items():
+        for name, (style, (row, column)) in S_STYLES.items():
+            axes.semilogx(frequency / 1e9, s_db[:, row, column], style, color=COLOURS[corner], linewidth=1.2,
                           label=f"{name.upper()}, {corner}")
     mark_band(axes)
-    axes.set_xlim(0.1, 10)
+    axes.set_xlim(PLOT_HZ[0] / 1e9, PLOT_HZ[1] / 1e9)
+    axes.set_ylim(*y_limits(spans.values()))
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("dB")
     axes.set_title("S21, S11 and S22 at each corner's own supply and temperature", fontsize=10)
@@ -600,7 +655,7 @@ def plot_wakeup(traces, conditions, words, path):
 
 def plot_supply(curves, command, words, conditions, path):
     figure, axes = new_figure(bottom=0.27)
-    styles = {"rails": ("-", "SUPPLY and SUPPLYO"), "pin": ("--", "VDD pin")}
+    styles = {"macro": ("-", "decoupled VDD node"), "pin": ("--", "VDD pin"), "rails": (":", "board supplies")}
     for corner, cases in curves.items():
         for case, (style, label) in styles.items():
             frequency, ratio = cases[case]
@@ -608,11 +663,12 @@ def plot_supply(curves, command, words, conditions, path):
     mark_band(axes, scale=1)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("v(rfout) / v(source) (dB)")
-    axes.set_title("Supply to RFOUT, board supplies and the macro's VDD pin", fontsize=10)
-    axes.legend(fontsize=6.5, ncol=2, loc="lower right")
+    axes.set_title("Supply to RFOUT from the decoupled VDD node, the VDD pin and the board supplies", fontsize=10)
+    axes.legend(fontsize=6, ncol=3, loc="lower right")
     source = f"{command}, {words}"
-    footnote(figure, f"Data: {source}. Solid: both board supplies driven. Dashed: a source in series at the VDD pin, "
-                     f"board quiet. Corners: " + "; ".join(corner_label(corner, conditions) for corner in curves) +
+    footnote(figure, f"Data: {source}. Solid: RFOUT over the decoupled VDD node with both board supplies driven, the "
+                     f"macro's own rejection. Dashed: a source in series at the VDD pin, board quiet. Dotted: RFOUT over "
+                     f"the board supplies, with the bead. Corners: " + "; ".join(corner_label(corner, conditions) for corner in curves) +
              f". Plot: {GENERATOR}.")
     save(figure, path, "daubeta supply rejection", source)
 
@@ -637,11 +693,12 @@ def table(rows, runs):
     return "\n".join(lines) + "\n"
 
 
-def characteristics(run, networks_grid, responses, sigma300, gate):
+def characteristics(run, networks_grid, responses, supply, sigma300, gate):
     every = "every corner, 1.62 to 1.98 V, -40 to 85 C"
     corners = "three corners"
     s22 = {point: values["s22"] for point, values in networks_grid.items()}
     s12 = {point: values["s12"] for point, values in networks_grid.items()}
+    below = {point: values["low_band"] for point, values in networks_grid.items()}
     nf_low, nf_typical, nf_high = spread(run["nf"])
 
     def over_corners(figures):
@@ -665,13 +722,22 @@ def characteristics(run, networks_grid, responses, sigma300, gate):
         ("S22 at 2.4 GHz", every, *spread(s22), "dB", 1, "sign-off"),
         ("S12 at 2.4 GHz", every, *spread(s12), "dB", 1, "sign-off"),
         ("Least mu, 0.1 to 10 GHz", every, *spread(run["mu"])[:2], None, "", 3, "sign-off"),
-        ("Gain peak", corners, *response_row("peak_db"), "dB", 1, "sign-off"),
-        ("Frequency of the gain peak", corners, *response_row("peak_ghz"), "GHz", 2, "sign-off"),
+        ("Least mu, 1 MHz to 30 GHz", corners, min(run["mu_wide"].values()), run["mu_wide"]["typical"], None, "", 3,
+         "sign-off"),
+        ("Highest S21, 0.1 to 10 GHz", corners, *response_row("peak_db"), "dB", 1, "sign-off"),
+        ("Frequency of the highest S21", corners, *response_row("peak_ghz"), "GHz", 2, "sign-off"),
+        ("Highest S21 from 0.1 to 1 GHz less S21 at 2.4 GHz", every, *spread(below), "dB", 1, "sign-off"),
         ("S21 slope at 2.4 GHz", corners, *response_row("slope_db_per_ghz"), "dB/GHz", 1, "sign-off"),
         ("S21 at 5 GHz", corners, *response_row("s21_5ghz_db"), "dB", 1, "sign-off"),
         ("Power, core, OTA and start-up", "typical", None, run["core_power"], None, "mW", 2, "sign-off"),
         ("Power, whole macro with the buffer", "typical", None, run["total_power"], None, "mW", 2, "sign-off"),
         ("Supply current in power-down, VDD and VDDO", "fast_hot", None, None, run["powerdown"], "uA", 2, "sign-off"),
+        ("Decoupled VDD node to RFOUT at 2.4 GHz, both rails driven", corners, *over_corners(run["supply_macro"]), "dB", 1,
+         "sign-off"),
+        ("VDD pin to RFOUT at 2.4 GHz, board quiet", corners,
+         *over_corners({corner: points[("pin", "2.4 GHz")] for corner, points in supply.items()}), "dB", 1, "supply"),
+        ("Decoupled VDD node to RFOUT at 1 MHz, both rails driven", corners,
+         *over_corners({corner: points[("macro", "1 MHz")] for corner, points in supply.items()}), "dB", 1, "supply"),
         ("Wake-up from PD release", corners, *over_corners(run["wakeup"]), "us", 2, "sign-off"),
         ("Wake-up from PD release, 30 mismatch seeds", "slow_cold", None, None, run["wakeup_mismatch"], "us", 2, "sign-off"),
         ("Start-up from a 10 us supply ramp", corners, *over_corners(run["startup"]), "us", 2, "sign-off"),
@@ -730,11 +796,16 @@ def main(argv=None):
         for temp in TEMPERATURES:
             for vdd in SUPPLIES:
                 folder = rf_folder(arguments.signoff, corner, conditions, float(temp), float(vdd))
-                networks_grid[(corner, float(temp), float(vdd))] = s_db_at(touchstone(folder))
+                network = touchstone(folder)
+                networks_grid[(corner, float(temp), float(vdd))] = {**s_db_at(network), "low_band": low_band(network)[0]}
+
+    # Take the highest S21 inside the plot's span, since the wide sweep reaches below and above the band
     try:
         responses = {corner: response(folder) for corner, folder in own.items()}
     except ResponseError as error:
         raise DatasheetError(str(error)) from None
+    for corner, network in networks.items():
+        responses[corner]["peak_db"], responses[corner]["peak_ghz"] = s21_peak(network, PLOT_HZ)
 
     # Copy the Touchstone files
     for corner, folder in own.items():
@@ -765,7 +836,8 @@ def main(argv=None):
     supply_words = netlist_words(supply_kinds)
     plot_supply(supply_curves, supply_command, supply_words, conditions, arguments.plots / "supply_rejection.png")
     path = arguments.plots / "supply.rst"
-    path.write_text(supply_table(supply_points(supply_curves), supply_command, supply_words))
+    supply = supply_points(supply_curves)
+    path.write_text(supply_table(supply, supply_command, supply_words))
     print(f"datasheet: wrote {path}", flush=True)
 
     # Write the characteristics table
@@ -773,9 +845,10 @@ def main(argv=None):
     if noise_key != "sign-off":
         runs[noise_key] = (noise_command, netlist_words(next(iter(curves.values()))[2]))
     runs["mismatch"] = (mismatch_command, netlist_words(mismatch_kinds))
+    runs["supply"] = (supply_command, supply_words)
     runs["gate"] = (gate["command"], f"schematic, NF rise {gate['typical']:.2f} dB at typical and at most "
                                      f"{gate['largest']:.2f} dB over the 27 points")
-    rows = characteristics(run, networks_grid, responses, sigma300, gate)
+    rows = characteristics(run, networks_grid, responses, supply, sigma300, gate)
     path = arguments.plots / "characteristics.rst"
     path.write_text(table(rows, runs))
     print(f"datasheet: wrote {path}", flush=True)

@@ -19,7 +19,12 @@ from rfmeas.datasheet import DatasheetError  # noqa: E402
 CONDITIONS = {"typical": ("tt", 1.8, 27.0), "slow_cold": ("ss", 1.62, -40.0), "fast_hot": ("ff", 1.98, 85.0)}
 POINTS = [(corner, float(temp), float(vdd)) for corner in datasheet.CORNERS for temp in datasheet.TEMPERATURES
           for vdd in datasheet.SUPPLIES]
-FREQUENCIES_HZ = np.array([0.1, 0.5, 1.0, 2.2, 2.3, 2.4, 2.5, 2.6, 3.0, 5.0, 5.5, 10.0]) * 1e9
+FREQUENCIES_HZ = np.array([0.001, 0.1, 0.5, 1.0, 2.2, 2.3, 2.4, 2.5, 2.6, 3.0, 5.0, 5.5, 10.0, 20.0]) * 1e9
+MEASURE_INDEX = 6
+
+# S21 less S21 at 2.4 GHz: the low band's highest at 0.5 GHz, the in-band peak at 2.5 GHz, and higher points
+# at 1 MHz and 20 GHz that lie outside both spans
+SHAPE_DB = np.array([3.0, -20.0, -6.0, -9.0, -1.0, -0.5, 0.0, 0.4, 0.2, -2.0, -20.0, -22.0, -30.0, 5.0])
 S11, S12, S22 = 0.25, 0.01, 0.15
 PARTS_ROWS = ["s11_parts_db,typical ld_scale=0.95 lg_scale=0.95,-14.1,dB,schematic",
               "s11_parts_db,typical ld_scale=0.95 lg_scale=1.05,-17.6,dB,schematic",
@@ -34,17 +39,17 @@ def say(text):
 def write_cells(folder, extracted=("daubeta_core", "daubeta_ota")):
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["* The cells of bench rf"]
-    for cell in ("daubeta_core", "daubeta_ota", "daubeta_startup", "daubeta_buffer"):
+    for cell in ("daubeta_core", "daubeta_ota", "daubeta_supply", "daubeta_startup", "daubeta_buffer"):
         lines += [f"* {cell}, extracted by Magic" if cell in extracted else f"* {cell}", f".subckt {cell} A B", ".ends"]
     (folder / "cells.spice").write_text("\n".join(lines) + "\n")
 
 
-def write_touchstone(folder, s21_db):
+def write_touchstone(folder, s21_db, shape=SHAPE_DB, frequencies=FREQUENCIES_HZ):
     folder.mkdir(parents=True, exist_ok=True)
-    s = np.zeros((len(FREQUENCIES_HZ), 2, 2), complex)
+    s = np.zeros((len(frequencies), 2, 2), complex)
     s[:, 0, 0], s[:, 0, 1], s[:, 1, 1] = S11, S12, S22
-    s[:, 1, 0] = 10 ** (s21_db / 20) * np.exp(1j * 0.5)
-    network = skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCIES_HZ, unit="hz"), s=s, z0=50, name=rf.TOUCHSTONE)
+    s[:, 1, 0] = 10 ** ((s21_db + shape) / 20) * np.exp(1j * 0.5)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="hz"), s=s, z0=50, name=rf.TOUCHSTONE)
     network.write_touchstone(filename=rf.TOUCHSTONE, dir=str(folder))
 
 
@@ -73,7 +78,10 @@ def values_csv(path, s21, extra=()):
               "startup_us,typical,7.7,us,schematic", "startup_us,slow_cold,8.8,us,schematic", "startup_us,fast_hot,7.0,us,schematic",
               "loop_phase_margin_deg,typical,79,deg,schematic", "loop_phase_margin_deg,slow_cold,81,deg,schematic",
               "loop_phase_margin_deg,fast_hot,78,deg,schematic", "core_power_mw,typical,1.84,mW,schematic",
-              "total_power_mw,typical,6.36,mW,schematic", "powerdown_current_ua,fast_hot,0.85,uA,schematic", *extra]
+              "total_power_mw,typical,6.36,mW,schematic", "powerdown_current_ua,fast_hot,0.85,uA,schematic",
+              "mu_wide_min,typical,1.012,,schematic", "mu_wide_min,slow_cold,1.004,,schematic",
+              "mu_wide_min,fast_hot,1.020,,schematic", "supply_macro_db,typical,-13.9,dB,schematic",
+              "supply_macro_db,slow_cold,-12.4,dB,schematic", "supply_macro_db,fast_hot,-15.8,dB,schematic", *extra]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -93,7 +101,7 @@ def write_wakeup(folder, final_a, columns=("time", "core_current", "buffer_curre
     (folder / "wakeup.txt").write_text(" " + "  ".join(columns) + "\n" + "\n".join(rows) + "\n")
 
 
-SUPPLY_OFFSETS_DB = {"rails": 0.0, "supply": -3.0, "supplyo": -20.0, "pin": 40.0}
+SUPPLY_OFFSETS_DB = {"macro": 30.0, "pin": 40.0, "rails": 0.0, "supply": -3.0, "supplyo": -20.0}
 CORNER_OFFSETS_DB = {"typical": 0.0, "slow_cold": 5.0, "fast_hot": -5.0}
 
 
@@ -113,7 +121,7 @@ def write_supply(folder, corner="typical"):
 def write_parts(root, lg="6.8n", ld="13n"):
     path = root / "parts.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* Board parts\n.param lg={lg} ld={ld} lg_scale=1 ld_scale=1 lg_q=10 ld_q=12 rfeed=10\n"
+    path.write_text(f"* Board parts\n.param lg={lg} ld={ld} rshunt=680 lg_scale=1 ld_scale=1 lg_q=10 ld_q=12 rfeed=10\n"
                     ".param decap_esl=0.5n bulk_c=100n\n")
     return path
 
@@ -171,8 +179,10 @@ def test_netlists_known(tmp_path):
     write_cells(tmp_path)
     kinds = datasheet.netlists(tmp_path)
     say(f"netlists: {kinds}")
-    assert kinds == {"daubeta_core": "extracted", "daubeta_ota": "extracted", "daubeta_buffer": "schematic", "daubeta_startup": "schematic"}
-    assert datasheet.netlist_words(kinds) == "core and OTA extracted (capacitance only), buffer and start-up as schematics"
+    assert kinds == {"daubeta_core": "extracted", "daubeta_ota": "extracted", "daubeta_buffer": "schematic",
+                     "daubeta_startup": "schematic", "daubeta_supply": "schematic"}
+    assert datasheet.netlist_words(kinds) == ("core and OTA extracted (capacitance only), "
+                                              "buffer, start-up and supply filter as schematics")
     write_cells(tmp_path, extracted=())
     assert datasheet.netlist_words(datasheet.netlists(tmp_path)) == "schematic"
 
@@ -290,7 +300,8 @@ def test_supply_known(tmp_path):
     curves, kinds = datasheet.supply_response(tmp_path)
     points = datasheet.supply_points(curves)
     say(f"supply at 2.4 GHz, typical: {[round(points['typical'][(case, '2.4 GHz')], 3) for case in datasheet.SUPPLY_CASES]}")
-    assert datasheet.netlist_words(kinds) == "core and OTA extracted (capacitance only), buffer and start-up as schematics"
+    assert datasheet.netlist_words(kinds) == ("core and OTA extracted (capacitance only), "
+                                              "buffer, start-up and supply filter as schematics")
     for corner in datasheet.CORNERS:
         for case in datasheet.SUPPLY_CASES:
             assert points[corner][(case, "1 MHz")] == pytest.approx(supply_ratio_db(corner, case, 1e6), abs=1e-6)
@@ -355,8 +366,11 @@ def test_board_parts_known_and_missing(tmp_path):
     found = datasheet.board_parts(tmp_path / "run")
     say(f"board parts: {found}")
     assert found["lg"] == pytest.approx(7.5e-9, rel=1e-9, abs=0) and found["ld"] == pytest.approx(14e-9, rel=1e-9, abs=0)
-    assert (found["lg_q"], found["ld_q"]) == (10, 12)
-    parts.write_text(".param lg=7.5n lg_q=10 ld_q=10\n")
+    assert (found["lg_q"], found["ld_q"], found["rshunt"]) == (10, 12, 680)
+    parts.write_text(".param lg=7.5n ld=14n lg_q=10 ld_q=10\n")
+    with pytest.raises(DatasheetError, match="does not set rshunt$"):
+        datasheet.board_parts(tmp_path / "run")
+    parts.write_text(".param lg=7.5n rshunt=680 lg_q=10 ld_q=10\n")
     with pytest.raises(DatasheetError, match="does not set ld$"):
         datasheet.board_parts(tmp_path / "run")
     parts.unlink()
@@ -473,7 +487,17 @@ def test_whole_datasheet(tmp_path, monkeypatch):
     assert "``signoff run signoff/daubeta.toml``" in text
     assert "``python -m rfmeas.gate --rg1 5.6 --rg3 5.8``" in text
     assert row("S11 at 2.4 GHz, Lg and Ld each at 0.95 and 1.05")[1:4] == ["-17.6", "", "-12.7"]
-    assert "to RFOUT" not in text
+
+    # Check the rows of the wide sweep and the supply
+    typical, slow, fast = (s21_at((corner, temp, vdd)) for corner, (_, vdd, temp) in CONDITIONS.items())
+    assert row("Highest S21, 0.1 to 10 GHz")[1:4] == [f"{fast + 0.4:.1f}", f"{typical + 0.4:.1f}", f"{slow + 0.4:.1f}"]
+    assert row("Frequency of the highest S21")[1:4] == ["2.50", "2.50", "2.50"]
+    assert row("Highest S21 from 0.1 to 1 GHz less S21 at 2.4 GHz")[1:4] == ["-6.0", "-6.0", "-6.0"]
+    assert row("Least mu, 1 MHz to 30 GHz")[1:4] == ["1.004", "1.012", ""]
+    assert row("Decoupled VDD node to RFOUT at 2.4 GHz, both rails driven")[1:4] == ["-15.8", "-13.9", "-12.4"]
+    pin = [f"{supply_ratio_db(corner, 'pin', 2.4e9):.1f}" for corner in ("fast_hot", "typical", "slow_cold")]
+    assert row("VDD pin to RFOUT at 2.4 GHz, board quiet")[1:4] == pin
+    assert row("VDD pin to RFOUT at 2.4 GHz, board quiet")[5] == "supply"
 
     # Check the supply table
     supply = (plots / "supply.rst").read_text().splitlines()
@@ -486,6 +510,47 @@ def test_whole_datasheet(tmp_path, monkeypatch):
     copy = (touchstone / "daubeta_slow_cold.s2p").read_text().splitlines()
     assert copy[0].startswith("! daubeta S-parameters, slow_cold (ss, 1.62 V, -40 C)")
     assert any(datasheet.GENERATOR in line for line in copy[:5])
-    assert any("Lg 6.8 nH and Ld 13 nH (Q 10 and 12 at 2.4 GHz)" in line for line in copy[:5])
+    assert any("Lg 6.8 nH and Ld 13 nH (Q 10 and 12 at 2.4 GHz) and a 680 ohm load shunt" in line for line in copy[:5])
     network = skrf.Network(str(touchstone / "daubeta_slow_cold.s2p"))
-    assert network.s_db[5, 1, 0] == pytest.approx(s21_at(("slow_cold", -40.0, 1.62)), abs=1e-6)
+    assert network.s_db[MEASURE_INDEX, 1, 0] == pytest.approx(s21_at(("slow_cold", -40.0, 1.62)), abs=1e-6)
+
+
+@pytest.mark.parametrize("shape,expected", [(SHAPE_DB, (-6.0, 0.5)),
+                                            (np.where(FREQUENCIES_HZ == 1e9, -4.0, SHAPE_DB), (-4.0, 1.0))])
+def test_low_band_known(tmp_path, shape, expected):
+    # Swap which point of the low band is highest, so a peak taken by position shows
+    write_touchstone(tmp_path, 12.0, shape)
+    network = datasheet.touchstone(tmp_path)
+    rise, ghz = datasheet.low_band(network)
+    say(f"low band: {rise:+.3f} dB at {ghz:g} GHz")
+    assert (rise, ghz) == pytest.approx(expected, abs=1e-6)
+    peak, ghz = datasheet.s21_peak(network, datasheet.PLOT_HZ)
+    assert (peak, ghz) == pytest.approx((12.4, 2.5), abs=1e-6)
+
+
+def test_low_band_short_sweep_fails(tmp_path):
+    keep = FREQUENCIES_HZ >= 0.5e9
+    write_touchstone(tmp_path, 12.0, SHAPE_DB[keep], FREQUENCIES_HZ[keep])
+    with pytest.raises(DatasheetError, match="short of 1e\\+08 to 1e\\+09 Hz"):
+        datasheet.low_band(datasheet.touchstone(tmp_path))
+    with pytest.raises(DatasheetError, match="short of the plot's 1e\\+08 to 1e\\+10 Hz"):
+        datasheet.plot_span(datasheet.touchstone(tmp_path))
+
+
+def test_plot_limits_known(tmp_path):
+    write_touchstone(tmp_path, 14.0)
+    span = datasheet.plot_span(datasheet.touchstone(tmp_path))
+    say(f"plot span {span[0][0] / 1e9:g} to {span[0][-1] / 1e9:g} GHz, limits {datasheet.y_limits([span])}")
+    assert len(span[0]) == len(FREQUENCIES_HZ) - 2
+    assert datasheet.y_limits([span]) == (-20, 20)
+    write_touchstone(tmp_path / "deep", 14.0, np.where(FREQUENCIES_HZ == 5e9, -114.0, SHAPE_DB))
+    assert datasheet.y_limits([span, datasheet.plot_span(datasheet.touchstone(tmp_path / "deep"))]) == (-60, 20)
+
+
+def test_signoff_without_supply_row_fails(tmp_path):
+    signoff_run(tmp_path)
+    path = tmp_path / "spec" / "values.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("supply_macro_db,fast_hot")) + "\n")
+    with pytest.raises(DatasheetError, match="supply_macro_db lacks the corners fast_hot"):
+        datasheet.load_signoff(tmp_path)
