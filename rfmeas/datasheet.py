@@ -663,8 +663,12 @@ def plot_supply(curves, command, words, conditions, path):
     mark_band(axes, scale=1)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("v(rfout) / v(source) (dB)")
-    axes.set_title("Supply to RFOUT from the decoupled VDD node, the VDD pin and the board supplies", fontsize=10)
-    axes.legend(fontsize=6, ncol=3, loc="lower right")
+    axes.set_title("Supply rejection to RFOUT at each corner", fontsize=10)
+
+    # Leave room above the curves for the legend
+    low, high = axes.get_ylim()
+    axes.set_ylim(low, high + 0.3 * (high - low))
+    axes.legend(fontsize=6, ncol=3, loc="upper left")
     source = f"{command}, {words}"
     footnote(figure, f"Data: {source}. Solid: RFOUT over the decoupled VDD node with both board supplies driven, the "
                      f"macro's own rejection. Dashed: a source in series at the VDD pin, board quiet. Dotted: RFOUT over "
@@ -846,8 +850,8 @@ def main(argv=None):
         runs[noise_key] = (noise_command, netlist_words(next(iter(curves.values()))[2]))
     runs["mismatch"] = (mismatch_command, netlist_words(mismatch_kinds))
     runs["supply"] = (supply_command, supply_words)
-    runs["gate"] = (gate["command"], f"schematic, NF rise {gate['typical']:.2f} dB at typical and at most "
-                                     f"{gate['largest']:.2f} dB over the 27 points")
+    runs["gate"] = (gate["command"], f"schematic, NF rise {gate['typical']:.3f} dB at typical and at most "
+                                     f"{gate['largest']:.3f} dB over the 27 points")
     rows = characteristics(run, networks_grid, responses, supply, sigma300, gate)
     path = arguments.plots / "characteristics.rst"
     path.write_text(table(rows, runs))
