@@ -3,60 +3,93 @@ daubeta 2.4 GHz low-noise amplifier
 
 daubeta is a 2.4 GHz low-noise amplifier hard macro for the receiver of a low-power IoT radio on SKY130. The LNA is an inverter with cascodes and resistive feedback, and it is embedded in a beta-multiplier reference. The NMOS and PMOS input devices are the reference loop's own transistors, so the loop sets their transconductance to track 1/R1 of an on-chip poly resistor. The feedback resistor Rf is built from the same poly unit as R1. The gain goes as Gm Rf, so S21 holds over process, supply and temperature without trim.
 
-The macro is the on-chip part alone. The input inductor Lg and the load inductor Ld are board parts, and the macro brings out both nodes they land on, RFIN and LDC. A load shunt of two R1 units (474 ohm) from LDC to VDD sits inside the core and sets the output tank's Q near 1. A source follower on its own supply pin drives RFOUT into 50 ohm. The macro contains no logic. A single pin (PD) powers it down, and the same start-up network that ends power-down starts the macro from a supply ramp.
+The macro is the on-chip part alone. An on-chip supply filter (15 ohm feeding 20 pF) feeds every block on VDD, and a source follower on its own supply pin VDDO and its own ground return VSSO drives RFOUT into 50 ohm through a 3.6 pF DC block. The input inductor Lg, the load inductor Ld and a 680 ohm load shunt beside Ld are board parts, and the macro brings out both nodes they land on, RFIN and LDC. The macro contains no logic. A single pin (PD) powers it down, and the same start-up network that ends power-down starts the macro from a supply ramp.
 
 Block diagram
 -------------
 
 ::
 
-  board                               | daubeta
-                                      |
-  SMA_IN --Lg--bond--+-------------- RFIN --Cin--> daubeta_core --OUT--> daubeta_buffer --> RFOUT --+--bond--> SMA_OUT
-                     |                |              |   |  ^ PG            ^ PG, PDB, BN          |
-                  pad 100 fF          |              Cd  |  |               |                  pad 100 fF
-                                      |              |   |  +- daubeta_ota -+
-  VDD node --Ld--bond--+------------- LDC -----------+   |       ^ FBP, FBN, NB
-                       |              |   shunt 474 ohm  |
-                  pad 100 fF          |   LDC to VDD     +-- daubeta_startup <-- PD
-                                      |
-  SUPPLY --10 ohm--bead--+ VDD node --bond-- VDD
-  SUPPLYO --10 ohm--bead--+ VDDO node --bond-- VDDO
+  board                                    | daubeta
+                                           |
+  SMA_IN --Lg--bond----------------------- RFIN --Cin--> daubeta_core --OUT--> daubeta_buffer --3.6 pF--> RFOUT --bond--> SMA_OUT
+                                           |               |   |  ^ PG          ^ PG, PDB, BN
+                                           |               Cd  |  +-- daubeta_ota --+
+           +--Ld (13 nH)--+                |               |   |      ^ FBP, FBN, NB
+  GND -----+              +--bond--------- LDC ------------+   +-- daubeta_startup <-- PD
+           +--680 ohm-----+                |
+                                           |
+  SUPPLY  --10 ohm--bead--+ VDD node  --bond-- VDD  --15 ohm--+ VDDC, 20 pF to VSS: core, OTA, start-up, buffer bias
+  SUPPLYO --10 ohm--bead--+ VDDO node --bond-- VDDO ---------- follower drain
   paddle (board ground) --4 bonds-- VSS
+  paddle (board ground) --2 bonds-- VSSO (follower's sink and the RFOUT pad)
 
-The VDD node is decoupled by a 10 pF part at the VDD bond, another at Ld's return and a 100 nF part, and the VDDO node by one 10 pF and one 100 nF part, as the application circuit below lists.
+Each decoupled node carries a 10 pF part at its bond and a 100 nF part, as the application circuit below lists. Ld and the load shunt return to the board ground, so the output tank draws no RF current from the supply.
 
 Pins
 ----
 
+The pads stand three to a side, and the Side column gives where each pin is bonded.
+
 .. list-table::
    :header-rows: 1
-   :widths: 12 16 72
+   :widths: 10 12 14 64
 
    * - Pin
+     - Side
      - Type
      - Description
    * - VDD
+     - south
      - supply
-     - Core, OTA, start-up block and the buffer's bias copy, 1.62 to 1.98 V. The load shunt returns LDC to it on chip.
+     - Core, OTA, start-up block and the buffer's bias copy, all through the on-chip supply filter, 1.62 to 1.98 V.
    * - VDDO
+     - south
      - supply
-     - Output follower alone. Tie it to VDD on the board.
+     - Output follower's drain alone. Tie it to VDD on the board.
    * - VSS
+     - west, north
      - ground
-     - Four down bonds to the paddle.
+     - Ground of every block and of every body and well. Four bond wires to the paddle.
+   * - VSSO
+     - east
+     - ground
+     - The buffer's own ground return, for its sink and the RFOUT pad. Two bond wires to the paddle.
    * - RFIN
+     - west
      - RF input
-     - The core's input, DC blocked on chip by Cin. Its pad (100 fF) and bond wire follow Lg on the board.
+     - The core's input, DC blocked on chip by Cin (2 pF). Lg feeds it through its bond wire.
    * - LDC
+     - south
      - RF load
-     - The load node behind Cd. Ld runs from it to the decoupled board supply.
+     - The load node behind Cd (2 pF from OUT). Ld and the load shunt return it to the board ground.
    * - RFOUT
+     - east
      - RF output
-     - Follower output, DC blocked on chip, into 50 ohm.
+     - Follower output, DC blocked on chip by 3.6 pF, into 50 ohm.
    * - PD
+     - north
      - digital input
      - Power-down, asserted high, VSS to VDD levels, asynchronous.
+
+Pad order
+~~~~~~~~~
+
+Every pin has its own bond wire of 1 mm at a 100 um pad pitch, and wires on one side run parallel and couple. The benches model exactly this order, so keep it. The two ground pads either side of RFIN and of RFOUT carry the return current of each signal wire and lower its loop inductance. PD's wire carries no current and is not modelled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Pads, in order
+   * - west, input
+     - VSS, RFIN, VSS
+   * - north
+     - VSS, PD, VSS
+   * - east, output
+     - VSSO, RFOUT, VSSO
+   * - south
+     - VDDO, LDC, VDD
 
 Operating conditions
 --------------------
@@ -113,7 +146,8 @@ The characteristics are given at three process corners, each simulated at every 
      - 1.98 V
      - 85 C
 
-VDDO is brought out apart from VDD only so that the core's current can be measured on its own. You must tie the two on the board. The buffer's bias copy sits on VDD, because its gate PG is referred to VDD, and VDDO feeds the follower alone (Design review, Review of the first cut, case C5). On the first cut's schematic, VDDO 50 mV above or below VDD moved S21 at typical by at most 0.023 dB over the nine supply and temperature points. That run has not been repeated on the present network. Every figure in this datasheet is simulated with both rails driven from the same supply voltage.
+
+VDDO is brought out apart from VDD so that the core's current can be measured on its own, and it does not pass through the on-chip filter. You must tie the two on the board. The buffer's bias copy sits on the filtered VDD, because its gate PG is referred to VDD, and VDDO feeds the follower alone. On the first drawn core's schematic, VDDO 50 mV above or below VDD moved S21 at typical by at most 0.023 dB over the nine supply and temperature points. That run has not been repeated on the current design. Every figure in this datasheet is simulated with both rails driven from the same supply voltage.
 
 Application notes
 -----------------
@@ -121,53 +155,53 @@ Application notes
 Application circuit
 ~~~~~~~~~~~~~~~~~~~
 
-Every figure in this datasheet is simulated with the macro on the board of ``benches/board.spice``, whose part values are set in ``benches/parts/nominal.spice``. Build your board to the same parts, because S11, S21 and NF all depend on them.
+Every figure in this datasheet is simulated with the macro on the board of ``benches/board.spice``, whose part values are set in ``benches/parts/nominal.spice``. Build your board to the same parts, because S11, S21 and NF all depend on them. The ferrite beads are required parts. The macro's own supply rejection at 2.4 GHz is only 12 to 16 dB (see Supply), and the bead with its feed resistor takes the board supply's ripple a further 55 dB down.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 34 44
+   :widths: 22 38 40
 
    * - Part
      - Value
      - Placed
    * - Lg
      - 6.8 nH, 5%, Q at least 10 at 2.4 GHz
-     - from the 50 ohm source to RFIN's bond wire
+     - from the 50 ohm source to the RFIN bond wire
    * - Ld
      - 13 nH, 5%, Q at least 10 at 2.4 GHz
-     - from LDC's bond wire to the decoupled VDD node
+     - from the board end of the LDC bond wire to the board ground
+   * - Load shunt
+     - 680 ohm, 1% thin film, 0402
+     - from the board end of the LDC bond wire to the board ground, beside Ld
    * - Bond wires
-     - 1 nH and 0.2 ohm each, about 1 mm of 25 um gold
-     - one each at RFIN, LDC, RFOUT, VDD and VDDO
-   * - VSS bonds
-     - four bond wires as above, in parallel
-     - from VSS to the paddle, which is the board ground
-   * - Pads
-     - 100 fF to VSS
-     - at RFIN, LDC and RFOUT
+     - 1 mm of 25 um gold at a 100 um pitch, about 0.87 nH and 0.2 ohm each, coupled to their neighbours
+     - one a pin, in the pad order above
+   * - Ground bonds
+     - four wires to VSS and two to VSSO
+     - to the paddle, which is the board ground
    * - Feed resistor
      - 10 ohm
      - in each supply feed, ahead of the bead
-   * - Ferrite bead
+   * - Ferrite bead, required
      - GHz-band 0402, at least 220 ohm at 100 MHz and 600 ohm at 1 GHz, at most 0.7 ohm DC
      - from the feed resistor to the decoupled node, one per rail
    * - 10 pF C0G, 0402
-     - mounted ESL 0.9 nH or less
-     - on the VDD node at the VDD bond, a second at Ld's return, and one on the VDDO node at its bond
+     - mounted ESL about 0.5 nH
+     - one on the VDD node at the VDD bond and one on the VDDO node at the VDDO bond
    * - 100 nF
      - mounted ESL about 0.7 nH
      - one on each decoupled node
 
-The benches model each inductor as a lumped coil with a series loss set by Q = 10 at 2.4 GHz, the bead as 0.7 ohm in series with 376 nH, 600 ohm and 0.05 pF in parallel, each 10 pF part with 0.5 nH and 0.2 ohm and each 100 nF part with 0.7 nH and 0.05 ohm. VDDO is fed like VDD. The two rails are one on your board and are kept apart in the benches only to measure the currents.
+The benches model each inductor as a lumped coil with a series loss set by Q = 10 at 2.4 GHz, the bead as 0.7 ohm in series with 376 nH, 600 ohm and 0.05 pF in parallel, each 10 pF part with 0.5 nH and 0.2 ohm and each 100 nF part with 0.7 nH and 0.05 ohm. The pads are 100 fF each, RFIN and LDC to VSS and RFOUT to VSSO. VDDO is fed like VDD. The two rails are one on your board and are kept apart in the benches only to measure the currents.
 
 Input and output networks
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Lg with the RFIN bond wire matches the core to the 50 ohm source, and Ld with the LDC bond wire tunes OUT through Cd. The core's feedback loads OUT to a Q near 1.6, while the input match needs a Q near 3. The load shunt lowers the output tank's Q to near 1, so the response is centred on the band, 5% parts move S21 little, and the loop of the core with the bond wires stays stable. Without the shunt, mu fell to 0.22. Lg's own loss (12 ohm at Q 10, in series with the source) costs about 0.9 dB of NF, so the smallest Lg that holds S11 with the parts at their tolerance was chosen. The candidates compared and their figures are in the Design notes, Input and output networks.
+Lg with the RFIN bond wire matches the core to the 50 ohm source, and Ld with the LDC bond wire tunes OUT through Cd. The core's feedback loads OUT to a Q near 1.6, while the input match needs a Q near 3. The load shunt holds the output tank's Q low, so the response is centred on the band, 5% parts move S21 little and the core stays stable on its bond wires. The shunt is a fixed board part, so it does not follow the die's poly sheet. Lg's own loss (10.3 ohm at Q 10, in series with the source) costs NF, so the smallest Lg that holds S11 with the parts at their tolerance was chosen. The candidates compared and their figures are in the Design notes, Input and output networks.
 
-The parts are 5% parts. With Lg and Ld each at 0.95 and 1.05, S11 at typical is at most -12.7 dB (Lg at 0.95 with Ld at 1.05), from the sign-off run's own row on the parts (``signoff run signoff/daubeta.toml``, core and OTA extracted). Over the nine combinations of Lg and Ld at 0.95, 1 and 1.05 and the 27 points, S21 runs from 8.49 to 12.15 dB, a spread of 3.67 dB, and S11 is at most -9.29 dB (Lg at 0.95 with Ld at 1.05, slow_cold, 85 C, 1.62 V). That S11 meets the specification's limit of -6 dB but misses the network's own target of -10 dB at every point and part value, as Lg at 0.95 with Ld at 1 does (-9.85 dB). With exact parts the worst S11 is -10.86 dB at the same point (``make board``, core and OTA extracted).
+The parts are 5% parts. With Lg and Ld each at 0.95 and 1.05, S11 at typical is at most -12.6 dB (Lg at 0.95 with Ld at 1.05), from the sign-off run's own row on the parts (``signoff run signoff/daubeta.toml``, core and OTA extracted). Over the nine combinations of Lg and Ld at 0.95, 1 and 1.05 and the 27 points, S21 runs from 9.45 to 12.23 dB, a spread of 2.78 dB, and S11 is at most -9.71 dB with Lg at 0.95 and Ld at 1.05. With exact parts the worst S11 is -11.84 dB (``make board`` on the current design as recorded in the Design notes, The board's parts, core and OTA extracted).
 
-The figures assume a Q of 10 at 2.4 GHz in both inductors, and you should use parts of at least that Q. ``make board`` also runs both inductors at Q 8 and Q 15 (core and OTA extracted). A higher Q raises S21 and lowers NF, and it thins the match: at Q 15 S11 reaches -9.43 dB at slow_cold, 85 C and 1.62 V.
+The figures assume a Q of 10 at 2.4 GHz in both inductors, and you should use parts of at least that Q. ``make board`` also runs both inductors at Q 8 and Q 15 (same run). A higher Q raises S21 and lowers NF, and it thins the match.
 
 .. list-table::
    :header-rows: 1
@@ -178,44 +212,48 @@ The figures assume a Q of 10 at 2.4 GHz in both inductors, and you should use pa
      - NF at typical
      - NF, worst
    * - 8
-     - 8.28 to 11.43 dB
-     - -12.02 dB
-     - 5.52 dB
-     - 6.58 dB
+     - 9.23 to 11.48 dB
+     - -12.68 dB
+     - 5.45 dB
+     - 6.53 dB
    * - 10
-     - 8.70 to 11.97 dB
-     - -10.86 dB
-     - 5.26 dB
-     - 6.29 dB
+     - 9.66 to 12.00 dB
+     - -11.84 dB
+     - 5.19 dB
+     - 6.24 dB
    * - 15
-     - 9.29 to 12.71 dB
-     - -9.43 dB
-     - 4.89 dB
-     - 5.88 dB
+     - 10.25 to 12.72 dB
+     - -10.76 dB
+     - 4.83 dB
+     - 5.84 dB
 
-NF here leaves out the gate resistance (Noise figure and gate resistance).
+NF here leaves out the gate resistance (see Noise figure and gate resistance).
 
-RFIN carries no DC. Cin (2 pF MIM) blocks it from M1's gate on chip, so the board needs no DC block and no DC path at RFIN, and the macro draws no current through it. In the benches the 50 ohm source returns RFIN to ground through Lg. LDC sits at VDD, since the shunt ties it to VDD on chip and Ld ties it to the board supply, so Ld carries almost no DC. RFOUT is DC blocked on chip and needs no capacitor outside.
+Below the band the core is a broadband inverter, and S21 peaks again between 0.1 and 1 GHz. That peak stands at least 5.8 dB under S21 at 2.4 GHz over the 27 points, the least at slow_cold, 85 C and 1.62 V (178 MHz), from the Touchstone files of the sign-off run. If a strong signal below 1 GHz reaches your antenna, filter it ahead of RFIN.
 
-The pads are modelled as 100 fF to VSS. If your pads and their protection present more, retune Lg and Ld against them and repeat the rf bench and ``make board``.
+RFIN carries no DC. Cin blocks it from M1's gate on chip, so the board needs no DC block and no DC path at RFIN, and the macro draws no current through it. In the benches the 50 ohm source returns RFIN to ground through Lg. Cd blocks OUT's DC on chip, so LDC sits at ground through Ld and neither Ld nor the shunt carries DC. RFOUT is DC blocked on chip and needs no capacitor outside.
+
+If your pads and their protection present more than 100 fF, retune Lg and Ld against them and repeat the rf bench and ``make board``.
 
 Supply
 ~~~~~~
 
-Ripple on the supply reaches RFOUT by two paths. Ld returns the output tank to the decoupled VDD node, and M3's source is the VDD pin. The feed of the application circuit holds both off the band. The bead and the 10 ohm resistor isolate the decoupled node from the supply above about 100 MHz, and the 10 pF parts hold the node at 2.4 GHz. The resistor damps the bead against the 100 nF part, whose inductance resonates with the 10 pF parts near 1.15 GHz. There the figure of both rails peaks at -22.7 to -23.5 dB over the three corners, as the supply rejection plot shows.
+Supply ripple reaches RFOUT through the macro's VDD pin. The on-chip filter feeds VDDC, which every block on VDD uses, from the pin through 15 ohm into 20 pF. It damps the ring of the on-chip supply and ground with their bond wires, and it divides 2.4 GHz ripple at the pin by about 4.6 before it reaches the core. Its DC drop is 15.3 mV at typical, 12.0 mV at slow_cold and 19.7 mV at fast_hot (``make operating``, schematic). Ld and the load shunt return to the board ground, so no ripple enters the output tank directly.
 
-The supply bench drives the board supplies (SUPPLY and SUPPLYO) together and each alone, with RFIN and RFOUT in 50 ohm. Its last case drives a source in series with the macro's VDD pin while the board is quiet. That case is the macro's own rejection, about -6.5 dB at 2.4 GHz because M3's source is VDD, and it is what any ripple picked up between the decoupling and the pad sees. Keep the VDD bond short and the 10 pF part at its land.
+The macro's own rejection is the ratio of RFOUT to the decoupled VDD node of the board with both rails driven, and the sign-off holds it at -10 dB or better at the three corners (row supply_macro_db). It is -13.9, -12.4 and -15.8 dB at 2.4 GHz at typical, slow_cold and fast_hot. A source in series with the VDD pin, with the board quiet, gives -12.7, -11.7 and -13.8 dB. That figure is what any ripple picked up between the decoupling and the pad sees, so keep the VDD bond short and the 10 pF part at its land. The bead is what keeps the board supply's own ripple off the decoupled node. From SUPPLY alone the figure at 2.4 GHz is a further 55 dB down, and without the bead you get the macro's figure alone.
+
+The supply bench drives the board supplies (SUPPLY and SUPPLYO) together and each alone, and then the VDD pin, with RFIN and RFOUT in 50 ohm. The macro's figure is RFOUT over the decoupled VDD node in the run with both rails driven.
 
 .. include:: plots/supply.rst
 
-The feed was chosen with the supply bench on the core before the load shunt (core and OTA extracted), with the parts file's values moved, and those runs were not repeated on the present network. Without the bead, with the same feed resistor and capacitors, the figure of both rails at 2.4 GHz rested on where the 10 pF parts self-resonate. A mounted ESL of 0.3, 0.4, 0.5, 0.6, 0.7 and 0.8 nH gave -14.5, -25.4, -22.5, -14.7, -11.0 and -8.8 dB at typical, and at slow_cold the figure rose above -10 dB from 0.7 nH. With the bead, 0.3, 0.7 and 0.9 nH give -47.8, -44.5 and -40.4 dB at slow_cold, and a bead 40% low at 1 GHz (360 ohm) with 0.9 nH still gives -36.4 dB. On-chip MIM decoupling between VDD and VSS (5, 20 and 50 pF) was simulated and is not used. With the bond wires it made new resonances, up to +13.6 dB at the VDD pin between 0.49 and 1.95 GHz, and it cannot improve the pin's own rejection, since a source at the pin moves the whole chip against the board ground.
+The feed resistor damps the bead against the 100 nF part. The filter's feed and bank were chosen among 5, 10 and 15 ohm and 20 and 30 pF (Design notes, Choosing the filter). On-chip MIM decoupling straight between VDD and VSS, without a feed, was tried on an earlier design and not kept, because it made new resonances with the bond wires.
 
 Power-down and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Drive PD high to power the macro down. PG is then parked at VDD, the low bias nodes are clamped to VSS and the PMOS cascode bias is pulled to VDD, so every branch has two off devices in series. When PD falls, a kick device pulls PG down until the core draws current, and the reference loop then settles. The wake-up time is measured from the PD edge until the macro's VDD current stays within 5% of its final value. Apply RF only after that time, because S21 and the match follow the core current.
 
-The wake-up figures below are from ``signoff sim`` runs of the wakeup bench with the core and OTA extracted and the buffer and start-up block as schematics. Budget the worst figure over mismatch, not the nominal one. The worst over every seed run is 4.58 us, on the fast_hot models at 1.62 V and -40 C, above the 4.04 us of 120 seeds at slow_cold.
+The wake-up figures of the current design are from the sign-off run (``signoff run signoff/daubeta.toml``), with the core and OTA extracted and the buffer, start-up block and supply filter as schematics. Budget the worst figure over mismatch, not the nominal one. The longer seed runs in the last two rows are of the core-shunt design (load shunt inside the core, uncoupled ground bonds, no supply filter) and have not been repeated on the current design. On that design the worst over every seed run was 4.58 us, on the fast_hot models at 1.62 V and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -226,44 +264,46 @@ The wake-up figures below are from ``signoff sim`` runs of the wakeup bench with
      - Over mismatch seeds
      - Run
    * - three corners at their own supply and temperature
-     - 0.28 to 1.37 us (slow_cold)
+     - 0.30 to 1.42 us (slow_cold)
      -
      - ``signoff run signoff/daubeta.toml``
    * - slow_cold, 30 seeds
-     - 1.37 us
-     - 0.67 to 2.99 us
+     - 1.42 us
+     - 0.90 to 3.21 us
      - ``signoff run signoff/daubeta.toml``
-   * - fast_hot models (ff, res and cap low) at 1.62 V and -40 C, 60 seeds
+   * - fast_hot models (ff, res and cap low) at 1.62 V and -40 C, 60 seeds, core-shunt design
      - 1.90 us
      - 0.79 to 4.58 us (sigma 0.78 us)
      - ``signoff sim signoff/daubeta.toml wakeup --corner fast_hot --at vdd=1.62 --at temp=-40 --samples 60``
-   * - slow_cold, 120 seeds 20001 to 20120
+   * - slow_cold, 120 seeds 20001 to 20120, core-shunt design
      - 1.37 us
      - 0.69 to 4.04 us (sigma 0.50 us)
      - ``signoff sim signoff/daubeta.toml wakeup --corner slow_cold --samples 120 --seed 2``
 
-In power-down the macro draws 0.853 uA at fast_hot, 1.98 V and 85 C, and 0.790 to 0.893 uA over 30 mismatch seeds (sigma 0.027 uA), from ``signoff sim signoff/daubeta.toml powerdown --corner fast_hot --at vdd=1.98 --at temp=85 --samples 30`` (core and OTA extracted).
+In power-down the macro draws 0.853 uA at fast_hot, 1.98 V and 85 C (sign-off run). On the core-shunt design it drew 0.790 to 0.893 uA over 30 mismatch seeds (sigma 0.027 uA), from ``signoff sim signoff/daubeta.toml powerdown --corner fast_hot --at vdd=1.98 --at temp=85 --samples 30`` (core and OTA extracted).
 
 With PD held low, the same kick starts the macro from a supply ramp. The start-up time is measured from the start of a 10 us ramp of VDD and VDDO until the macro's VDD current stays within 5% of its final value.
 
 Noise figure and gate resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kit's MOS models have no gate resistance and the extraction is capacitance only, so the simulated NF leaves out the gate poly of M1 and M3. Both devices are drawn with every finger contacted at both ends, which gives 5.6 and 5.8 ohm. In series with the gates they raise NF by 0.146 dB at typical and by at most 0.154 dB over the 27 points (typical, 85 C, 1.62 V), and they lower S21 by at most 0.114 dB. On that run the worst NF is 5.48 dB without them and 5.64 dB with them, both at fast_hot, 85 C and 1.62 V. The figures are from ``python -m rfmeas.gate --rg1 5.6 --rg3 5.8``, which runs the rf bench on the schematic with and without the resistors and keeps its record in ``build/gate/gate.json``. The characteristics give NF without the gate resistance and with these rises added to the extracted figures. Use the second for your link budget.
+The kit's MOS models have no gate resistance and the extraction is capacitance only, so the simulated NF leaves out the gate poly of M1 and M3. Both devices are drawn with every finger contacted at both ends, which gives 5.6 and 5.8 ohm. In series with the gates they raise NF by 0.146 dB at typical and by at most 0.153 dB over the 27 points (typical, 85 C, 1.98 V), and they lower S21 by at most 0.114 dB. On that run the worst NF is 5.47 dB without them and 5.62 dB with them, both at fast_hot, 85 C and 1.62 V. The figures are from ``python -m rfmeas.gate --rg1 5.6 --rg3 5.8``, which runs the rf bench on the schematic of the current design with and without the resistors and keeps its record in ``build/gate/gate.json``. The characteristics give NF without the gate resistance and with these rises added to the extracted figures. Use the second for your link budget.
 
 Electrical characteristics
 --------------------------
 
-Min and max are taken over every corner at 1.62, 1.8 and 1.98 V and at -40, 27 and 85 C (27 points), or over the three corners at their own supply and temperature where the conditions say so. Typ is the typical corner at 1.8 V and 27 C. The Run column names the run in the second table that made each figure, and the second table says whether it ran on the extracted layout or on the schematic. No figure in this table comes from the model. The sign-off run simulates the core and the OTA extracted (capacitance only) and the buffer and start-up block as schematics, since those two are not drawn yet. For that reason the run's own results table marks each row as met on the schematic.
+Min and max are taken over every corner at 1.62, 1.8 and 1.98 V and at -40, 27 and 85 C (27 points), or over the three corners at their own supply and temperature where the conditions say so. Typ is the typical corner at 1.8 V and 27 C. The Run column names the run in the second table that made each figure, and the second table says whether it ran on the extracted layout or on the schematic. No figure in this table comes from the model. The sign-off run simulates the core and the OTA extracted (capacitance only) and the buffer, the start-up block and the supply filter as schematics, since those three are not drawn yet. For that reason the run's own results table marks each row as met on the schematic. The sign-off run ended with SIGNOFF PASS.
 
 .. include:: plots/characteristics.rst
 
-S21, NF and S11 are judged by the sign-off run at the 27 points, and their extremes here are its own. S22 and S12 are read from the Touchstone file of each of the 27 run folders, and the gain peak, its frequency, the slope at 2.4 GHz and S21 at 5 GHz from those of the three corners (``python -m rfmeas.response``, slope fitted through the five points nearest 2.4 GHz). The 30-seed sigma is the sign-off's locked row on the extracted core. The same 30 seeds on the schematic give 0.251 dB (S21 9.73 to 10.62 dB, ``signoff sim signoff/daubeta.toml rf --corner typical --at vdd=1.8 --at temp=27 --samples 30 --schematic``). The 300-seed figure is on the schematic and scatters far less from one set of seeds to another.
+S21, NF and S11 are judged by the sign-off run at the 27 points, and their extremes here are its own. S22, S12 and the low band (the highest S21 from 0.1 to 1 GHz less S21 at 2.4 GHz, the rf bench's ``low_band_db``) are read from the Touchstone file of each of the 27 run folders. The highest S21 from 0.1 to 10 GHz, its frequency, the slope at 2.4 GHz and S21 at 5 GHz are read from those of the three corners (slope fitted through the five points nearest 2.4 GHz, as ``python -m rfmeas.response`` does). The least mu from 1 MHz to 30 GHz falls at the 1 MHz end of the sweep, where both DC-blocked ports make mu tend to 1, so it shows that the macro is unconditionally stable and gives no margin. Above 0.5 GHz the least mu is 1.037 over the 27 points, at the 30 GHz end (``make spread``, as recorded in the Design notes, Stability above the band). The supply rows are described under Supply.
+
+The 30-seed sigma is the sign-off's locked row on the extracted core. The 300-seed figure is on the schematic, with S21 from 10.21 to 11.47 dB (mean 10.98 dB), and scatters far less from one set of seeds to another.
 
 Supply current at wake-up and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The wakeup and startup benches print the peak current at the macro's VDD pin, at its VDDO pin and of the two together, from the event until the final value 60 us later. The board's decoupling is outside these currents. The figures are from the sign-off run (``signoff run signoff/daubeta.toml``, core and OTA extracted, buffer and start-up block as schematics), each corner at its own supply and temperature. Size your supply for the start-up peak, which is at most 1.5 times the final total. Over the 30 mismatch seeds at slow_cold the wake-up peak is at most 1.06 times its final total.
+The wakeup and startup benches print the peak current at the macro's VDD pin, at its VDDO pin and of the two together, from the event until the final value 60 us later. The board's decoupling is outside these currents. The figures are from the sign-off run (``signoff run signoff/daubeta.toml``, core and OTA extracted, buffer, start-up block and supply filter as schematics), each corner at its own supply and temperature. Size your supply for the start-up peak, which is at most 1.48 times the final total. Over the 30 mismatch seeds at slow_cold the wake-up peak is at most 1.05 times its final total.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +315,7 @@ The wakeup and startup benches print the peak current at the macro's VDD pin, at
      - Final total
    * - Wake-up, typical
      - 1.05 mA
-     - 2.58 mA
+     - 2.57 mA
      - 3.62 mA
      - 3.53 mA
    * - Wake-up, slow_cold
@@ -285,29 +325,29 @@ The wakeup and startup benches print the peak current at the macro's VDD pin, at
      - 2.64 mA
    * - Wake-up, fast_hot
      - 1.44 mA
-     - 3.24 mA
+     - 3.23 mA
      - 4.68 mA
-     - 4.64 mA
+     - 4.63 mA
    * - Start-up, typical
-     - 1.12 mA
+     - 1.13 mA
      - 3.35 mA
-     - 4.39 mA
+     - 4.40 mA
      - 3.53 mA
    * - Start-up, slow_cold
-     - 0.77 mA
-     - 3.06 mA
-     - 3.77 mA
+     - 0.78 mA
+     - 3.10 mA
+     - 3.81 mA
      - 2.64 mA
    * - Start-up, fast_hot
      - 1.93 mA
      - 4.92 mA
      - 6.84 mA
-     - 4.64 mA
+     - 4.63 mA
 
 Model
 -----
 
-A small-signal model of the macro on its board (``model/daubeta_model.py``) gives S21 and NF at 2.4 GHz from the input network, the shunt-feedback core, the Cd, LDC and Ld branch and the buffer, with the pads, the bond wires and the supply and ground bonds where the board puts them. Its parameters come from AC and ``.noise`` runs of each block alone at its ports, at the same corner as the transistors it is compared with. Its NF carries the drawn gate resistance of M1 and M3 as thermal noise and the load shunt's noise at LDC. The equations, the parameters and what the agreement does and does not check are described in the note Small-signal model. The figures are from the sign-off run's model bench (``signoff run signoff/daubeta.toml``, core and OTA extracted), whose locked row holds the error within 0.5 dB at every corner.
+A small-signal model of the macro on its board (``model/daubeta_model.py``) gives S21 and NF at 2.4 GHz from the input network, the shunt-feedback core, the Cd, LDC, Ld and load shunt branch and the buffer, with the pads, the coupled package and the supply filter where the board and the macro put them. Its parameters come from AC and ``.noise`` runs of each block alone at its ports, at the same corner as the transistors it is compared with. Its NF carries the drawn gate resistance of M1 and M3 as thermal noise and the load shunt's noise at LDC. The equations, the parameters and what the agreement does and does not check are described in the note Small-signal model. The figures are from the sign-off run's model bench (``signoff run signoff/daubeta.toml``, core and OTA extracted, buffer, start-up block and supply filter as schematics), whose locked row holds the error within 0.5 dB at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -320,30 +360,30 @@ A small-signal model of the macro on its board (``model/daubeta_model.py``) give
      - Model NF without them
      - Transistor NF
    * - typical
-     - 10.704 dB
-     - 10.766 dB
-     - 0.061 dB
-     - 5.32 dB
-     - 5.23 dB
-     - 5.26 dB
+     - 11.278 dB
+     - 11.291 dB
+     - 0.013 dB
+     - 5.27 dB
+     - 5.18 dB
+     - 5.19 dB
    * - slow_cold
-     - 11.525 dB
-     - 11.585 dB
-     - 0.059 dB
-     - 4.72 dB
-     - 4.63 dB
-     - 4.64 dB
+     - 11.640 dB
+     - 11.654 dB
+     - 0.014 dB
+     - 4.68 dB
+     - 4.59 dB
+     - 4.59 dB
    * - fast_hot
-     - 8.971 dB
-     - 9.030 dB
-     - 0.059 dB
-     - 6.07 dB
-     - 5.99 dB
-     - 6.02 dB
+     - 9.967 dB
+     - 9.979 dB
+     - 0.012 dB
+     - 5.98 dB
+     - 5.90 dB
+     - 5.91 dB
 
-The model's gate resistance adds only its noise, 0.09 dB at typical, while the transistor run with the resistors in series (``python -m rfmeas.gate``, schematic) measured 0.146 dB. The characteristics use the transistor figure. The planted circuit fault ``ld_named_lg``, which puts Lg's subcircuit in Ld's place on the board, moves the model's error to 5.17 dB at typical (model 10.70 dB, transistors 5.54 dB), so the locked row catches it.
+The model's gate resistance adds only its noise, 0.09 dB at typical, while the transistor run with the resistors in series (``python -m rfmeas.gate``, schematic) measured 0.146 dB. The characteristics use the transistor figure. The planted circuit fault ``ld_named_lg``, which puts Lg's subcircuit in Ld's place on the board, was written against an earlier board and has not been run on the coupled package.
 
-For the sweeps over R1 and temperature, gm1 follows the beta-multiplier equation in moderate inversion with M2's body term. The two plots below are made by ``python3 -m model.sweeps`` (``make model-sweeps``) from the model bench at typical. Against R1 the gain holds within 1.1 dB over +/-20% when Rf moves with R1, as it does on silicon, and moves by 2.8 dB when R1 moves alone. Over -40 to 85 C the model's S21 falls from 11.02 to 10.42 dB, against 11.22, 10.77 and 10.41 dB from the transistors at -40, 27 and 85 C.
+For the sweeps over R1 and temperature, gm1 follows the beta-multiplier equation in moderate inversion with M2's body term. The two plots below are made by ``python3 -m model.sweeps`` (``make model-sweeps``) from the model bench at typical, with the core and OTA extracted. Against R1 the gain holds within 1.05 dB over +/-20% when Rf moves with R1, as it does on silicon (10.64 to 11.69 dB), and moves by 2.76 dB when R1 moves alone. Over -40 to 85 C the model's S21 falls from 11.65 to 10.91 dB, against 11.79, 11.29 and 10.85 dB from the transistors at -40, 27 and 85 C.
 
 .. figure:: plots/model_gain_r1.png
 
@@ -358,7 +398,7 @@ Linearity
 
 daubeta's linearity at 2.4 GHz is given as the input third-order intercept (IIP3, per tone) and the input 1 dB compression point (P1dB). Both are the available power of the 50 ohm source at RFIN, with RFOUT into 50 ohm. Every figure in this section comes from the two benches that ``make linearity`` runs, and the target writes the table below into ``build/linearity/table.md``.
 
-The figures in this section were made on the earlier network, before the load shunt, with Lg 8 nH and Ld 16 nH inside the old top-level netlist and S21 of 14.4 dB at typical. They have not been rerun on the present macro and board, so treat them as a record of that network rather than of this one. The description of the benches below is that of the runs that made them.
+The figures in this section are of an earlier network, the first drawn core with Lg 8 nH and Ld 16 nH inside the old top-level netlist, no load shunt, no supply filter and S21 of 14.4 dB at typical. They are being rerun on the current macro and board, with the load shunt on the board, the coupled package, VSSO and the supply filter, and the new figures will replace them. Until then, treat them as a record of that network rather than of this one. The description of the benches below is that of the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -536,14 +576,14 @@ Plots
 
 .. figure:: plots/supply_rejection.png
 
-   Ratio of RFOUT to a small signal on both board supplies (solid) and in series with the VDD pin with the board quiet (dashed) at the three corners, supply bench, core and OTA extracted.
+   Ratio of RFOUT to the decoupled VDD node with both board supplies driven (solid, the macro's own rejection), to a source in series with the VDD pin with the board quiet (dashed) and to both board supplies (dotted) at the three corners, supply bench, core and OTA extracted.
 
 Every plot names its run, its netlists and its generator in its footnote. The model's two plots are drawn by ``make model-sweeps``, which ``make datasheet`` runs first, and the others by ``rfmeas/datasheet.py``, which also names itself and the run in each PNG's metadata.
 
 Layout
 ------
 
-The core and the OTA are drawn. The buffer and the start-up block are not drawn yet. The areas are those that ``signoff run signoff/daubeta_core.toml`` and ``signoff run signoff/daubeta_ota.toml`` report.
+The core and the OTA are drawn. The buffer, the start-up block and the supply filter are not drawn yet. The areas are those that ``signoff run signoff/daubeta_core.toml`` and ``signoff run signoff/daubeta_ota.toml`` report.
 
 .. list-table::
    :header-rows: 1
@@ -559,6 +599,8 @@ The core and the OTA are drawn. The buffer and the start-up block are not drawn 
      - 16.77 x 25.48 um
      - 427 um2
 
+The supply filter's bank of four 50 by 50 um MIM units takes about 10,000 um2 when it is drawn.
+
 .. figure:: layout_daubeta_core.png
 
    daubeta_core, drawn by ``make layout`` and pictured by ``make png``.
@@ -570,8 +612,8 @@ The core and the OTA are drawn. The buffer and the start-up block are not drawn 
 Data files
 ----------
 
-The Touchstone file of each corner, at its own supply and temperature, is in ``doc/touchstone/daubeta_CORNER.s2p``. Its comment lines name the sign-off run, the netlists and the board parts. The ports are 50 ohm at the board's SMA_IN and SMA_OUT, so Lg, Ld, the bond wires and the pads are included.
+The Touchstone file of each corner, at its own supply and temperature, is in ``doc/touchstone/daubeta_CORNER.s2p``. It runs from 1 MHz to 30 GHz, and its comment lines name the sign-off run, the netlists and the board parts. The ports are 50 ohm at the board's SMA_IN and SMA_OUT, so Lg, Ld, the load shunt, the bond wires and the pads are included.
 
 The Python commands in this datasheet (``python -m rfmeas...``, ``python3 -m model...``) run in the project's environment, which ``make venv`` builds and ``. .venv/bin/activate`` enters. The ``signoff`` commands need only ``make venv``, because the benches name the project's interpreter themselves.
 
-``make datasheet`` rewrites the plots, the Touchstone copies, the characteristics table and the supply table. It reads the last whole sign-off run (``signoff run signoff/daubeta.toml``) and fails if that run is missing or incomplete. It never runs the sign-off itself. It reruns the gate resistance run first when its record is missing or older than the netlists, and then the design aids in the characteristics' second table and the supply bench with ``signoff sim``.
+``make datasheet`` rewrites the plots, the Touchstone copies, the characteristics table and the supply table. It reads the last whole sign-off run (``signoff run signoff/daubeta.toml``) and fails if that run is missing or incomplete. It never runs the sign-off itself. It reruns the gate resistance run first when its record is missing or older than the netlists, and then the design aids in the characteristics' second table with ``signoff sim``.
