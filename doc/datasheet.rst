@@ -229,7 +229,7 @@ The figures assume a Q of 10 at 2.4 GHz in both inductors, and you should use pa
 
 NF here leaves out the gate resistance (see Noise figure and gate resistance).
 
-Below the band the core is a broadband inverter, and S21 peaks again between 0.1 and 1 GHz. That peak stands at least 5.8 dB under S21 at 2.4 GHz over the 27 points, the least at slow_cold, 85 C and 1.62 V (178 MHz), from the Touchstone files of the sign-off run. If a strong signal below 1 GHz reaches your antenna, filter it ahead of RFIN.
+Below the band the core is a broadband inverter, and S21 peaks again between 0.1 and 1 GHz. That peak stands at least 5.8 dB under S21 at 2.4 GHz over the 27 points, the least at slow_cold, 85 C and 1.62 V (178 MHz), from the Touchstone files of the sign-off run (core and OTA extracted). If a strong signal below 1 GHz reaches your antenna, filter it ahead of RFIN.
 
 RFIN carries no DC. Cin blocks it from M1's gate on chip, so the board needs no DC block and no DC path at RFIN, and the macro draws no current through it. In the benches the 50 ohm source returns RFIN to ground through Lg. Cd blocks OUT's DC on chip, so LDC sits at ground through Ld and neither Ld nor the shunt carries DC. RFOUT is DC blocked on chip and needs no capacitor outside.
 
@@ -240,7 +240,7 @@ Supply
 
 Supply ripple reaches RFOUT through the macro's VDD pin. The on-chip filter feeds VDDC, which every block on VDD uses, from the pin through 15 ohm into 20 pF. It damps the ring of the on-chip supply and ground with their bond wires, and it divides 2.4 GHz ripple at the pin by about 4.6 before it reaches the core. Its DC drop is 15.3 mV at typical, 12.0 mV at slow_cold and 19.7 mV at fast_hot (``make operating``, schematic). Ld and the load shunt return to the board ground, so no ripple enters the output tank directly.
 
-The macro's own rejection is the ratio of RFOUT to the decoupled VDD node of the board with both rails driven, and the sign-off holds it at -10 dB or better at the three corners (row supply_macro_db). It is -13.9, -12.4 and -15.8 dB at 2.4 GHz at typical, slow_cold and fast_hot. A source in series with the VDD pin, with the board quiet, gives -12.7, -11.7 and -13.8 dB. That figure is what any ripple picked up between the decoupling and the pad sees, so keep the VDD bond short and the 10 pF part at its land. The bead is what keeps the board supply's own ripple off the decoupled node. From SUPPLY alone the figure at 2.4 GHz is a further 55 dB down, and without the bead you get the macro's figure alone.
+The macro's own rejection is the ratio of RFOUT to the decoupled VDD node of the board with both rails driven, and the sign-off holds it at -10 dB or better at the three corners (row supply_macro_db). It is -13.9, -12.4 and -15.8 dB at 2.4 GHz at typical, slow_cold and fast_hot, in both the sign-off run and the supply run of the table below (core and OTA extracted). A source in series with the VDD pin, with the board quiet, gives -12.7, -11.7 and -13.8 dB (supply run). That figure is what any ripple picked up between the decoupling and the pad sees, so keep the VDD bond short and the 10 pF part at its land. The bead is what keeps the board supply's own ripple off the decoupled node. From SUPPLY alone the figure at 2.4 GHz is a further 55 dB down, and without the bead you get the macro's figure alone.
 
 The supply bench drives the board supplies (SUPPLY and SUPPLYO) together and each alone, and then the VDD pin, with RFIN and RFOUT in 50 ohm. The macro's figure is RFOUT over the decoupled VDD node in the run with both rails driven.
 
