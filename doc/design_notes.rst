@@ -364,25 +364,28 @@ Wake-up is measured from PD at VDD/2, and start-up from the start of a 10 us sup
      - Value
      - Run
    * - wake-up, three corners
-     - 0.279 us (fast_hot), 0.498 us (typical), 1.367 us (slow_cold)
+     - 0.300 us (fast_hot), 0.526 us (typical), 1.423 us (slow_cold)
      - sign-off run
    * - wake-up, 30 mismatch seeds at slow_cold
-     - at most 2.99 us
+     - at most 3.21 us
      - sign-off run, row wakeup_mismatch_us
-   * - wake-up, fast process at 1.62 V and -40 C
+   * - wake-up, fast process at 1.62 V and -40 C, core-shunt design
      - 1.896 us, and 0.789 to 4.581 us over 60 seeds
      - ``signoff sim signoff/daubeta.toml wakeup --corner fast_hot --at vdd=1.62 --at temp=-40 --samples 60``
-   * - wake-up, 120 seeds at slow_cold (seeds 20001 to 20120)
+   * - wake-up, 120 seeds at slow_cold (seeds 20001 to 20120), core-shunt design
      - 0.686 to 4.040 us
      - ``signoff sim signoff/daubeta.toml wakeup --corner slow_cold --samples 120 --seed 2``
    * - start-up, three corners
-     - 7.29 us (fast_hot), 7.93 us (typical), 9.07 us (slow_cold)
+     - 7.43 us (fast_hot), 8.04 us (typical), 9.18 us (slow_cold)
      - sign-off run
    * - supply current in power-down, fast_hot at 1.98 V and 85 C
-     - 0.853 uA, and 0.790 to 0.893 uA over 30 seeds (sigma 0.027 uA)
+     - 0.853 uA
+     - sign-off run
+   * - the same over 30 seeds, core-shunt design
+     - 0.790 to 0.893 uA (sigma 0.027 uA)
      - ``signoff sim signoff/daubeta.toml powerdown --corner fast_hot --at vdd=1.98 --at temp=85 --samples 30``
 
-Over seeds the wake-up reaches 4.58 us at the fast process, 1.62 V and -40 C, further than the 4.04 us of the 120 seeds at slow_cold and the 2.99 us of the 30 seeds that the project row wakeup_mismatch_us holds at slow_cold.
+Over seeds the wake-up of the core-shunt design reached 4.58 us at the fast process, 1.62 V and -40 C, further than the 4.04 us of the 120 seeds at slow_cold. Those two seed runs have not been repeated on the current design, whose start-up block and loop are unchanged. The 30 seeds that the project row wakeup_mismatch_us holds at slow_cold reach 3.21 us.
 
 Start-up at slow_cold held by a false sign of current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -430,7 +433,7 @@ In the first cut the kick drove PG low until NC stopped it and the OTA then slew
      - Peak over final
    * - Wake-up, typical
      - 1.05 mA
-     - 2.58 mA
+     - 2.57 mA
      - 3.62 mA
      - 3.53 mA
      - 1.03
@@ -442,30 +445,30 @@ In the first cut the kick drove PG low until NC stopped it and the OTA then slew
      - 1.03
    * - Wake-up, fast_hot
      - 1.44 mA
-     - 3.24 mA
+     - 3.23 mA
      - 4.68 mA
-     - 4.64 mA
+     - 4.63 mA
      - 1.01
    * - Start-up, typical
-     - 1.12 mA
+     - 1.13 mA
      - 3.35 mA
-     - 4.39 mA
+     - 4.40 mA
      - 3.53 mA
-     - 1.24
+     - 1.25
    * - Start-up, slow_cold
-     - 0.77 mA
-     - 3.06 mA
-     - 3.77 mA
+     - 0.78 mA
+     - 3.10 mA
+     - 3.81 mA
      - 2.64 mA
-     - 1.43
+     - 1.44
    * - Start-up, fast_hot
      - 1.93 mA
      - 4.92 mA
      - 6.84 mA
-     - 4.64 mA
-     - 1.47
+     - 4.63 mA
+     - 1.48
 
-Over the 60 seeds at the fast process, 1.62 V and -40 C the largest peak total is 4.44 mA and the largest final total 4.37 mA, and over the 120 seeds at slow_cold 3.06 and 2.99 mA. The total stays within twice its final value at every corner, so no attempt was made on the kick's strength or its stop. The wake-up overshoot went away between the first cut and the first drawn core, but it was not traced to one change. The largest ratio is at start-up, where the buffer's sink follows PG before the loop has settled during the ramp.
+Over the 60 seeds at the fast process, 1.62 V and -40 C of the core-shunt design the largest peak total was 4.44 mA and the largest final total 4.37 mA, and over the 120 seeds at slow_cold 3.06 and 2.99 mA. The total stays within twice its final value at every corner, so no attempt was made on the kick's strength or its stop. The wake-up overshoot went away between the first cut and the first drawn core, but it was not traced to one change. The largest ratio is at start-up, where the buffer's sink follows PG before the loop has settled during the ramp.
 
 Buffer
 ------
@@ -1153,7 +1156,7 @@ MIM decoupling of 5, 20 and 50 pF straight between VDD and VSS was tried on the 
 Mismatch
 --------
 
-The locked row holds sigma(S21) over 30 fixed seeds at typical. The sign-off run gives 0.308 dB (extracted). The same 30 seeds on the schematic give 0.251 dB, with S21 from 9.73 to 10.62 dB (``signoff sim signoff/daubeta.toml rf --corner typical --at vdd=1.8 --at temp=27 --samples 30 --schematic``).
+The locked row holds sigma(S21) over 30 fixed seeds at typical. The sign-off run gives 0.207 dB (extracted). The same 30 seeds on the schematic give 0.242 dB, with S21 from 10.42 to 11.36 dB (``signoff sim signoff/daubeta.toml rf --corner typical --at vdd=1.8 --at temp=27 --at lg_scale=1 --at ld_scale=1 --samples 30 --schematic``). ``make datasheet``'s 300 seeds on the schematic give 0.235 dB, with S21 from 10.21 to 11.47 dB.
 
 Mismatch contributors
 ~~~~~~~~~~~~~~~~~~~~~
