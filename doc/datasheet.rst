@@ -398,7 +398,7 @@ Linearity
 
 daubeta's linearity at 2.4 GHz is given as the input third-order intercept (IIP3, per tone) and the input 1 dB compression point (P1dB). Both are the available power of the 50 ohm source at RFIN, with RFOUT into 50 ohm. Every figure in this section comes from the two benches that ``make linearity`` runs, and the target writes the table below into ``build/linearity/table.md``.
 
-The figures in this section are of an earlier network, the first drawn core with Lg 8 nH and Ld 16 nH inside the old top-level netlist, no load shunt, no supply filter and S21 of 14.4 dB at typical. They are being rerun on the current macro and board, with the load shunt on the board, the coupled package, VSSO and the supply filter, and the new figures will replace them. Until then, treat them as a record of that network rather than of this one. The description of the benches below is that of the runs that made them.
+The figures in this section are of the current macro on its board (``make linearity``), with the core and OTA extracted and the buffer, start-up block and supply filter as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -408,23 +408,23 @@ The figures in this section are of an earlier network, the first drawn core with
      - P1dB
      - Source
    * - typical
-     - -12.22 dBm
-     - -21.86 dBm
+     - -11.80 dBm
+     - -21.44 dBm
      - model, core extracted, buffer as schematic
    * - slow_cold
-     - -15.26 dBm
-     - -24.90 dBm
+     - -14.73 dBm
+     - -24.36 dBm
      - model, core extracted, buffer as schematic
    * - fast_hot
-     - -9.00 dBm
-     - -18.64 dBm
+     - -8.08 dBm
+     - -17.72 dBm
      - model, core extracted, buffer as schematic
    * - typical
-     - -11.28 dBm
-     - -22.73 dBm
-     - two-tone transistor run, core and OTA extracted, buffer and start-up as schematics
+     - -12.23 dBm
+     - -23.99 dBm
+     - two-tone transistor run, core and OTA extracted, buffer, start-up block and supply filter as schematics
 
-At typical the model reads IIP3 0.94 dB low and P1dB 0.87 dB high against the transistors. The output 1 dB compression point of the transistor run is -9.32 dBm, at a small-signal gain of 14.40 dB.
+At typical the model reads IIP3 0.43 dB high and P1dB 2.55 dB high against the transistors. The output 1 dB compression point of the transistor run is -13.78 dBm, at a small-signal gain of 11.21 dB.
 
 Running it
 ~~~~~~~~~~
@@ -432,16 +432,16 @@ Running it
 ``make linearity`` runs two benches of ``signoff/daubeta.toml`` that no row uses, so the sign-off never runs them:
 
 * ``signoff sim signoff/daubeta.toml linearity --corner typical,slow_cold,fast_hot -j 2 --out build/linearity/model``, the model at the three corners (about 6 minutes).
-* ``signoff sim signoff/daubeta.toml twotone --corner typical -j 1 --out build/linearity/twotone``, the transistors at typical (1718 s on one thread).
+* ``signoff sim signoff/daubeta.toml twotone --corner typical -j 1 --out build/linearity/twotone``, the transistors at typical (about half an hour on one thread).
 
-You can reduce a finished two-tone run again without simulating it, with ``python -m rfmeas.linearity --twotone-run FOLDER``. The figures above come from one two-tone run and from the model run that followed it, with the core and OTA extracted.
+You can reduce a finished two-tone run again without simulating it, with ``python -m rfmeas.linearity --twotone-run FOLDER``. The figures above come from one two-tone run and from the model run before it, with the core and OTA extracted.
 
 The model
 ~~~~~~~~~
 
-The model bench (``python3 -m model.linearity``) simulates the core and the buffer each in its own deck, from the netlists that signoff provides. It first wakes the whole macro from power-down as the rf bench does, and takes the voltages at every block port and three voltage gains at 2.4 GHz from it. These are RFIN's source EMF to IN (0.946 at typical), IN to OUT (6.95) and OUT to RFOUT (0.401). Each block deck then holds the bias ports at those voltages with sources.
+The model bench (``python3 -m model.linearity``) simulates the core and the buffer each in its own deck, from the netlists that signoff provides. It first wakes the whole macro from power-down as the rf bench does, and takes the voltages at every block port and three voltage gains at 2.4 GHz from it. These are RFIN's source EMF to IN (1.40 at typical), IN to OUT (3.22) and OUT to RFOUT (0.421). Each block deck then holds the bias ports at those voltages with sources.
 
-Cin and the buffer's two MIMs block DC at the ports, so the transfer cannot be taken from a DC sweep. Each block is driven with a sine at 1 GHz, well above the 30 to 80 MHz poles of the bias filters and well below the 3 GHz output resonance, at 14 or 15 amplitudes. The buffer drives 50 ohm. LDC is fed through a resistor that gives the core its 2.4 GHz gain at 1 GHz (1.21 kohm at typical), so OUT swings as far as it does in the macro. a1 and a3 are fitted to the fundamental's gain against amplitude, which goes as a1 + 3/4 a3 A^2, and a2 is taken from the second harmonic.
+Cin and the buffer's two MIMs block DC at the ports, so the transfer cannot be taken from a DC sweep. Each block is driven with a sine at 1 GHz, well above the 30 to 80 MHz poles of the bias filters and below the output resonance near 2.6 GHz, at 14 or 15 amplitudes. The buffer drives 50 ohm. LDC is fed through a resistor that gives the core its 2.4 GHz gain at 1 GHz (309 ohm at typical), so OUT swings as far as it does in the macro. a1 and a3 are fitted to the fundamental's gain against amplitude, which goes as a1 + 3/4 a3 A^2, and a2 is taken from the second harmonic.
 
 The formulas are those of B. Razavi, RF Microelectronics, second edition, Sections 2.2.2 (gain compression), 2.2.4 (intermodulation) and 2.2.5 (cascaded nonlinear stages). Each stage's intercept is A_IIP3 = sqrt(4/3 \|a1/a3\|) and its 1 dB point A_1dB = sqrt(0.145 \|a1/a3\|), as amplitudes at its own input. The cascade is 1/A_IIP3^2 = 1/A_1^2 + G_1^2/A_2^2, with G_1 the core's gain. Amplitudes at IN are referred to the source by the input network's gain at 2.4 GHz.
 
@@ -476,23 +476,23 @@ The two-tone run
      - IM3 output
      - IIP3
    * - -40 dBm
-     - -25.56 dBm
-     - -83.68 dBm
-     - -10.94 dBm
+     - -28.75 dBm
+     - -84.26 dBm
+     - -12.25 dBm
    * - -35 dBm
-     - -20.65 dBm
-     - -68.28 dBm
-     - -11.14 dBm
+     - -23.88 dBm
+     - -69.31 dBm
+     - -12.22 dBm
    * - -30 dBm
-     - -15.97 dBm
-     - -52.04 dBm
-     - -11.76 dBm
+     - -19.31 dBm
+     - -54.56 dBm
+     - -12.10 dBm
    * - -25 dBm
-     - -12.40 dBm
-     - -34.93 dBm
-     - -12.82 dBm
+     - -15.81 dBm
+     - -41.10 dBm
+     - -11.33 dBm
 
-Each IIP3 is extrapolated from the gain of the weakest record. The reported IIP3 is the mean of the records whose gain lies within 0.5 dB of that gain (-40 to -30 dBm). The record at -25 dBm is 1.8 dB compressed and is left out. The IM3 slope over the three records is 3.16 dB/dB. P1dB is interpolated in the single-tone sweep between -24 and -22 dBm.
+Each IIP3 is extrapolated from the gain of the weakest record. The reported IIP3 is the mean of the records whose gain lies within 0.5 dB of that gain (-40 and -35 dBm, which agree within 0.03 dB). The IM3 slope over the records is 2.99 dB/dB. P1dB is interpolated in the single-tone sweep.
 
 Which stage compresses first
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -507,45 +507,45 @@ Each block's 1 dB point was also found from its own amplitude sweep ("swept" bel
      - slow_cold
      - fast_hot
    * - Core IIP3
-     - -9.61 dBm
-     - -12.22 dBm
-     - -6.73 dBm
+     - -10.92 dBm
+     - -13.79 dBm
+     - -7.19 dBm
    * - Buffer IIP3
-     - -8.77 dBm
-     - -12.28 dBm
-     - -5.11 dBm
+     - -4.45 dBm
+     - -7.61 dBm
+     - -0.78 dBm
    * - Core P1dB, from a1 and a3
-     - -19.24 dBm
-     - -21.86 dBm
-     - -16.36 dBm
+     - -20.56 dBm
+     - -23.42 dBm
+     - -16.82 dBm
    * - Buffer P1dB, from a1 and a3
-     - -18.41 dBm
-     - -21.91 dBm
-     - -14.75 dBm
+     - -14.09 dBm
+     - -17.25 dBm
+     - -10.41 dBm
    * - Core P1dB, swept
-     - -19.15 dBm
-     - -20.94 dBm
-     - -17.69 dBm
+     - -19.61 dBm
+     - -22.50 dBm
+     - -16.36 dBm
    * - Buffer P1dB, swept
-     - -20.81 dBm
-     - -24.05 dBm
-     - -17.16 dBm
+     - -16.53 dBm
+     - -19.39 dBm
+     - -13.03 dBm
    * - Buffer sink current
-     - 2.51 mA
+     - 2.50 mA
      - 1.91 mA
-     - 3.21 mA
+     - 3.20 mA
    * - Sink current times 50 ohm, as power into 50 ohm
-     - -8.02 dBm
-     - -10.40 dBm
-     - -5.88 dBm
+     - -8.05 dBm
+     - -10.42 dBm
+     - -5.91 dBm
    * - Buffer output at its swept 1 dB point
-     - -7.28 dBm
-     - -9.66 dBm
-     - -5.20 dBm
+     - -7.33 dBm
+     - -9.70 dBm
+     - -5.26 dBm
 
-At typical the buffer compresses first, 1.7 dB before the core. The follower can pull RFOUT down only as far as its sink lets it, and 2.51 mA into 50 ohm is 126 mV peak, or -8.0 dBm. The buffer's gain has fallen by 1 dB at -7.3 dBm out, 0.38 V peak at its input, just past that limit. The core reaches its own 1 dB point at 0.41 V peak on OUT. At slow_cold the sink falls to 1.91 mA and the buffer leads by 3.1 dB. At fast_hot the sink rises to 3.21 mA, and the core compresses first, 0.5 dB before the buffer.
+The core now compresses first at every corner, 3.1 dB before the buffer at typical and slow_cold and 3.3 dB at fast_hot. The fixed 680 ohm shunt loads OUT harder than the shunt of R1 units did, so the core's gain from IN to OUT is 3.2 rather than 7, and the buffer's input swings less at a given input power. The core reaches its own 1 dB point at 0.25 V peak on OUT at typical. The buffer is still limited by its sink, 2.50 mA into 50 ohm or -8.0 dBm, and its gain has fallen by 1 dB at -7.3 dBm out.
 
-The sink limit is abrupt, so the cubic of the buffer's derivatives places its 1 dB point 2.4 dB too high at typical, and the model's P1dB inherits this. The whole macro compresses at -22.7 dBm (transistors), below either stage alone, because both stages are partly compressed there. Combining the two swept points by the same cascade rule gives -23.1 dBm.
+The whole macro compresses at -23.99 dBm (transistors), below either stage alone. Combining the two swept points by the same cascade rule gives -21.4 dBm, 2.6 dB above the transistors, and the model's P1dB of -21.44 dBm carries the same gap. The gap was not traced. Note that the core's polynomial comes from an ideal source at IN, which leaves out the source impedance that the feedback through Rf sees in the macro.
 
 Plots
 -----

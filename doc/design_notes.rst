@@ -1317,7 +1317,7 @@ Two other slips were tried for the planted fault on the first drawn core. The pa
 Linearity from the model
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The core's deck first held LDC at VDD alone, so Cd would have loaded OUT with about 80 ohm at the 1 GHz test frequency, and OUT would have swung far less than in the macro. LDC is now fed through the resistor that gives the core its 2.4 GHz gain at 1 GHz, chosen by the bench from a sweep of loads. The cubic fitted to the buffer's transfer places its 1 dB point 2.4 dB too high, because the follower's sink limits the swing abruptly. ``make linearity`` was last run on the first drawn core (Lg 8 nH, Ld 16 nH), where the model's P1dB at typical was 0.87 dB above the two-tone transistor run's -22.7 dBm and its IIP3 0.94 dB below the run's -11.3 dBm (recorded in the datasheet, Linearity). It has not been run on the current design.
+The core's deck first held LDC at VDD alone, so Cd would have loaded OUT with about 80 ohm at the 1 GHz test frequency, and OUT would have swung far less than in the macro. LDC is now fed through the resistor that gives the core its 2.4 GHz gain at 1 GHz, chosen by the bench from a sweep of loads. The cubic fitted to the buffer's transfer places its 1 dB point 2.4 dB too high, because the follower's sink limits the swing abruptly. On the first drawn core (Lg 8 nH, Ld 16 nH) the model's P1dB at typical was 0.87 dB above the two-tone transistor run's -22.7 dBm and its IIP3 0.94 dB below the run's -11.3 dBm. On the current design (``make linearity``, core and OTA extracted) the model gives IIP3 of -11.80, -14.73 and -8.08 dBm and P1dB of -21.44, -24.36 and -17.72 dBm at typical, slow_cold and fast_hot. The two-tone run at typical gives -12.23 dBm and -23.99 dBm, so the model reads IIP3 0.43 dB high and P1dB 2.55 dB high. The core now compresses first, and the model's stages, each driven in its own deck, put the cascade's 1 dB point 2.6 dB above the macro's. That gap was not traced (datasheet, Linearity).
 
 Sign-off
 --------

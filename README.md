@@ -134,7 +134,9 @@ Their figures are kept in the design notes.
 | slow_cold | 11.640 dB | 11.654 dB | 0.014 dB | 4.68 dB | 4.59 dB | 4.59 dB |
 | fast_hot | 9.967 dB | 9.979 dB | 0.012 dB | 5.98 dB | 5.90 dB | 5.91 dB |
 
-The planted faults `buffer_on_fbn` (the buffer's input on FBN in the macro's netlist) and `ld_named_lg` (Lg's subcircuit in Ld's place on the board) move the transistors and leave the model put, and the sign-off's faults check finds model_s21_error_db missed with each. LINEARITY_NOTE
+The planted faults `buffer_on_fbn` (the buffer's input on FBN in the macro's netlist) and `ld_named_lg` (Lg's subcircuit in Ld's place on the board) move the transistors and leave the model put, and the sign-off's faults check finds model_s21_error_db missed with each.
+
+`make linearity` gives the model's IIP3 of -11.80 dBm and P1dB of -21.44 dBm at typical, against -12.23 and -23.99 dBm from the two-tone transistor run (core and OTA extracted). The model's P1dB reads 2.55 dB high, and the datasheet's Linearity section gives both.
 
 ## Using it
 
@@ -164,7 +166,7 @@ Run every command below from the project's root in that environment. The benches
 | `make crossings CROSSINGS_JOBS=4` | runs `signoff sim` on `benches/crossings.toml` at the seven crossings of process, resistor and MIM corners, both ends of supply and temperature, and prints its verdict on every row and on the stacked devices' headroom (about 20 minutes) |
 | `python3 -m rfmeas.gate --rg1 5.6 --rg3 5.8` | runs the rf bench on the schematic with a resistor in series with M1's and M3's gates, against the same run without, and writes the NF rise to `build/gate/gate.json` for the datasheet |
 | `make model-sweeps` | draws the model's gain and NF against R1 and temperature into `doc/plots/` |
-| `make linearity` | runs the model's linearity at the three corners and one two-tone transistor run at typical (about 35 minutes on the earlier network) |
+| `make linearity` | runs the model's linearity at the three corners and one two-tone transistor run at typical (about 45 minutes) |
 | `make datasheet` | reruns the gate record if it is missing or older than the netlists, then the model sweeps, the mismatch and supply runs, and draws the datasheet's plots and tables and copies the Touchstone files from the last sign-off run |
 | `python3 -m rfmeas.response FOLDER ...` | prints the peak, the slope at 2.4 GHz and the 5 GHz band from the Touchstone file of each rf run folder, for example `build/signoff/daubeta/spec/rf/typical` |
 
