@@ -1384,6 +1384,11 @@ Benches, tests and the planted fault after the repairs
 
 The wake-up run that opens the rf and loop benches broke two pytest cases. The rf case replaced the macro with a resistive pad, which had none of the nodes that the nodesets name, and the loop case compared the whole control section with the bench's. The pad now carries those nodes, and the loop case compares the analyses after the wake-up run. The planted fault on the kick's sense no longer applied once the sense was resized, so the sign-off reported an error in place of a caught fault. The patch was made again against the new line. Note that ``signoff sim`` ends with a non-zero code when a row misses, so the design aids (``rfmeas/signoff_sim.py``) fail a run only when it did not reach its summary line.
 
+Faults and aids left behind by the package
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The move to the coupled package, VSSO and the supply filter broke four things that no row showed at once. The two planted faults no longer applied, since each patch held lines that had changed, and a fault that does not apply is reported as an error, not as caught. Both patches were made again against the new netlists. The gate record and ``make mismatch`` list the cells whose netlists they copy, and both stopped with "no file ... daubeta_supply.spice" until the new leaf was added to their lists. The rf tests' stand-in macro had the old pins and failed with "Too many parameters for subcircuit" until it took VSSO.
+
 Commands from a plain shell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
