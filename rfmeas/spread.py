@@ -7,17 +7,13 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-import skrf
 
 from rfmeas import signoff_sim
-from rfmeas.rf import MEASURE_HZ, TOUCHSTONE
 
 CONFIG = Path("benches/spread.toml")
 KIT_PARAMETERS = Path("sky130A/libs.tech/combined/continuous")
 NOMINAL = (27.0, 1.8)
-LOW_SIDE_HZ = 1e9
-FIGURES = ("s21_db", "s11_db", "nf_db")
+FIGURES = ("s21_db", "s11_db", "nf_db", "low_band_db", "low_band_ghz")
 
 # Runs of signoff sim: corners, sheets file, supplies and temperatures
 RUNS = {
@@ -69,23 +65,8 @@ def point(folder):
     return match.group(1), float(match.group(2)), float(match.group(3))
 
 
-def low_side(folder):
-    """S21 at 2.4 GHz less its highest value below 1 GHz, and where that highest value lies, in GHz."""
-    path = Path(folder) / f"{TOUCHSTONE}.s2p"
-    if not path.is_file():
-        raise SpreadError(f"{path} is missing")
-    network = skrf.Network(str(path))
-    hertz, s21 = network.f, network.s_db[:, 1, 0]
-    index = int(np.argmin(np.abs(hertz - MEASURE_HZ)))
-    below = hertz <= LOW_SIDE_HZ
-    if abs(hertz[index] - MEASURE_HZ) > 1e-6 * MEASURE_HZ or below.sum() < 2:
-        raise SpreadError(f"{path} has no point at 2.4 GHz or too few points below 1 GHz")
-    peak = int(np.argmax(np.where(below, s21, -np.inf)))
-    return float(s21[index] - s21[peak]), float(hertz[peak] / 1e9)
-
-
 def figures(folder):
-    """S21, S11 and NF at 2.4 GHz as the rf bench's reduction printed them, and the low side of S21."""
+    """S21, S11, NF and the band below 1 GHz as the rf bench's reduction printed them."""
     path = Path(folder) / "post.log"
     text = path.read_text() if path.is_file() else ""
     values = {}
@@ -99,7 +80,6 @@ def figures(folder):
             raise SpreadError(f"{path} prints {name} as {found[0]!r}") from None
         if not math.isfinite(values[name]):
             raise SpreadError(f"{path} prints {name} as {found[0]!r}")
-    values["rejection_db"], values["rejection_ghz"] = low_side(folder)
     return values
 
 
@@ -201,15 +181,15 @@ def main(argv=None):
     grid = {key[1:]: value for key, value in results.items() if key[0] == "corners"}
     values = [value["s21_db"] for value in grid.values()]
     typical = grid[("typical", *NOMINAL)]
-    worst_rejection = min(grid.items(), key=lambda item: item[1]["rejection_db"])
+    worst_low_band = max(grid.items(), key=lambda item: item[1]["low_band_db"])
     print(f"spread over the 27 points: {spread(values):.3f} dB (S21 from {min(values):.3f} to {max(values):.3f} dB)")
     print(f"typical: S21 {typical['s21_db']:.3f} dB, NF {typical['nf_db']:.3f} dB, S11 {typical['s11_db']:.2f} dB, "
-          f"below 1 GHz {typical['rejection_db']:.2f} dB under (peak at {typical['rejection_ghz'] * 1000:.0f} MHz)")
+          f"below 1 GHz {-typical['low_band_db']:.2f} dB under (peak at {typical['low_band_ghz'] * 1000:.0f} MHz)")
     print(f"27 points: NF at most {max(value['nf_db'] for value in grid.values()):.3f} dB, "
           f"S11 at most {max(value['s11_db'] for value in grid.values()):.2f} dB, "
-          f"below 1 GHz at least {worst_rejection[1]['rejection_db']:.2f} dB under "
-          f"({worst_rejection[0][0]}, {worst_rejection[0][1]:g} C, {worst_rejection[0][2]:g} V, "
-          f"peak at {worst_rejection[1]['rejection_ghz'] * 1000:.0f} MHz)")
+          f"below 1 GHz at least {-worst_low_band[1]['low_band_db']:.2f} dB under "
+          f"({worst_low_band[0][0]}, {worst_low_band[0][1]:g} C, {worst_low_band[0][2]:g} V, "
+          f"peak at {worst_low_band[1]['low_band_ghz'] * 1000:.0f} MHz)")
     return 0
 
 

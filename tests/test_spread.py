@@ -2,30 +2,22 @@
 
 from pathlib import Path
 
-import numpy as np
 import pytest
-import skrf
 
 from rfmeas import spread
 
-POST = "s21_db = 10.7657\ns11_db = -15.2348\ns22_db = -29.4851\nnf_db = 5.25628\nmu_min = 1.0965\n"
+POST = ("s21_db = 10.7657\ns11_db = -15.2348\ns22_db = -29.4851\nnf_db = 5.25628\nmu_min = 1.0965\n"
+        "low_band_db = -1.6685\nlow_band_ghz = 0.21888\n")
 
 
 def say(text):
     print(f"[spread] {text}", flush=True)
 
 
-def write_run(folder, post=POST, low_peak_db=9.1, band_db=10.77):
-    """A run folder with a post.log and a Touchstone file whose S21 is flat but for a peak at 220 MHz and the band."""
+def write_run(folder, post=POST):
+    """A run folder with the rf bench's post.log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "post.log").write_text(post)
-    hertz = np.array([0.1e9, 0.22e9, 0.5e9, 1.0e9, 1.5e9, 2.4e9, 3e9, 10e9])
-    s21_db = np.array([0.0, low_peak_db, 2.0, 1.0, 5.0, band_db, 8.0, -5.0])
-    s = np.zeros((len(hertz), 2, 2), complex)
-    s[:, 1, 0] = 10 ** (s21_db / 20)
-    s[:, 0, 0] = s[:, 1, 1] = 0.1
-    s[:, 0, 1] = 0.01
-    skrf.Network(frequency=skrf.Frequency.from_f(hertz, unit="hz"), s=s, z0=50).write_touchstone(str(folder / "daubeta"))
     return folder
 
 
@@ -93,27 +85,22 @@ def test_figures_of_a_run(tmp_path):
     assert values["s21_db"] == pytest.approx(10.7657, abs=1e-9)
     assert values["s11_db"] == pytest.approx(-15.2348, abs=1e-9)
     assert values["nf_db"] == pytest.approx(5.25628, abs=1e-9)
-    assert values["rejection_db"] == pytest.approx(10.77 - 9.1, abs=1e-6)
-    assert values["rejection_ghz"] == pytest.approx(0.22, abs=1e-9)
-
-
-def test_low_side_ignores_gain_above_1_ghz(tmp_path):
-    values = spread.figures(write_run(tmp_path / "run", low_peak_db=-3.0))
-    assert values["rejection_db"] == pytest.approx(10.77 - 2.0, abs=1e-6)
-    assert values["rejection_ghz"] == pytest.approx(0.5, abs=1e-9)
+    assert values["low_band_db"] == pytest.approx(-1.6685, abs=1e-9)
+    assert values["low_band_ghz"] == pytest.approx(0.21888, abs=1e-9)
 
 
 @pytest.mark.parametrize("post", ["", POST.replace("s21_db = 10.7657\n", ""), POST.replace("10.7657", "garbled"),
-                                  POST.replace("10.7657", "nan"), POST + "s21_db = 9.0\n"])
+                                  POST.replace("10.7657", "nan"), POST + "s21_db = 9.0\n",
+                                  POST.replace("low_band_db = -1.6685\n", "")])
 def test_figures_refuse_a_garbled_post_log(tmp_path, post):
     with pytest.raises(spread.SpreadError):
         spread.figures(write_run(tmp_path / "run", post=post))
 
 
-def test_figures_refuse_a_missing_touchstone_file(tmp_path):
+def test_figures_refuse_a_missing_post_log(tmp_path):
     folder = write_run(tmp_path / "run")
-    (folder / "daubeta.s2p").unlink()
-    with pytest.raises(spread.SpreadError, match="missing"):
+    (folder / "post.log").unlink()
+    with pytest.raises(spread.SpreadError, match="exactly once"):
         spread.figures(folder)
 
 
