@@ -803,13 +803,10 @@ def main(argv=None):
                 network = touchstone(folder)
                 networks_grid[(corner, float(temp), float(vdd))] = {**s_db_at(network), "low_band": low_band(network)[0]}
 
-    # Take the highest S21 inside the plot's span, since the wide sweep reaches below and above the band
     try:
         responses = {corner: response(folder) for corner, folder in own.items()}
     except ResponseError as error:
         raise DatasheetError(str(error)) from None
-    for corner, network in networks.items():
-        responses[corner]["peak_db"], responses[corner]["peak_ghz"] = s21_peak(network, PLOT_HZ)
 
     # Copy the Touchstone files
     for corner, folder in own.items():

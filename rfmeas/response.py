@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from rfmeas.rf import MEASURE_HZ, TOUCHSTONE
+from rfmeas.rf import BAND_HZ, MEASURE_HZ, TOUCHSTONE, within
+from rfmeas.wrdata import ReductionError
 
 BANDS_HZ = (5e9, 5.5e9)
 
@@ -20,7 +21,7 @@ class ResponseError(Exception):
 
 
 def response(folder):
-    """Peak, S21 and its slope at 2.4 GHz, S21 in the 5 GHz band and S11 and S12 at 2.4 GHz of one run."""
+    """Peak from 0.1 to 10 GHz, S21 and its slope at 2.4 GHz, S21 in the 5 GHz band and S11 and S12 at 2.4 GHz of one run."""
     path = Path(folder) / f"{TOUCHSTONE}.s2p"
     if not path.is_file():
         raise ResponseError(f"{path} is missing")
@@ -32,7 +33,12 @@ def response(folder):
     if hertz[-1] < BANDS_HZ[-1]:
         raise ResponseError(f"{path} ends below {BANDS_HZ[-1] / 1e9:g} GHz")
     near = slice(index - SLOPE_POINTS, index + SLOPE_POINTS + 1)
-    peak = int(np.argmax(s21))
+    # Take the peak inside 0.1 to 10 GHz, since the sweep reaches far below and above the band
+    try:
+        inside = within(hertz, BAND_HZ)
+    except ReductionError as error:
+        raise ResponseError(f"{path}: {error}") from None
+    peak = int(np.argmax(np.where(inside, s21, -np.inf)))
     return {
         "peak_db": s21[peak],
         "peak_ghz": hertz[peak] / 1e9,

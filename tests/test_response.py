@@ -70,6 +70,16 @@ def test_band_between_points(tmp_path):
     assert response(tmp_path)["s21_5.5ghz_db"] == pytest.approx(16.25, abs=1e-6)
 
 
+def test_peak_outside_the_band_is_ignored(tmp_path):
+    say("a higher gain at 50 MHz and at 12 GHz, outside 0.1 to 10 GHz, than the in-band peak at 3 GHz")
+    hertz = np.round(np.concatenate([[0.05e9], GRID_HZ, [12e9]]))
+    write_touchstone(tmp_path, lambda gigahertz: np.where((gigahertz < 0.1) | (gigahertz > 10), 30.0,
+                                                          parabola(16.0, 3.0, 1.5)(gigahertz)), hertz)
+    figures = response(tmp_path)
+    assert figures["peak_db"] == pytest.approx(16.0, abs=1e-6)
+    assert figures["peak_ghz"] == pytest.approx(3.0, abs=1e-6)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ResponseError, match="is missing"):
         response(tmp_path / "absent")

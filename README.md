@@ -1,6 +1,6 @@
 # daubeta
 
-daubeta is a 2.4 GHz low-noise amplifier hard macro for the receiver of a low-power IoT radio on SKY130. Its LNA is an inverter with cascodes and resistive feedback, embedded in a beta-multiplier reference. The NMOS and PMOS input devices are the reference loop's own transistors, so the loop sets their transconductance to track 1/R1 of an on-chip poly resistor. The feedback resistor Rf is built from the same poly unit as R1, so the gain, which goes as Gm Rf, holds over process, supply and temperature without trim. Its S21 spreads 2.34 dB over every corner, supply and temperature of the range (extracted, specification limit 4 dB).
+daubeta is a 2.4 GHz low-noise amplifier hard macro for the receiver of a low-power IoT radio on SKY130. Its LNA is an inverter with cascodes and resistive feedback, embedded in a beta-multiplier reference. The NMOS and PMOS input devices are the reference loop's own transistors, so the loop sets their transconductance to track 1/R1 of an on-chip poly resistor. The feedback resistor Rf is built from the same poly unit as R1, so the gain, which goes as Gm Rf, holds over process, supply and temperature without trim. Its S21 spreads 2.34 dB over every corner, supply and temperature of the range (`signoff run signoff/daubeta.toml`, core and OTA extracted, specification limit 4 dB).
 
 ```
  board                                | daubeta
