@@ -468,7 +468,7 @@ In the first cut the kick drove PG low until NC stopped it and the OTA then slew
      - 4.63 mA
      - 1.48
 
-Over the 60 seeds at the fast process, 1.62 V and -40 C of the core-shunt design the largest peak total was 4.44 mA and the largest final total 4.37 mA, and over the 120 seeds at slow_cold 3.06 and 2.99 mA. The total stays within twice its final value at every corner, so no attempt was made on the kick's strength or its stop. The wake-up overshoot went away between the first cut and the first drawn core, but it was not traced to one change. The largest ratio is at start-up, where the buffer's sink follows PG before the loop has settled during the ramp.
+Over the 60 seeds at the fast process, 1.62 V and -40 C of the core-shunt design the largest peak total was 4.44 mA and the largest final total 4.37 mA, and over the 120 seeds at slow_cold 3.06 and 2.99 mA. The total stays within twice its final value at every corner, at wake-up and at start-up from the startup bench's 10 us supply ramp, so no attempt was made on the kick's strength or its stop. The wake-up overshoot went away between the first cut and the first drawn core, but it was not traced to one change. The largest ratio is at start-up, where the buffer's sink follows PG before the loop has settled during the ramp.
 
 Buffer
 ------

@@ -130,7 +130,7 @@ The first cut was reviewed after it landed. Its netlists were read device by dev
    * - C10
      - The kick and the OTA's slew make the supply current overshoot at wake-up, 11.9 mA against 4.6 mA final at fast_hot.
      - no row, but a coin-cell supply sees it
-     - The wakeup and startup benches print the peak VDD, VDDO and total current after the event and the final total. The repaired design already holds the total within 1.5 times its final value at every corner, so the kick was left as it is.
+     - The wakeup and startup benches print the peak VDD, VDDO and total current after the event and the final total. The repaired design holds the total within 1.5 times its final value at every corner, at wake-up and at start-up from the startup bench's 10 us supply ramp, so the kick was left as it is.
      - wakeup and startup benches at every corner (``vdd_peak_ma``, ``vddo_peak_ma``, ``total_peak_ma``, ``total_final_ma``), with the 30 seeds of wakeup_mismatch_us at slow_cold (design notes, Supply current at wake-up)
 
 Review of the drawn core and the model
