@@ -303,7 +303,7 @@ The 30-seed sigma is the sign-off's locked row on the extracted core. The 300-se
 Supply current at wake-up and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The wakeup and startup benches print the peak current at the macro's VDD pin, at its VDDO pin and of the two together, from the event until the final value 60 us later. The board's decoupling is outside these currents. The figures are from the sign-off run (``signoff run signoff/daubeta.toml``, core and OTA extracted, buffer, start-up block and supply filter as schematics), each corner at its own supply and temperature. With a 10 us supply ramp the start-up peak is at most 1.48 times the final total at the three corners. A slower ramp draws more, and a 1 ms ramp at slow_cold exceeds this ratio, so leave margin above it. The startup bench ramps in 10 us alone, so this datasheet gives no bound for a slower ramp. Over the 30 mismatch seeds at slow_cold the wake-up peak is at most 1.05 times its final total.
+The wakeup and startup benches print the peak current at the macro's VDD pin, at its VDDO pin and of the two together, from the event until the final value 60 us later. The board's decoupling is outside these currents. The figures are from the sign-off run (``signoff run signoff/daubeta.toml``, core and OTA extracted, buffer, start-up block and supply filter as schematics), each corner at its own supply and temperature. With a 10 us supply ramp the start-up peak is at most 1.48 times the final total at the three corners. A slower ramp draws more: a 1 ms ramp at slow_cold exceeds this ratio, and this datasheet bounds no slower ramp, so leave margin above it. Over the 30 mismatch seeds at slow_cold the wake-up peak is at most 1.05 times its final total.
 
 .. list-table::
    :header-rows: 1
